@@ -1,0 +1,41 @@
+# Urbix make targets
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: tables size bench test unit signoff pending layout extract model datasheet clean
+
+tables:
+	$(PYTHON) scripts/tables.py
+
+size:
+	$(PYTHON) scripts/size.py
+
+bench:
+	signoff run signoff/urbix.toml --only spec
+
+# README's test command: measurement tests, every configuration, the open items
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build; status=0; for config in $(CONFIGS); do \
+		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+		result=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+		case "$$result" in \
+			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+			*) status=1 ;; \
+		esac; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+layout extract model datasheet:
+	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""Supply-tone bench: stage-current ripple from a transient, then S21 from AC at those currents."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+from measure.sideband import periodic_gain
+from measure.spice import read_wrdata
+from measure.waveform import tone
+
+TONE_HZ = 50e6
+TONE_V = 0.05
+SETTLE = 1.0e-6
+STOP = 1.2e-6
+PHASES = 8
+PROBE_A = 10e-6
+TOLERANCE = 0.02
+
+# Test currents at the Qref collectors set the stage currents in the AC runs and stay
+# at zero in the transient. The supply's sine only acts in the transient.
+CIRCUIT = """
+.include {header}
+.include {netlist}
+.include {root}/spice/passives.spice
+.include {root}/spice/urbix_lna.spice
+
+.param vsup={vdd} inj1=0 inj2=0
+Vsup vcc 0 dc {{vsup}} ac 0 sin({{vsup}} {tone_v} {tone_hz})
+Ven en 0 {vdd}
+Vp1 s1 0 dc 0 ac 1
+Rp1 s1 p1 50
+Rp2 p2 0 50
+Xshell p1 p2 vcc 0 in1 b1 e1 o1 b2 vb2 e2 o2 vccc gndc urbix_shell
+Xcore p1 p2 in1 b1 e1 o1 b2 vb2 e2 o2 vccc gndc en iref urbix_core
+Xref vccc iref gndc urbix_ref
+Iq1 0 xcore.xm1.qc dc {{inj1}}
+Iq2 0 xcore.xm2.qc dc {{inj2}}
+"""
+
+STAGE_CURRENTS = "let ic1 = -l.xshell.xld1.l1#branch\nlet ic2 = -l.xshell.xld2.l1#branch"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def spiceinit(folder):
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    names = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+    lines = ["set num_threads=1", "set numdgt=12"] + [f"osdi {osdi / name}" for name in names]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(folder, name, deck):
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=1800)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or "error" in log.lower():
+        raise BenchError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
+    return log
+
+
+def printed(log, name):
+    values = []
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            values.append(float(words[2]))
+    return values
+
+
+def transient(folder, circuit):
+    deck = f"""Urbix supply tone: stage-current ripple
+{circuit}
+.control
+set wr_singlescale
+set wr_vecnames
+save l.xshell.xld1.l1#branch l.xshell.xld2.l1#branch
+tran 0.2n {STOP} 0 0.2n
+{STAGE_CURRENTS}
+wrdata ripple.txt ic1 ic2
+.endc
+.end
+"""
+    run(folder, "ripple", deck)
+    table = read_wrdata(folder / "ripple.txt", scale="time", names=("ic1", "ic2"))
+    return [tone(table.scale, table[name], TONE_HZ, start=SETTLE) for name in ("ic1", "ic2")]
+
+
+def operating_points(folder, circuit, points, name):
+    """Stage currents and S21 at 28 GHz at each (vsup, inj1, inj2)."""
+    steps = []
+    for vsup, inj1, inj2 in points:
+        steps.append(f"alterparam vsup={vsup:.12g}\nalterparam inj1={inj1:.12g}\nalterparam inj2={inj2:.12g}\n"
+                     f"reset\nop\n{STAGE_CURRENTS}\nprint ic1 ic2\nac lin 1 28e9 28e9\n"
+                     "let s21_re = real(2*v(p2))\nlet s21_im = imag(2*v(p2))\nprint s21_re s21_im")
+    deck = f"Urbix supply tone: S21 at the ripple's currents\n{circuit}\n.control\n" + "\n\n".join(steps) + \
+        "\n.endc\n.end\n"
+    log = run(folder, name, deck)
+    currents = np.array([printed(log, "ic1"), printed(log, "ic2")]).T
+    s21 = np.array(printed(log, "s21_re")) + 1j * np.array(printed(log, "s21_im"))
+    if currents.shape != (len(points), 2) or len(s21) != len(points):
+        raise BenchError(f"{name}: ngspice gave {len(s21)} results for {len(points)} points")
+    return currents, s21
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    spiceinit(folder)
+    circuit = CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                             root=Path.cwd(), vdd=vdd, tone_v=TONE_V, tone_hz=TONE_HZ)
+
+    # Ripple of both stage currents, as cosines against the supply's sine. The AC runs
+    # hold the supply at vdd, so that only the currents move the gain.
+    tones = transient(folder, circuit)
+    phases = 2 * np.pi * np.arange(PHASES) / PHASES
+    target = np.array([[found.mean + found.amplitude * np.cos(phase + found.phase) for found in tones]
+                       for phase in phases])
+
+    # nominal point and the stage currents' response to each test current
+    probe = [(vdd, 0, 0), (vdd, PROBE_A, 0), (vdd, 0, PROBE_A)]
+    currents, s21 = operating_points(folder, circuit, probe, "probe")
+    nominal, s21_nominal = currents[0], s21[0]
+    response = np.array([currents[1] - nominal, currents[2] - nominal]).T / PROBE_A
+
+    # Newton steps from zero test current onto the transient's currents
+    injection = np.zeros((PHASES, 2))
+    for step in range(3):
+        points = [(vdd, injection[k, 0], injection[k, 1]) for k in range(PHASES)]
+        currents, s21 = operating_points(folder, circuit, points, f"phases{step}")
+        error = target - currents
+        if np.all(np.abs(error) <= TOLERANCE * np.array([found.amplitude for found in tones]) + 1e-8):
+            break
+        injection += np.linalg.solve(response, error.T).T
+    else:
+        raise BenchError(f"stage currents missed the transient's by up to {np.abs(error).max():.3g} A")
+
+    sideband_dbc, ripple_db = periodic_gain(s21, s21_nominal)
+    print(f"ic1_ma = {1000 * nominal[0]:.6g}")
+    print(f"ic2_ma = {1000 * nominal[1]:.6g}")
+    print(f"ic1_ripple_pct = {100 * tones[0].amplitude / tones[0].mean:.6g}")
+    print(f"ic2_ripple_pct = {100 * tones[1].amplitude / tones[1].mean:.6g}")
+    print(f"s21_28g_db = {20 * np.log10(abs(s21_nominal)):.6g}")
+    print(f"s21_ripple_db = {ripple_db:.6g}")
+    print(f"sideband_dbc = {sideband_dbc:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError, KeyError, np.linalg.LinAlgError, subprocess.TimeoutExpired) as error:
+        print(f"supply: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,204 @@
+"""Print a bench's figures from the files its deck wrote into $SIGNOFF_DIR.
+
+Usage: python3 -m measure.post BENCH
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .base import MeasureError, db
+from .envelope import wake_up
+from .noise import noise_figure_db
+from .sparams import from_port_voltages, rollett
+from .spice import read_params, read_wrdata
+from .waveform import overshoot, settle_time, tone
+from .worst import EDGE_TOLERANCE, greatest, least, value_at
+
+BAND = (26.5e9, 29.5e9)
+STABILITY_BAND = (1e9, 60e9)
+CARRIER = 28e9
+SOURCE_RESISTANCE = 50.0
+
+WAKEUP_TOLERANCE_DB = 1.0
+WAKEUP_HOLD = 10e-9
+FINAL_SPAN = 3e-9
+POWER_UP_TOLERANCE = 0.01
+POWER_DOWN_ISOLATION_DB = 20.0
+
+# The en net's midpoint crossing may trail the source's edge by the 1 kohm feed's RC delay.
+EDGE_SLACK = 0.5e-9
+
+
+def _cover(frequency, low, high):
+    if frequency[0] > low * (1 + EDGE_TOLERANCE) or frequency[-1] < high * (1 - EDGE_TOLERANCE):
+        raise MeasureError(
+            f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz"
+        )
+
+
+def _real(table, name):
+    values = table[name]
+    if np.iscomplexobj(values):
+        raise MeasureError(f"{table.path}: {name} is complex, a transient vector was expected")
+    return values
+
+
+def _positive(path, params, *names):
+    for name in names:
+        if params[name] <= 0:
+            raise MeasureError(f"{path}: {name} must be positive, not {params[name]:g}")
+
+
+def sparams(folder):
+    names = ["v(p1)", "v(p2)"]
+    run1 = read_wrdata(folder / "port1.txt", "frequency", names)
+    run2 = read_wrdata(folder / "port2.txt", "frequency", names)
+    frequency = run1.scale
+    if run2.scale.shape != frequency.shape or not np.allclose(run2.scale, frequency, rtol=1e-9, atol=0):
+        raise MeasureError("port1.txt and port2.txt have different frequency sweeps")
+    _cover(frequency, *BAND)
+    _cover(frequency, *STABILITY_BAND)
+
+    s = from_port_voltages(run1["v(p1)"], run1["v(p2)"], run2["v(p1)"], run2["v(p2)"])
+    k, delta = rollett(s)
+    return [
+        ("s21_min_db", least(db(s.s21), frequency, *BAND).value),
+        ("s11_max_db", greatest(db(s.s11), frequency, *BAND).value),
+        ("s22_max_db", greatest(db(s.s22), frequency, *BAND).value),
+        ("s21_28g_db", value_at(frequency, db(s.s21), CARRIER)),
+        ("k_min", least(k, frequency, *STABILITY_BAND).value),
+        ("delta_max", greatest(delta, frequency, *STABILITY_BAND).value),
+    ]
+
+
+def noise(folder):
+    table = read_wrdata(folder / "noise.txt", "frequency", ["inoise_spectrum"])
+    frequency = table.scale
+    _cover(frequency, *BAND)
+    figure = noise_figure_db(_real(table, "inoise_spectrum"), SOURCE_RESISTANCE)
+    return [
+        ("nf_28g_db", value_at(frequency, figure, CARRIER)),
+        ("nf_min_band_db", least(figure, frequency, *BAND).value),
+        ("nf_max_band_db", greatest(figure, frequency, *BAND).value),
+    ]
+
+
+def _check_edge(time, enable, edge):
+    low, high = enable.min(), enable.max()
+    if high - low < 1e-3:
+        raise MeasureError("v(en) never switches")
+    middle = (low + high) / 2
+    rising = np.flatnonzero((enable[:-1] < middle) & (enable[1:] >= middle))
+    if rising.size != 1 or np.any((enable[:-1] >= middle) & (enable[1:] < middle)):
+        raise MeasureError("v(en) must rise exactly once and never fall")
+    i = rising[0]
+    crossing = time[i] + (middle - enable[i]) / (enable[i + 1] - enable[i]) * (time[i + 1] - time[i])
+    if abs(crossing - edge) > EDGE_SLACK:
+        raise MeasureError(f"v(en) rises at {crossing * 1e9:.3f} ns, but wakeup.par gives the edge at {edge * 1e9:.3f} ns")
+
+
+def wakeup(folder):
+    par = folder / "wakeup.par"
+    params = read_params(par, ["amplitude", "frequency", "edge"])
+    _positive(par, params, "amplitude", "frequency", "edge")
+    record = read_wrdata(folder / "wakeup.txt", "time", ["v(rfout)", "v(en)"])
+    final = read_wrdata(folder / "final.txt", "frequency", ["v(rfout)"])
+
+    # final gain from AC, EMF 1 V behind 50 ohm
+    final_db = value_at(final.scale, db(2 * final["v(rfout)"]), params["frequency"])
+
+    _check_edge(record.scale, _real(record, "v(en)"), params["edge"])
+    result = wake_up(
+        record.scale,
+        _real(record, "v(rfout)"),
+        params["frequency"],
+        params["amplitude"] / 2,
+        params["edge"],
+        final_db,
+        WAKEUP_HOLD,
+        WAKEUP_TOLERANCE_DB,
+    )
+    if result.gain_before_db > final_db - POWER_DOWN_ISOLATION_DB:
+        raise MeasureError(
+            f"gain before the edge {result.gain_before_db:.2f} dB is not {POWER_DOWN_ISOLATION_DB:g} dB"
+            f" below the final {final_db:.2f} dB"
+        )
+    figures = [
+        ("wakeup_ns", result.time * 1e9),
+        ("gain_before_db", result.gain_before_db),
+        ("gain_final_db", final_db),
+        ("gain_end_db", result.gain_end_db),
+        ("overshoot_db", result.overshoot_db),
+    ]
+
+    # stage currents, where the deck wrote them, with the carrier averaged out
+    for name in ("ic1", "ic2"):
+        if name in record:
+            peak = overshoot(record.scale, _real(record, name), params["frequency"], params["edge"], FINAL_SPAN)
+            figures.append((f"{name}_overshoot_pct", 100 * peak))
+    return figures
+
+
+def function(folder):
+    par = folder / "function.par"
+    params = read_params(par, ["amplitude", "frequency", "start"])
+    _positive(par, params, "amplitude", "frequency")
+    record = read_wrdata(folder / "function.txt", "time", ["v(rfout)"])
+    carrier = tone(record.scale, _real(record, "v(rfout)"), params["frequency"], start=params["start"])
+
+    # transducer gain into 50 ohm
+    figures = [("gain_db", float(db(2 * carrier.amplitude / params["amplitude"])))]
+
+    # power-up: when both stage currents, where the deck wrote them, came within 1% of
+    # their value at `settled` (just before the carrier) for good
+    names = [name for name in ("ic1", "ic2") if name in record]
+    if names:
+        if "settled" not in params:
+            raise MeasureError(f"{par}: stage currents are given but 'settled' is missing")
+        times = [settle_time(record.scale, _real(record, name), params["settled"], POWER_UP_TOLERANCE)
+                 for name in names]
+        figures.append(("powerup_us", max(times) * 1e6))
+    return figures
+
+
+BENCHES = {"sparams": sparams, "noise": noise, "wakeup": wakeup, "function": function}
+
+
+def run_folder():
+    name = os.environ.get("SIGNOFF_DIR")
+    if not name:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    folder = Path(name)
+    if not folder.is_dir():
+        raise MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
+    return folder
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m measure.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+
+    # every figure is checked before the first is printed
+    try:
+        figures = [(name, float(value)) for name, value in BENCHES[bench](run_folder())]
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}")
+    except MeasureError as error:
+        print(f"measure.post {bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.8g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Figures of the last `signoff run signoff/urbix.toml`, corner by corner, as a Markdown table."""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff" / "urbix" / "spec"
+CORNERS = ["tt", "slow", "fast"]
+LINE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# bench, figure, label, unit, digits
+ROWS = [
+    ("function", "gain_db", "Gain at 28 GHz after a supply ramp", "dB", 2),
+    ("function", "power_mw", "Power, amplifying", "mW", 2),
+    ("function", "powerup_us", "Bias settled to 1% after a 1 us supply ramp", "us", 1),
+    ("sparams", "s21_min_db", "S21, least in 26.5 to 29.5 GHz", "dB", 2),
+    ("sparams", "s21_28g_db", "S21 at 28 GHz", "dB", 2),
+    ("sparams", "s11_max_db", "S11, greatest in band", "dB", 1),
+    ("sparams", "s22_max_db", "S22, greatest in band", "dB", 1),
+    ("sparams", "k_min", "Rollett K, least in 1 to 60 GHz", "", 2),
+    ("sparams", "delta_max", "Rollett delta, greatest in 1 to 60 GHz", "", 3),
+    ("sparams", "ic1_ma", "Stage 1 current (Ld1)", "mA", 2),
+    ("sparams", "ic2_ma", "Stage 2 current (Ld2)", "mA", 2),
+    ("noise", "nf_28g_db", "Noise figure at 28 GHz", "dB", 2),
+    ("wakeup", "wakeup_ns", "Wake-up to within 1 dB", "ns", 1),
+    ("wakeup", "gain_before_db", "Gain before the en edge", "dB", 1),
+    ("wakeup", "ic1_overshoot_pct", "Stage 1 current overshoot at wake-up", "%", 1),
+    ("wakeup", "ic2_overshoot_pct", "Stage 2 current overshoot at wake-up", "%", 1),
+    ("powerdown", "idd_ua", "Supply current in power-down", "uA", 2),
+    ("supply", "s21_ripple_db", "S21 change under the supply tone", "dB", 3),
+    ("supply", "sideband_dbc", "Sidebands under the supply tone", "dBc", 1),
+    ("supply", "ic1_ripple_pct", "Stage 1 current ripple under the tone", "%", 2),
+    ("supply", "ic2_ripple_pct", "Stage 2 current ripple under the tone", "%", 2),
+    ("startup", "iref_ratio", "Reference after a ramp over .ic start", "", 4),
+    ("startup", "iref_ua", "Reference current", "uA", 3),
+    ("bias_loop", "peaking_db", "Bias-loop peaking", "dB", 2),
+]
+
+
+def figures(bench, corner):
+    found = {}
+    folder = RUNS / bench / corner
+    for name in ("run.log", "post.log", "command.log"):
+        path = folder / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = LINE.match(line)
+                if match:
+                    found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def main():
+    if not RUNS.is_dir():
+        print(f"results: {RUNS} is missing; run signoff first", file=sys.stderr)
+        return 1
+    cache = {}
+    print("| Figure | Unit | " + " | ".join(CORNERS) + " |")
+    print("|---|---|" + "---|" * len(CORNERS))
+    missing = 0
+    for bench, name, label, unit, digits in ROWS:
+        cells = []
+        for corner in CORNERS:
+            values = cache.setdefault((bench, corner), figures(bench, corner))
+            if name in values:
+                cells.append(f"{values[name]:.{digits}f}")
+            else:
+                cells.append("not run")
+                missing += 1
+        print(f"| {label} ({bench}.{name}) | {unit} | " + " | ".join(cells) + " |")
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

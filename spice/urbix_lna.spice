@@ -1,0 +1,31 @@
+* Urbix top level: pads, lumped inductors, ground-return and supply paths around the core
+
+* Everything outside the drawn core. Benches that probe inside the core place this shell
+* beside their own core instance, so that signoff can map the core's inner nets.
+.subckt urbix_shell rfin rfout vcc gnd in1 b1 e1 o1 b2 vb2 e2 o2 vccc gndc
+
+* pads
+Xpadin rfin gnd pad_rf c=30f
+Xpadout rfout gnd pad_rf c=30f
+
+* matching and load inductors, Q = 15
+Xlb in1 b1 ind_q15 l=0.4n
+Xle e1 gndc ind_q15 l=100p
+Xld1 o1 vccc ind_q15 l=0.35n
+Xlch2 vb2 b2 ind_q15 l=0.5n
+Xle2 e2 gndc ind_q15 l=20p
+Xld2 o2 vccc ind_q15 l=0.35n
+
+* Ground return: four bumps in parallel. Despoisse's thesis (chapter 3, section II.1.c) traces
+* an oscillation to a ground path that the simulation had shorted, so it is never left out.
+Xlgnd gndc gnd ind_q15 l=8p
+
+* supply path from the shared 1.5 V rail
+Xlvcc vcc vccc ind_q15 l=50p
+.ends urbix_shell
+
+.subckt urbix_lna rfin rfout vcc gnd en
+Xshell rfin rfout vcc gnd in1 b1 e1 o1 b2 vb2 e2 o2 vccc gndc urbix_shell
+Xcore rfin rfout in1 b1 e1 o1 b2 vb2 e2 o2 vccc gndc en iref urbix_core
+Xref vccc iref gndc urbix_ref
+.ends urbix_lna

@@ -1,0 +1,98 @@
+# Urbix
+
+Urbix is a 28 GHz receive low-noise amplifier hard macro on IHP SG13G2, one for each element of a 5G millimetre-wave phased-array small cell. It gives at least 13 dB of gain and at most 4.5 dB of noise figure from 26.5 to 29.5 GHz, powers down in every transmit slot and is back at full gain within 30 ns of `en` rising. It shares a 1.5 V rail (1.4 to 1.6 V) with the beam-steering registers, so its gain must not follow noise on that rail.
+
+```
+rfin-pad-Cin-in1-Lb-b1-[Q1 x18 / Q2 x9]-o1-Ld1-vcc             [Q3 x8 / Q4 x4]-o2-Ld2-vcc
+             |          |       e1-Le-gnd  |                     |      e2-Le2-gnd   |
+            R_B        ...                 Cc----b2-Lch2-vb2-----+                  Cout-pad-rfout
+             |                                        |
+            vb1 <- [mirror 1: Qref x2, beta helper]   +-- [mirror 2: Qref x2, beta helper]
+                         ^            shared head: RC filter, PMOS diode, gate line
+vcc -[urbix_ref: PTAT beta multiplier]- iref -^                                  en -> inverter -> enb
+|<---------------- urbix_core: both stages, both mirrors, Cin, Cc, Cout, inverter ---------------->|
+```
+
+Stage 1 is an inductively emitter-degenerated npn13G2 cascode whose cell count and current were chosen so that its optimum noise source impedance and its input impedance are both near 50 ohm (`make size`). Stage 2 is a cascode with a damped tuned load and a series-C output match. Each stage is biased by a beta-helper mirror whose reference transistor Qref (two cells at the stage's current density) is held by an lv PMOS follower, and the whole bias follows a PTAT reference, so each stage's transconductance stays nearly flat from -40 to 85 C. In power-down the mirror's series switches cut the stage currents and clamps hold the Qref collector and the bias node at ground, while the reference, the gate line and every filter capacitor stay charged.
+
+## Results
+
+Every figure below is from `signoff run signoff/urbix.toml` on the schematic netlists (the core is not drawn yet, so nothing is extracted). The corners are tt (1.5 V, 27 C), slow (ss, 1.4 V, -40 C, passives and HBT at wcs) and fast (ff, 1.6 V, 85 C, bcs). The table is printed by `scripts/results.py` from that run's folders. Power is held to the specification at tt only.
+
+| Figure | Unit | tt | slow | fast |
+|---|---|---|---|---|
+| Gain at 28 GHz after a supply ramp (function.gain_db) | dB | 24.22 | 22.52 | 25.91 |
+| Power, amplifying (function.power_mw) | mW | 14.82 | 9.87 | 20.90 |
+| S21, least in 26.5 to 29.5 GHz (sparams.s21_min_db) | dB | 23.78 | 21.96 | 25.57 |
+| S21 at 28 GHz (sparams.s21_28g_db) | dB | 24.28 | 22.59 | 25.96 |
+| S11, greatest in band (sparams.s11_max_db) | dB | -18.9 | -16.0 | -18.3 |
+| S22, greatest in band (sparams.s22_max_db) | dB | -12.7 | -11.1 | -15.0 |
+| Rollett K, least in 1 to 60 GHz (sparams.k_min) |  | 9.39 | 13.70 | 6.49 |
+| Rollett delta, greatest in 1 to 60 GHz (sparams.delta_max) |  | 0.856 | 0.861 | 0.852 |
+| Stage 1 current (Ld1) (sparams.ic1_ma) | mA | 3.74 | 2.69 | 4.88 |
+| Stage 2 current (Ld2) (sparams.ic2_ma) | mA | 3.76 | 2.67 | 5.01 |
+| Noise figure at 28 GHz (noise.nf_28g_db) | dB | 2.82 | 2.72 | 2.82 |
+| Wake-up to within 1 dB (wakeup.wakeup_ns) | ns | 11.1 | 12.9 | 9.9 |
+| Gain before the en edge (wakeup.gain_before_db) | dB | -47.8 | -49.3 | -46.2 |
+| Stage 1 current overshoot at wake-up (wakeup.ic1_overshoot_pct) | % | 0.4 | 4.1 | 0.3 |
+| Stage 2 current overshoot at wake-up (wakeup.ic2_overshoot_pct) | % | 1.2 | 3.6 | 0.6 |
+| Supply current in power-down (powerdown.idd_ua) | uA | 3.39 | 2.54 | 4.63 |
+| S21 change under the supply tone (supply.s21_ripple_db) | dB | 0.021 | 0.025 | 0.021 |
+| Sidebands under the supply tone (supply.sideband_dbc) | dBc | -57.5 | -56.3 | -57.0 |
+| Stage 1 current ripple under the tone (supply.ic1_ripple_pct) | % | 0.48 | 0.62 | 0.43 |
+| Stage 2 current ripple under the tone (supply.ic2_ripple_pct) | % | 0.16 | 0.12 | 0.22 |
+| Reference after a ramp over .ic start (startup.iref_ratio) |  | 0.9996 | 0.9996 | 0.9997 |
+| Reference current (startup.iref_ua) | uA | 0.943 | 0.670 | 1.249 |
+| Bias-loop peaking (bias_loop.peaking_db) | dB | 0.00 | 0.00 | 0.00 |
+
+In 20 fixed-seed mismatch samples at tt the least in-band S21 was 22.93 dB, and in 20 samples at slow the reference ratio lay between 0.9996 and 0.9997. The stretch row on noise (3.5 dB at tt) is met at 2.82 dB. The model rows are not measured because the model is not built yet.
+
+## Running it
+
+| Command | What it does |
+|---|---|
+| `make test` | the test command: measurement tests, `signoff run` on every configuration in signoff/, then the open items |
+| `make bench` | the benches alone, through `signoff run signoff/urbix.toml --only spec` |
+| `signoff sim signoff/urbix.toml BENCH --corner tt` | one bench at one corner while designing |
+| `make tables` | npn13G2 unit-cell tables (fT, gm, NFmin, Rn, Zopt) over current at each corner, into tables/ |
+| `make size` | stage-1 sizing from the tables, then the sparams bench at slow |
+
+The project needs the `signoff` command, ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt. Only a run whose last line reads SIGNOFF PASS is signed off. While parts are missing the run ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which `make test` prints. `.ci/run` installs the Python packages and runs `make test`.
+
+`make layout`, `make extract`, `make model` and `make datasheet` are not built yet and exit with an error.
+
+## Benches
+
+Each bench is a plain ngspice deck in benches/, except `supply`, which is a Python command bench. Stage currents are always read as the currents of Ld1 and Ld2. The CPU times are for one corner on this machine, measured with `signoff sim` one bench at a time.
+
+| Bench | What it runs | Figures | CPU at one corner |
+|---|---|---|---|
+| sparams | two AC runs with 50 ohm ports, 1 to 60 GHz in 0.1 GHz steps | s21_min_db, s11_max_db, s22_max_db, s21_28g_db, k_min, delta_max | 4 s |
+| noise | `.noise` with a noiseless 50 ohm source, NF referred to 290 K | nf_28g_db | 3 s |
+| function | 1 us supply ramp with en high, a check that both stage currents moved less than 1% over the last 4 us, then a -40 dBm carrier at 20 us with the step held down only in its window | gain_db, power_mw | 30 s |
+| wakeup | en low at the operating point, en rising at 3 ns with a 50 ps edge through 1 kohm under a -40 dBm carrier, 53 ns; the final gain from AC at the en-high operating point of the same sample | wakeup_ns, gain_before_db, ic1_overshoot_pct, ic2_overshoot_pct | 143 s |
+| powerdown | supply ramp with en low; no figure unless iref is within 5% of the same reference started by `.ic` | idd_ua | 7 s |
+| supply | transient with 50 mV at 50 MHz on vcc for both stage-current ripples, then AC at eight phases of those currents, set by test currents at each Qref collector | s21_ripple_db, sideband_dbc | 46 s |
+| startup | the whole amplifier powered up from a supply ramp, against the same sample started by `.ic` | iref_ratio | 9 s |
+| bias_loop | AC current into each Qref collector, stage current over its DC value; a 2 ns kick there must ring down to 1% within 40 ns, or no figure | peaking_db | 9 s |
+
+A whole `signoff run` took about 3 minutes of wall time on 8 cores, and `make test` with the planted fault about 7 minutes.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| spice/urbix_stage1.spice, urbix_stage2.spice | the two RF stages |
+| spice/urbix_mirror.spice | the shared bias head and the beta-helper mirror |
+| spice/urbix_core.spice | the core: both stages, both mirrors, Cin, Cc, Cout, the enable inverter |
+| spice/urbix_ref.spice | the PTAT reference |
+| spice/urbix_lna.spice | the top level: pads, lumped inductors, ground return and supply path around the core |
+| spice/passives.spice | lumped inductor and pad models, Q = 15 at 28 GHz |
+| benches/ | the benches named above |
+| measure/ | measurement code for the benches' post commands, tested in tests/ |
+| scripts/ | `make tables`, `make size` and the results table |
+| tables/ | generated by `make tables` (scripts/tables.py) |
+| signoff/ | urbix.toml, the locked limits (urbix.limits.toml, a copy) and the open items (pending) |
+| tests/faults/ | planted faults, each a deliberate bug applied to a copy by signoff |
+| doc/design_review.rst | the design review's findings and how each is covered |
+| doc/notes/ | one note for each design failure met, with its cause and fix |

@@ -1,0 +1,55 @@
+# Measurement package
+
+The `measure` package turns the tables that a bench deck writes with ngspice into the figures that signoff judges. A bench names it as its post command, for example `post = "python3 -m measure.post sparams"`. signoff runs that command from the project root with `SIGNOFF_DIR` set to the run folder. It prints one `name = number` line for each figure. When an input is missing or malformed it prints no figure at all, names the file and the fault on stderr, and exits with status 1.
+
+The numerics use NumPy only. The tests run with `python3 -m pytest -q tests` from the project root.
+
+## Writing a deck for it
+
+Every table is written by `wrdata` after these two settings, so that the first line holds the names and all vectors share one scale column:
+
+```
+set wr_singlescale
+set wr_vecnames
+```
+
+A complex vector takes two columns of the same name (real, imaginary). A noise deck also needs `set sqrnoise`, because ngspice otherwise writes noise densities in V/sqrt(Hz). The reader refuses values that only make sense in those units. Parameter files hold `name = value` lines and can be written from the control section:
+
+```
+echo "amplitude = 6.32e-3" > wakeup.par
+echo "frequency = 28e9" >> wakeup.par
+echo "edge = 5.025e-9" >> wakeup.par
+```
+
+Values may carry SPICE scale factors (28g, 6.32m). Lines starting with `#` or `*` are skipped.
+
+## Benches
+
+| Bench | Files in the run folder | Figures |
+|---|---|---|
+| sparams | `port1.txt` and `port2.txt`: scale `frequency`, complex `v(p1)` and `v(p2)`, the DUT's port voltages with port 1 driven (run 1) and with port 2 driven (run 2). The driven port has an EMF of 1 V (`ac 1`) behind 50 ohm and the other port is loaded by 50 ohm. The sweep must reach from 1 to 60 GHz and both runs must share it. | `s21_min_db`, `s11_max_db`, `s22_max_db` over 26.5 to 29.5 GHz, `s21_28g_db`, `k_min` and `delta_max` over 1 to 60 GHz |
+| noise | `noise.txt`: scale `frequency`, `inoise_spectrum` in V^2/Hz referred to a 1 V EMF behind a noiseless 50 ohm resistor (`noisy=0`), covering 26.5 to 29.5 GHz | `nf_28g_db`, `nf_min_band_db`, `nf_max_band_db` |
+| wakeup | `wakeup.txt`: scale `time`, `v(rfout)` and `v(en)`. `final.txt`: scale `frequency`, complex `v(rfout)` from AC at the en-high operating point with a 1 V EMF behind 50 ohm. `wakeup.par`: `amplitude` (carrier EMF, V), `frequency` (Hz) and `edge` (midpoint of the en edge, s). | `wakeup_ns`, `gain_before_db`, `gain_final_db`, `gain_end_db`, `overshoot_db`; with the stage currents `ic1` and `ic2` in `wakeup.txt`, also `ic1_overshoot_pct` and `ic2_overshoot_pct` |
+| function | `function.txt`: scale `time`, `v(rfout)`, and optionally the stage currents `ic1` and `ic2`. `function.par`: `amplitude` (carrier EMF, V), `frequency` (Hz) and `start` (s), and with the currents `settled` (s, a time before the carrier). | `gain_db`; with the currents, `powerup_us` |
+
+## How the figures are taken
+
+S-parameters come from the port voltages as S11 = 2 V1/E - 1 and S21 = 2 V2/E in run 1, and S22 and S12 likewise in run 2. Band edges are inclusive. A figure at 28 GHz is interpolated linearly in dB between sweep points. The noise figure is 10 log10(1 + inoise/(4 k T0 Rs)) with T0 = 290 K and Rs = 50 ohm.
+
+Transient gains are transducer gains into 50 ohm, 20 log10(2 A_out / amplitude). We resample the record at 64 points per carrier period by cubic interpolation, because linear interpolation shrinks the carrier measurably at ngspice's usual steps. The function bench's gain comes from the largest whole number of carrier periods between `start` and the end of the record.
+
+For the wake-up time the record is demodulated at the carrier and averaged over a sliding window of one period. The final gain is |2 v(rfout)| from `final.txt` at the carrier frequency. `wakeup_ns` runs from `edge` to the start of the last stretch in which the gain stays within 1 dB of the final gain. That stretch must reach the end of the record and last at least 10 ns. The run fails in these cases:
+
+- the gain never comes within 1 dB of the final gain, or is outside the window when the record ends,
+- the greatest gain of any window that ends before the edge (`gain_before_db`) is less than 20 dB below the final gain,
+- `v(en)` does not rise exactly once, or its midpoint crossing lies more than 0.5 ns from `edge`.
+
+`overshoot_db` is the greatest gain after the edge less the final gain, and `gain_end_db` is the gain of the last window. A stage current's overshoot is the peak of its one-period running mean after the edge over its mean in the last 3 ns, so the carrier's own swing drops out.
+
+`powerup_us` is the later of the two times after which each stage current stays within 1% of its value at `settled`.
+
+ngspice repeats a time point at some breakpoints, so in a transient table a repeated time keeps its last row. A time that runs backwards, or a repeated frequency, fails.
+
+## Other tools
+
+`measure.sideband` gives the sideband level of a modulated carrier from a waveform (a DFT over whole periods of both carrier and modulation), the sideband level and S21 ripple from S21 at the two extremes of a slow gain modulation, and the amplitude and mean of a tone in a bias current. `measure.worst` picks the least or greatest value over a band and over mismatch samples, with its frequency and sample index. `measure.sideband.periodic_gain` gives the sideband level and S21 ripple from S21 at equally spaced phases of one modulation period, which is what the supply bench (benches/supply.py) uses.
