@@ -12,6 +12,7 @@ from measure import MeasureError
 from measure.sideband import periodic_gain
 from measure.spice import read_wrdata
 from measure.waveform import tone
+from scripts.kit import KitError, run_ngspice
 
 TONE_HZ = 50e6
 TONE_V = 0.05
@@ -49,24 +50,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def spiceinit(folder):
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    names = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-    lines = ["set num_threads=1", "set numdgt=12"] + [f"osdi {osdi / name}" for name in names]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run(folder, name, deck):
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=1800)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "error" in log.lower():
-        raise BenchError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
-    return log
-
-
 def printed(log, name):
     values = []
     for line in log.splitlines():
@@ -89,7 +72,7 @@ wrdata ripple.txt ic1 ic2
 .endc
 .end
 """
-    run(folder, "ripple", deck)
+    run_ngspice(deck, folder, "ripple")
     table = read_wrdata(folder / "ripple.txt", scale="time", names=("ic1", "ic2"))
     return [tone(table.scale, table[name], TONE_HZ, start=SETTLE) for name in ("ic1", "ic2")]
 
@@ -103,7 +86,7 @@ def operating_points(folder, circuit, points, name):
                      "let s21_re = real(2*v(p2))\nlet s21_im = imag(2*v(p2))\nprint s21_re s21_im")
     deck = f"Urbix supply tone: S21 at the ripple's currents\n{circuit}\n.control\n" + "\n\n".join(steps) + \
         "\n.endc\n.end\n"
-    log = run(folder, name, deck)
+    log = run_ngspice(deck, folder, name)
     currents = np.array([printed(log, "ic1"), printed(log, "ic2")]).T
     s21 = np.array(printed(log, "s21_re")) + 1j * np.array(printed(log, "s21_im"))
     if currents.shape != (len(points), 2) or len(s21) != len(points):
@@ -114,7 +97,6 @@ def operating_points(folder, circuit, points, name):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    spiceinit(folder)
     circuit = CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                              root=Path.cwd(), vdd=vdd, tone_v=TONE_V, tone_hz=TONE_HZ)
 
@@ -157,6 +139,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, MeasureError, KeyError, np.linalg.LinAlgError, subprocess.TimeoutExpired) as error:
+    except (BenchError, KitError, MeasureError, KeyError, np.linalg.LinAlgError, subprocess.TimeoutExpired) as error:
         print(f"supply: {error}", file=sys.stderr)
         sys.exit(1)

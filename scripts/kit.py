@@ -60,19 +60,20 @@ def spiceinit():
     base = models_dir()
     names = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
     lines = [f"osdi {base / 'osdi' / name}" for name in names]
-    return "set num_threads=1\n" + "\n".join(lines) + "\n"
+    return "set num_threads=1\nset numdgt=12\n" + "\n".join(lines) + "\n"
 
 
 def run_ngspice(deck, folder, name):
-    """Run one deck in its own folder and return its standard output."""
+    """Run one deck in its own folder and return what ngspice printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True, timeout=1800)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stderr.lower():
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                            timeout=1800)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or "error" in log.lower():
         raise KitError(f"ngspice failed on {path}: see {folder / (name + '.log')}")
-    return result.stdout
+    return log

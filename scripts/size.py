@@ -17,6 +17,7 @@ SOURCE_OHM = 50.0
 STAGE1_BUDGET_MA = 4.2
 STAGE2_BUDGET_MA = 4.0
 STAGE2_DENSITY_MA = 0.5
+EMITTER_UM = 0.9
 
 
 def read_table(name):
@@ -61,7 +62,8 @@ def stage1(rows):
         cells = round(ropt / SOURCE_OHM)
         density = STAGE1_BUDGET_MA / cells
         print(f"current budget {STAGE1_BUDGET_MA} mA binds: J = {density:.3f} mA a cell, "
-              f"N1 = {cells} cells, Ropt = {interpolate(rows, 'ropt_ohm', density) / cells:.1f} ohm")
+              f"N1 = {cells} cells ({cells * EMITTER_UM:.1f} um of emitter), "
+              f"Ropt = {interpolate(rows, 'ropt_ohm', density) / cells:.1f} ohm")
     ft = interpolate(rows, "ft_ghz", density) * 1e9
     rb = interpolate(rows, "rin_ohm", density) / cells
     cpi = interpolate(rows, "cin_ff", density) * cells * 1e-15

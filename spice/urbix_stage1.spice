@@ -2,7 +2,7 @@
 
 .subckt urbix_stage1 in1 b1 e1 o1 bias vcc gnd
 
-* input units, 18 cells at 0.23 mA: Ropt 955/18 = 53 ohm from make size
+* input units, 18 cells at 0.23 mA: Ropt near 49 ohm (make size)
 XQ1_1 c1 b1 e1 gnd npn13G2 Nx=1
 XQ1_2 c1 b1 e1 gnd npn13G2 Nx=1
 XQ1_3 c1 b1 e1 gnd npn13G2 Nx=1

@@ -65,3 +65,18 @@ def figures(stdout):
         name, value = line.split(" = ")
         values[name] = float(value)
     return values
+
+
+# hand-written broken tables in tests/cases/bad, with a word of the error each must raise
+BAD_TABLES = [
+    ("empty.txt", "empty"),
+    ("header_only.txt", "empty sweep"),
+    ("garbled.txt", "not a number"),
+    ("truncated.txt", "truncated"),
+    ("short_row.txt", "truncated"),
+    ("nan.txt", "nan"),
+    ("inf.txt", "inf"),
+    ("no_names.txt", "wr_vecnames"),
+    ("two_scales.txt", "wr_singlescale"),
+    ("not_increasing.txt", "not strictly increasing"),
+]

@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from helpers import CASES, closed_form, figures, run_post, write_params, write_wrdata
+from helpers import BAD_TABLES, CASES, closed_form, figures, run_post, write_params, write_wrdata
 
 CARRIER = 28e9
 EDGE = 5e-9
@@ -97,22 +97,7 @@ def test_noise_on_the_pad_cases(tmp_path, loss_db, name):
         assert value == pytest.approx(loss_db, abs=1e-4)
 
 
-@pytest.mark.parametrize(
-    "name, message",
-    [
-        ("empty.txt", "empty"),
-        ("header_only.txt", "empty sweep"),
-        ("garbled.txt", "not a number"),
-        ("truncated.txt", "truncated"),
-        ("short_row.txt", "truncated"),
-        ("nan.txt", "nan"),
-        ("inf.txt", "inf"),
-        ("no_names.txt", "wr_vecnames"),
-        ("two_scales.txt", "wr_singlescale"),
-        ("not_increasing.txt", "not strictly increasing"),
-        ("wrong_name.txt", "no vector 'inoise_spectrum'"),
-    ],
-)
+@pytest.mark.parametrize("name, message", BAD_TABLES + [("wrong_name.txt", "no vector 'inoise_spectrum'")])
 def test_noise_bad_files(tmp_path, name, message):
     shutil.copy(CASES / "bad" / name, tmp_path / "noise.txt")
     assert_failed(run_post("noise", tmp_path), message)

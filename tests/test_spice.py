@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from helpers import CASES, write_wrdata
+from helpers import BAD_TABLES, CASES, write_wrdata
 from measure import MeasureError
 from measure.spice import read_params, read_wrdata, spice_number
 
@@ -29,21 +29,7 @@ def test_real_vector_and_any_case(tmp_path):
     assert "v(en)" in table and "v(x)" not in table
 
 
-@pytest.mark.parametrize(
-    "name, message",
-    [
-        ("empty.txt", "empty"),
-        ("header_only.txt", "empty sweep"),
-        ("garbled.txt", "not a number"),
-        ("truncated.txt", "truncated"),
-        ("short_row.txt", "truncated"),
-        ("nan.txt", "nan"),
-        ("inf.txt", "inf"),
-        ("no_names.txt", "wr_vecnames"),
-        ("two_scales.txt", "wr_singlescale"),
-        ("not_increasing.txt", "not strictly increasing"),
-    ],
-)
+@pytest.mark.parametrize("name, message", BAD_TABLES)
 def test_bad_tables_fail(name, message):
     with pytest.raises(MeasureError, match=message):
         read_wrdata(BAD / name)

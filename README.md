@@ -23,6 +23,7 @@ Every figure below is from `signoff run signoff/urbix.toml` on the schematic net
 |---|---|---|---|---|
 | Gain at 28 GHz after a supply ramp (function.gain_db) | dB | 24.22 | 22.52 | 25.91 |
 | Power, amplifying (function.power_mw) | mW | 14.82 | 9.87 | 20.90 |
+| Bias settled to 1% after a 1 us supply ramp (function.powerup_us) | us | 10.5 | 6.7 | 11.3 |
 | S21, least in 26.5 to 29.5 GHz (sparams.s21_min_db) | dB | 23.78 | 21.96 | 25.57 |
 | S21 at 28 GHz (sparams.s21_28g_db) | dB | 24.28 | 22.59 | 25.96 |
 | S11, greatest in band (sparams.s11_max_db) | dB | -18.9 | -16.0 | -18.3 |
@@ -76,7 +77,7 @@ Each bench is a plain ngspice deck in benches/, except `supply`, which is a Pyth
 | startup | the whole amplifier powered up from a supply ramp, against the same sample started by `.ic` | iref_ratio | 9 s |
 | bias_loop | AC current into each Qref collector, stage current over its DC value; a 2 ns kick there must ring down to 1% within 40 ns, or no figure | peaking_db | 9 s |
 
-A whole `signoff run` took about 3 minutes of wall time on 8 cores, and `make test` with the planted fault about 7 minutes.
+`.ci/run` on a clean clone, with the measurement tests, the whole `signoff run` and the planted fault, took 3.5 minutes of wall time and 17 minutes of CPU on 8 cores.
 
 ## Files
 
