@@ -44,7 +44,6 @@ XQ2 c2 b2x 0 0 npn13G2 Nx=1
 
 .control
 set sqrnoise
-set numdgt=12
 """]
     body = []
     for vbe in VBE_STEPS:
