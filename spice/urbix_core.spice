@@ -16,7 +16,7 @@ XCout o2 rfout cap_cmim w=11.5u l=11.5u
 * bias: shared head, one mirror for each stage
 Xh vcc vf iref gnd urbix_mirror_head
 Xm1 vf iref en enb vb1 gnd urbix_mirror
-Xm2 vf iref en enb vb2 gnd urbix_mirror nref=1044 npu=300 nfol=200 cx=6.6p rcw=4u rcl=0.5u ck=117f
+Xm2 vf iref en enb vb2 gnd urbix_mirror nref=833 npu=300 nfol=200 cx=6.6p rcw=4u rcl=0.5u ck=117f
 + ndum=94 qdl=160u
 
 * enable inverter
@@ -24,7 +24,7 @@ XMinvp enb en vcc vcc sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=13.36u
 XMinvn enb en gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * supply decoupling for the RF return through the loads
-XCdec vcc gnd cap_cmim w=80u l=80u
+XCdec vcc gnd cap_cmim w=56.6u l=56.6u m=2
 
 * wire loads
 XWrfin rfin gnd cparasitic c=20f

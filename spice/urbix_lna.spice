@@ -11,10 +11,10 @@ Xpadout rfout gnd pad_rf c=30f
 * matching and load inductors, Q = 15
 Xlb in1 b1 ind_q15 l=0.4n
 Xle e1 gndc ind_q15 l=100p
-Xld1 o1 vccc ind_q15 l=0.35n
+Xld1 o1 vccc ind_q15 l=0.25n
 Xlch2 vb2 b2 ind_q15 l=0.5n
 Xle2 e2 gndc ind_q15 l=20p
-Xld2 o2 vccc ind_q15 l=0.35n
+Xld2 o2 vccc ind_q15 l=0.28n
 
 * Ground return: four bumps in parallel. Despoisse's thesis (chapter 3, section II.1.c) traces
 * an oscillation to a ground path that the simulation had shorted, so it is never left out.

@@ -22,7 +22,8 @@ XQ1_16 c1 b1 e1 gnd npn13G2 Nx=1
 XQ1_17 c1 b1 e1 gnd npn13G2 Nx=1
 XQ1_18 c1 b1 e1 gnd npn13G2 Nx=1
 
-* cascode, half the cells to halve its capacitance on o1
+* cascode, a cell for each input cell: with half as many its base resistance
+* gave 28% of the noise at slow and 85 C (3.89 dB against 3.56 dB)
 XQ2_1 o1 cb1 c1 gnd npn13G2 Nx=1
 XQ2_2 o1 cb1 c1 gnd npn13G2 Nx=1
 XQ2_3 o1 cb1 c1 gnd npn13G2 Nx=1
@@ -32,16 +33,25 @@ XQ2_6 o1 cb1 c1 gnd npn13G2 Nx=1
 XQ2_7 o1 cb1 c1 gnd npn13G2 Nx=1
 XQ2_8 o1 cb1 c1 gnd npn13G2 Nx=1
 XQ2_9 o1 cb1 c1 gnd npn13G2 Nx=1
+XQ2_10 o1 cb1 c1 gnd npn13G2 Nx=1
+XQ2_11 o1 cb1 c1 gnd npn13G2 Nx=1
+XQ2_12 o1 cb1 c1 gnd npn13G2 Nx=1
+XQ2_13 o1 cb1 c1 gnd npn13G2 Nx=1
+XQ2_14 o1 cb1 c1 gnd npn13G2 Nx=1
+XQ2_15 o1 cb1 c1 gnd npn13G2 Nx=1
+XQ2_16 o1 cb1 c1 gnd npn13G2 Nx=1
+XQ2_17 o1 cb1 c1 gnd npn13G2 Nx=1
+XQ2_18 o1 cb1 c1 gnd npn13G2 Nx=1
 
 * base bias from the beta helper, on the 50 ohm side of Lb
-XRB bias in1 gnd rppd w=1u l=3.5u
+XRB bias in1 gnd rsil w=1u l=141u $ 1 kohm at 27 C
 
 * cascode base: 1 kohm and 9.6 pF, a pole near 17 MHz
-XRcas vcc cb1 gnd rppd w=1u l=3.6u
-XCcas cb1 gnd cap_cmim w=80u l=80u
+XRcas vcc cb1 gnd rsil w=1u l=141u
+XCcas cb1 gnd cap_cmim w=56.6u l=56.6u m=2
 
 * 147 ohm across Ld1 (62 ohm at 28 GHz): loaded Q near 2.4
-XRd1 o1 vcc gnd rppd w=4u l=2u
+XRd1 o1 vcc gnd rsil w=2u l=41.4u
 
 * wire loads
 XWb1 b1 gnd cparasitic c=15f

@@ -2,7 +2,7 @@
 
 .subckt urbix_stage2 b2 e2 o2 vcc gnd
 
-* gain units, 8 cells at 0.5 mA for fT near 240 GHz
+* gain units, 8 cells at 0.375 mA (3 mA in all, for the power margin under mismatch)
 XQ3_1 c2 b2 e2 gnd npn13G2 Nx=1
 XQ3_2 c2 b2 e2 gnd npn13G2 Nx=1
 XQ3_3 c2 b2 e2 gnd npn13G2 Nx=1
@@ -19,11 +19,11 @@ XQ4_3 o2 cb2 c2 gnd npn13G2 Nx=1
 XQ4_4 o2 cb2 c2 gnd npn13G2 Nx=1
 
 * cascode base: 1 kohm and 9.6 pF
-XRcas vcc cb2 gnd rppd w=1u l=3.6u
-XCcas cb2 gnd cap_cmim w=80u l=80u
+XRcas vcc cb2 gnd rsil w=1u l=141u
+XCcas cb2 gnd cap_cmim w=56.6u l=56.6u m=2
 
 * 147 ohm across Ld2: loaded Q near 2.4, output match by Cout
-XRd2 o2 vcc gnd rppd w=4u l=2u
+XRd2 o2 vcc gnd rsil w=2u l=41.4u
 
 * wire loads
 XWb2 b2 gnd cparasitic c=15f
