@@ -8,12 +8,14 @@
 Xpadin rfin gnd pad_rf c=30f
 Xpadout rfout gnd pad_rf c=30f
 
-* matching and load inductors, Q = 15
+* matching and load inductors, Q = 15. Le2 degenerates stage 2 down to about 20 dB
+* of gain at tt, which puts the input P1dB near -20 dBm because stage 2's 3 mA limits the
+* output swing.
 Xlb in1 b1 ind_q15 l=0.4n
 Xle e1 gndc ind_q15 l=100p
 Xld1 o1 vccc ind_q15 l=0.25n
 Xlch2 vb2 b2 ind_q15 l=0.5n
-Xle2 e2 gndc ind_q15 l=20p
+Xle2 e2 gndc ind_q15 l=65p
 Xld2 o2 vccc ind_q15 l=0.28n
 
 * Ground return: four bumps in parallel. Despoisse's thesis (chapter 3, section II.1.c) traces

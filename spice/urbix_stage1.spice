@@ -50,8 +50,9 @@ XRB bias in1 gnd rsil w=1u l=141u $ 1 kohm at 27 C
 XRcas vcc cb1 gnd rsil w=1u l=141u
 XCcas cb1 gnd cap_cmim w=56.6u l=56.6u m=2
 
-* 147 ohm across Ld1 (62 ohm at 28 GHz): loaded Q near 2.4
-XRd1 o1 vcc gnd rsil w=2u l=41.4u
+* 200 ohm across Ld1 at 27 C (loaded Q near 4). With 147 ohm its noise was a tenth
+* of the total at slow and 85 C, and stage 2 now gives up gain for linearity
+XRd1 o1 vcc gnd rsil w=2u l=56.5u
 
 * wire loads
 XWb1 b1 gnd cparasitic c=15f

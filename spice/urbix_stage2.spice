@@ -22,7 +22,7 @@ XQ4_4 o2 cb2 c2 gnd npn13G2 Nx=1
 XRcas vcc cb2 gnd rsil w=1u l=141u
 XCcas cb2 gnd cap_cmim w=56.6u l=56.6u m=2
 
-* 147 ohm across Ld2: loaded Q near 2.4, output match by Cout
+* 147 ohm across Ld2 at 27 C, output match by Cout
 XRd2 o2 vcc gnd rsil w=2u l=41.4u
 
 * wire loads
