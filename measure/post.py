@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .base import MeasureError, db
+from .compression import input_p1db
 from .envelope import wake_up
 from .noise import noise_figure_db
 from .sparams import from_port_voltages, rollett
@@ -165,7 +166,31 @@ def function(folder):
     return figures
 
 
-BENCHES = {"sparams": sparams, "noise": noise, "wakeup": wakeup, "function": function}
+def p1db(folder):
+    par = folder / "p1db.par"
+    params = read_params(par, ["frequency"])
+    _positive(par, params, "frequency")
+    points = sorted((-int(name[4:]), value) for name, value in params.items()
+                    if name.startswith("emf_") and name[4:].isdigit())
+    if not points:
+        raise MeasureError(f"{par}: no emf_N lines")
+
+    power, gain = [], []
+    for pin, emf in points:
+        if emf <= 0:
+            raise MeasureError(f"{par}: the EMF at {pin} dBm must be positive, not {emf:g}")
+        record = read_wrdata(folder / f"p1db_{-pin}.txt", "time", ["v(rfout)"])
+        carrier = tone(record.scale, _real(record, "v(rfout)"), params["frequency"])
+        power.append(pin)
+        gain.append(float(db(2 * carrier.amplitude / emf)))
+
+    figures = [("ip1db_dbm", input_p1db(power, gain)), ("gain_small_db", gain[0])]
+    if -20 in power:
+        figures.append(("compression_20dbm_db", gain[0] - gain[power.index(-20)]))
+    return figures
+
+
+BENCHES = {"sparams": sparams, "noise": noise, "wakeup": wakeup, "function": function, "p1db": p1db}
 
 
 def run_folder():
