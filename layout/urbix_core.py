@@ -38,6 +38,7 @@ EMITTER_Y = -0.0075
 
 # horizontal bands above the rows
 B_STRAP = (0.0, 4.2)
+E_FROM = 5.6
 E_TOP = Y_IN + 1.2
 O_STRAP = (Y_CAS + 1.2, Y_CAS + 5.0)
 VCC_BUS = (24.2, 29.0)
@@ -146,9 +147,12 @@ def stage(d, x0, kinds, cascodes, nets, b_from, rises, ground_side, qref):
         d.via("Metal1", "Metal2", x, Y_IN + 2.4, vn=(3, 2))
     d.box("Metal1", inputs[0] - 0.6, Y_IN + 2.0, inputs[-1] + 0.6, Y_IN + 2.8)
 
-    # base and emitter straps
+    # base and emitter straps; the emitter plate reaches the edge only below the Qref pair,
+    # because a plate over the whole base strap put 18 fF between b1 and e1
+    mid = sum(refs) / 2
     d.box("TopMetal1", b_from, B_STRAP[0], inputs[-1] + 1.5, B_STRAP[1])
-    d.box("TopMetal2", inputs[0] - 1.5, 0.0, inputs[-1] + 1.5, E_TOP)
+    d.box("TopMetal2", inputs[0] - 1.5, E_FROM, inputs[-1] + 1.5, E_TOP)
+    d.box("TopMetal2", mid - 5.0, 0.0, mid + 5.0, E_FROM)
 
     # cascode cells and their base bar
     bar = (x0 - 1.5, cas[-1] + 1.0)
@@ -175,10 +179,10 @@ def stage(d, x0, kinds, cascodes, nets, b_from, rises, ground_side, qref):
     tap_length = (Y_CAS + 3.7) - (Y_IN - 3.3)
     for x, tap_x in ((xs[0], xs[0] - 4.78), (xs[-1], xs[-1] + 3.78)):
         d.tap(tap_x, Y_IN - 3.3, 1.0, round(tap_length, 2))
-        mid = tap_x + 0.5
+        centre = tap_x + 0.5
         for y in (Y_IN, Y_CAS):
-            d.via("Metal1", "Metal5", mid, y)
-        d.box("Metal5", mid - 1.0, Y_IN - 1.0, mid + 1.0, SHEET_Y + 0.5)
+            d.via("Metal1", "Metal5", centre, y)
+        d.box("Metal5", centre - 1.0, Y_IN - 1.0, centre + 1.0, SHEET_Y + 0.5)
     for x in dummies:
         d.box("Metal1", x - 0.975, Y_IN + BASE[1], x + 0.975, Y_IN + COLLECTOR[3])
         tap_mid = x - 4.28 if x == xs[0] else x + 4.28
@@ -186,7 +190,6 @@ def stage(d, x0, kinds, cascodes, nets, b_from, rises, ground_side, qref):
 
     # Qref pair: collector and base up to the mirror, emitters to gnd
     left, right_ref = refs
-    mid = (left + right_ref) / 2
     d.box("Metal1", left + COLLECTOR[0], Y_IN + COLLECTOR[1], right_ref + COLLECTOR[2], Y_IN + COLLECTOR[3])
     d.box("Metal1", left + BASE[0], Y_IN + BASE[1], right_ref + BASE[2], Y_IN + BASE[3])
     d.via("Metal1", "Metal2", mid - 1.5, Y_IN + 1.13, vn=(1, 1))
