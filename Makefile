@@ -1,5 +1,6 @@
 # Urbix make targets
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -20,7 +21,7 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 		result=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
@@ -34,7 +35,14 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-layout extract model datasheet:
+# first cut: the mirrors and the head are not drawn yet
+layout:
+	$(LAYOUT_PYTHON) layout/urbix_core.py --cell urbix_core --gds build/gds/urbix_core.gds
+
+extract: layout
+	signoff extract signoff/urbix_core.toml urbix_core
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:
