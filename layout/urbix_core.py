@@ -124,7 +124,7 @@ def tv2_fill(d, x1, y1, x2, y2):
                   y1 + 0.95 + r * 1.96, 1.96, vt2=(1, 1))
 
 
-def stage(d, x0, kinds, cascodes, nets, b_from, rises, ground_side, qref):
+def stage(d, x0, kinds, cascodes, b_from, o_drop, rises, qref):
     """One cascode stage: input row, cascode row, straps; returns x of its parts."""
     xs = [x0 + i * PITCH for i in range(len(kinds))]
     inputs = [x for x, k in zip(xs, kinds) if k == "Q"]
@@ -155,7 +155,7 @@ def stage(d, x0, kinds, cascodes, nets, b_from, rises, ground_side, qref):
     d.box("TopMetal2", mid - 5.0, 0.0, mid + 5.0, E_FROM)
 
     # cascode cells and their base bar
-    bar = (x0 - 1.5, cas[-1] + 1.0)
+    bar = (x0 - 1.5, cas[-1] + PITCH / 2 + 0.5)
     d.box("Metal1", bar[0], Y_CAS - 2.0, bar[1], Y_CAS - 1.02)
     for name in ("Metal3", "Metal4"):
         d.box(name, bar[0], Y_CAS - 3.2, bar[1], Y_CAS - 1.0)
@@ -172,8 +172,8 @@ def stage(d, x0, kinds, cascodes, nets, b_from, rises, ground_side, qref):
         d.box("TopMetal1", x - 1.5, Y_CAS - 3.2, x + 1.5, RISE_TOP)
 
     # cascode collectors
-    right = nets["o_drop"]
-    d.box("TopMetal2", cas[0] - 1.0, O_STRAP[0], right[1], O_STRAP[1])
+    d.box("TopMetal2", cas[0] - 1.0, O_STRAP[0], o_drop[1], O_STRAP[1])
+    d.box("TopMetal2", o_drop[0], 0.0, o_drop[1], O_STRAP[1])
 
     # substrate ties at both ends, dummies shorted onto them
     tap_length = (Y_CAS + 3.7) - (Y_IN - 3.3)
@@ -201,8 +201,7 @@ def stage(d, x0, kinds, cascodes, nets, b_from, rises, ground_side, qref):
     for x in refs:
         d.via("Metal2", "Metal5", x, Y_IN + EMITTER_Y)
     d.box("Metal5", left - 1.0, Y_IN - 0.8, right_ref + 1.0, Y_IN + 0.8)
-    near, far = sorted((mid + ground_side * 2.5, mid + ground_side * 7.5))
-    d.box("Metal5", near, Y_IN - 0.8, far, SHEET_Y + 0.5)
+    d.box("Metal5", mid + 2.5, Y_IN - 0.8, mid + 7.5, SHEET_Y + 0.5)
 
     return {"first": xs[0], "last": xs[-1], "mid": mid, "inputs": inputs}
 
@@ -328,27 +327,24 @@ def draw(name):
     # stage 1: 18 input cells, Qref pair of mirror 1 in the middle, 18 cascodes
     x1 = 46.0
     kinds1 = "D" + "Q" * 9 + "RR" + "Q" * 9 + "D"
-    o1 = (203.0, 208.0)
+    o1 = (193.0, 198.0)
     s1 = stage(d, x1, kinds1, list(range(1, 10)) + list(range(12, 21)),
-               {"o_drop": o1}, 36.0, [x1, x1 + 10.5 * PITCH - 6.0], 1, "xm1")
-    d.box("TopMetal2", o1[0], 0.0, o1[1], O_STRAP[1])
+               36.0, o1, [x1, x1 + 10.5 * PITCH - 6.0], "xm1")
     d.label("b1", "TopMetal1", 37.5, 0.5)
     d.label("e1", "TopMetal2", s1["mid"], 0.5)
     d.label("o1", "TopMetal2", (o1[0] + o1[1]) / 2, 0.5)
 
     # Cc and b2, vb2 on its way up to the mirror region
-    coupling_cap(d, 210.5, o1[0])
-    d.label("b2", "TopMetal1", 216.0, 0.5)
-    d.box("Metal3", 226.0, 0.0, 228.0, MIRROR_Y + 1.0)
-    d.label("vb2", "Metal3", 227.0, 0.5)
+    coupling_cap(d, 220.0, o1[0])
+    d.label("b2", "TopMetal1", 226.0, 0.5)
+    d.box("Metal3", 210.0, 0.0, 212.0, MIRROR_Y + 1.0)
+    d.label("vb2", "Metal3", 211.0, 0.5)
 
     # stage 2: 8 input cells, Qref pair of mirror 2, 4 cascodes
     x2 = 240.0
     kinds2 = "D" + "Q" * 4 + "RR" + "Q" * 4 + "D"
-    o2 = (326.0, 331.0)
-    s2 = stage(d, x2, kinds2, [2, 3, 8, 9], {"o_drop": o2}, 209.9,
-               [x2, x2 + 5.5 * PITCH + 3.5], -1, "xm2")
-    d.box("TopMetal2", o2[0], 0.0, o2[1], O_STRAP[1])
+    o2 = (314.5, 319.5)
+    s2 = stage(d, x2, kinds2, [1, 2, 9, 10], 219.4, o2, [x2, x2 + 5.5 * PITCH - 8.0], "xm2")
     d.label("e2", "TopMetal2", s2["mid"], 0.5)
     d.label("o2", "TopMetal2", (o2[0] + o2[1]) / 2, 0.5)
 
@@ -370,14 +366,17 @@ def draw(name):
     return d
 
 
-def snapshot(gds, png, cell):
+def snapshot(gds, png):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(os.path.join(TECH, "tech", "sg13g2.lyp"))
+    for layer in view.each_layer():
+        if layer.source_layer == 63:
+            layer.visible = False
     view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 900, 880)
+    view.zoom_box(db.DBox(-2.0, -3.0, CORE_W + 2.0, MIRROR_Y + 22.0))
+    view.save_image(png, 1600, 520)
 
 
 def main():
@@ -390,7 +389,7 @@ def main():
     os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
     d.layout.write(args.gds)
     if args.png:
-        snapshot(args.gds, args.png, args.cell)
+        snapshot(args.gds, args.png)
 
 
 if __name__ == "__main__":
