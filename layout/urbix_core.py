@@ -49,6 +49,7 @@ CAP = 56.6
 CAP_GAP = 2.0
 SHEET_TOP = CAP_Y + CAP + 0.6
 RISE_TOP = 33.0
+BUS_FROM = 30.5
 
 
 class Drawing:
@@ -166,10 +167,13 @@ def stage(d, x0, kinds, cascodes, b_from, o_drop, rises, qref):
     for x in joints:
         d.via("Metal1", "Metal4", x, Y_CAS - 1.51)
 
-    # cascode base up to its capacitors
-    for x in rises:
+    # cascode base up to its capacitors, at most about 15 um along the bar from any cascode;
+    # a rise between two cascode cells is held to 1.64 um to keep TM1.b to their collector pads
+    for column in rises:
+        x = x0 + column * PITCH
+        half = 0.82 if any(abs(x - c) < PITCH for c in cas) else 1.5
         d.via("Metal4", "TopMetal1", x, Y_CAS - 2.1)
-        d.box("TopMetal1", x - 1.5, Y_CAS - 3.2, x + 1.5, RISE_TOP)
+        d.box("TopMetal1", x - half, Y_CAS - 3.2, x + half, RISE_TOP)
 
     # cascode collectors
     d.box("TopMetal2", cas[0] - 1.0, O_STRAP[0], o_drop[1], O_STRAP[1])
@@ -247,7 +251,7 @@ def resistors(d, cb1, cb2, o1, o2):
         d.box("Metal1", right[0] - 0.15, 20.6, drop + 4.65, right[1] + 1.0)
         d.via("Metal1", "TopMetal2", drop + 4.3, 21.1)
 
-    left, right = d.resistor(cb1 + 1.0, TRACK["cascode1"] - 0.5, 1, 141, horizontal=True)
+    left, right = d.resistor(cb1 + 0.75, TRACK["cascode1"] - 0.5, 1, 141, horizontal=True)
     end(left, 1, "TopMetal1", left[0] - 0.5)
     end(right, -1, "TopMetal2", right[0] + 0.6)
 
@@ -269,13 +273,15 @@ def cap_bank(d, order):
 
 
 def vcc_net(d, cap_xs, order, strap_x):
-    d.box("TopMetal2", 36.0, VCC_BUS[0], CORE_W, VCC_BUS[1])
+    d.box("TopMetal2", BUS_FROM, VCC_BUS[0], CORE_W, VCC_BUS[1])
     d.label("vcc", "TopMetal2", 200.0, 26.6)
     for x, name in zip(cap_xs, order):
         if name != "vcc":
             continue
         # two fingers, so that no TopMetal2 wider than 5 um runs 50 um along the collector strap (TM2.bR)
         for x1, x2 in ((x + 0.6, x + 25.6), (x + 31.0, x + CAP - 0.6)):
+            if x1 < BUS_FROM:
+                continue
             d.box("TopMetal2", x1, VCC_BUS[0], x2, CAP_Y + 5.0)
             tv2_fill(d, x1, CAP_Y + 0.6, x2, CAP_Y + 4.5)
     for x1, x2, top in strap_x:
@@ -329,7 +335,7 @@ def draw(name):
     kinds1 = "D" + "Q" * 9 + "RR" + "Q" * 9 + "D"
     o1 = (193.0, 198.0)
     s1 = stage(d, x1, kinds1, list(range(1, 10)) + list(range(12, 21)),
-               36.0, o1, [x1, x1 + 10.5 * PITCH - 6.0], "xm1")
+               36.0, o1, [2.5, 6.5, 10.5, 14.5, 17.5], "xm1")
     d.label("b1", "TopMetal1", 37.5, 0.5)
     d.label("e1", "TopMetal2", s1["mid"], 0.5)
     d.label("o1", "TopMetal2", (o1[0] + o1[1]) / 2, 0.5)
@@ -344,7 +350,7 @@ def draw(name):
     x2 = 240.0
     kinds2 = "D" + "Q" * 4 + "RR" + "Q" * 4 + "D"
     o2 = (314.5, 319.5)
-    s2 = stage(d, x2, kinds2, [1, 2, 9, 10], 219.4, o2, [x2, x2 + 5.5 * PITCH - 8.0], "xm2")
+    s2 = stage(d, x2, kinds2, [1, 2, 9, 10], 219.4, o2, [0, 8], "xm2")
     d.label("e2", "TopMetal2", s2["mid"], 0.5)
     d.label("o2", "TopMetal2", (o2[0] + o2[1]) / 2, 0.5)
 
@@ -354,13 +360,13 @@ def draw(name):
     d.label("rfout", "TopMetal1", 345.0, 0.5)
 
     # cascode-base and decoupling capacitors, loads and feeds, vcc
-    order = ["cb1", "cb1", "vcc", "cb2", "cb2", "vcc"]
+    order = ["vcc", "cb1", "cb1", "vcc", "cb2", "cb2"]
     cap_xs = cap_bank(d, order)
     d.label("gnd", "Metal5", 1.0, 60.0)
-    resistors(d, x1, x2, o1[0], o2[0])
-    vcc_net(d, cap_xs, order, [(156.0, 166.0, MIRROR_Y + 13.5), (327.0, 337.0, SHEET_TOP)])
+    resistors(d, x1 + 2.5 * PITCH, x2, o1[0], o2[0])
+    vcc_net(d, cap_xs, order, [(40.0, 50.0, SHEET_TOP), (190.0, 200.0, MIRROR_Y + 13.5)])
 
-    inverter(d, 158.0, MIRROR_Y + 1.0)
+    inverter(d, 192.0, MIRROR_Y + 1.0)
     d.box("Metal3", 0.0, 119.0, 2.0, 121.0)
     d.label("iref", "Metal3", 1.0, 120.0)
     return d
