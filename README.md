@@ -17,7 +17,7 @@ Stage 1 is an inductively emitter-degenerated npn13G2 cascode whose cell count a
 
 ## Results
 
-Every figure below is from `signoff run signoff/urbix.toml` on the schematic netlists (the core is not drawn yet, so nothing is extracted). The corners are tt (1.5 V, 27 C), slow (ss, 1.4 V, -40 C, passives and HBT at wcs) and fast (ff, 1.6 V, 85 C, bcs). The table is printed by `scripts/results.py` from that run's folders. Power is held to the specification at tt only.
+Every figure below is from `signoff run signoff/urbix.toml` on the schematic netlists (the core is drawn only in part, so nothing is extracted). The corners are tt (1.5 V, 27 C), slow (ss, 1.4 V, -40 C, passives and HBT at wcs) and fast (ff, 1.6 V, 85 C, bcs). The table is printed by `scripts/results.py` from that run's folders. Power is held to the specification at tt only.
 
 | Figure | Unit | tt | slow | fast |
 |---|---|---|---|---|
@@ -57,10 +57,12 @@ In 20 fixed-seed mismatch samples at tt the least in-band S21 was 22.93 dB, and 
 | `signoff sim signoff/urbix.toml BENCH --corner tt` | one bench at one corner while designing |
 | `make tables` | npn13G2 unit-cell tables (fT, gm, NFmin, Rn, Zopt) over current at each corner, into tables/ |
 | `make size` | stage-1 sizing from the tables, then the sparams bench at slow |
+| `make layout` | draws the core into build/gds/urbix_core.gds |
+| `make extract` | the core's extracted netlist, into build/extracted/urbix_core.spice (fails until the mirrors are drawn) |
 
 The project needs the `signoff` command, ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt. Only a run whose last line reads SIGNOFF PASS is signed off. While parts are missing the run ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which `make test` prints. `.ci/run` installs the Python packages and runs `make test`.
 
-`make layout`, `make extract`, `make model` and `make datasheet` are not built yet and exit with an error.
+`make model` and `make datasheet` are not built yet and exit with an error.
 
 ## Benches
 
@@ -79,6 +81,49 @@ Each bench is a plain ngspice deck in benches/, except `supply`, which is a Pyth
 
 `.ci/run` on a clean clone, with the measurement tests, the whole `signoff run` and the planted fault, took 3.5 minutes of wall time and 17 minutes of CPU on 8 cores.
 
+## Layout
+
+The core is drawn by layout/urbix_core.py, a KLayout script run with the klayout Python module. It copies the kit's fixed npn13G2 cell, places the SG13_dev PCells (rsil, cmim, nmos, pmos, ptap1, ntap1 and via_stack) and draws every wire itself, with no router. Each block has its own function (`input_block`, `stage`, `coupling_cap`, `resistors`, `cap_bank`, `vcc_net` and `inverter`), called in turn by `draw`. The mirrors and the head are not drawn yet. They will get a function of their own that draws above y = 91 um and meets the nets listed below.
+
+![The drawn part of urbix_core, the lower 113 um](doc/urbix_core.png)
+
+The core is 351 by 341 um (0.1197 mm2). The RF path runs along the lower edge from left to right: rfin over Cin, in1, the stage-1 rows, the o1 drop, vb2, Cc, the stage-2 rows, the o2 drop, and Cout with rfout. Each input row lies 9.6 um from the edge with its cascode row 7.6 um behind it, and the cells sit at a pitch of 7.1 um. Stage 1's input row holds a dummy, nine input cells, the two Qref cells of mirror 1, nine input cells and a dummy, with a cascode above every input cell. Stage 2's holds a dummy, four input cells, mirror 2's Qref pair, four input cells and a dummy, with cascodes above its two outer pairs. The dummies are shorted to gnd, and LVS drops them.
+
+Below each input row the base strap (TopMetal1, 4.2 um) runs along the edge, and each base reaches it through its own via stack. The emitter plate (TopMetal2, 5.2 um) covers the row and reaches the edge in one 10 um finger below the Qref pair. The collector strap (TopMetal2, 3.8 um) runs above each cascode row to a 5 um drop at the stage's right end. Behind the rows, the load resistors and cascode-base feeds lie on three tracks under the vcc bus (TopMetal2), and behind those is one row of six 56.6 um cmims on a gnd Metal5 sheet. From the left they are a decoupling cmim over Cin, stage 1's two cascode-base cmims, the second decoupling cmim over the o1 drop and Cc, and stage 2's two. Each cascode base reaches its cmims through TopMetal1 rises about 17 um long, and no cascode is more than 18 um along its base bar from a rise. Every ground is the one gnd net, tied to the substrate by ptap columns at both ends of each stage and by the inverter's tap. The region above y = 91 um (351 by 250 um) is left for the head and the two mirrors, with the enable inverter at its lower edge.
+
+| Port | Metal | Place |
+|---|---|---|
+| rfin | TopMetal2 | lower edge, x 2 to 28 um, over Cin |
+| in1 | TopMetal1 | lower edge, x 30 to 34 um |
+| b1 | TopMetal1 | lower edge, x 36 to 40 um, the left end of the base strap |
+| e1 | TopMetal2 | lower edge, x 116 to 126 um |
+| o1 | TopMetal2 | lower edge, x 193 to 198 um |
+| vb2 | Metal3 | lower edge, x 210 to 212 um, and up to the mirror region |
+| b2 | TopMetal1 | lower edge, x 219 to 232 um, below Cc |
+| e2 | TopMetal2 | lower edge, x 274 to 284 um |
+| o2 | TopMetal2 | lower edge, x 314.5 to 319.5 um |
+| rfout | TopMetal1 | lower edge, x 333 to 351 um |
+| vcc | TopMetal2 | the bus at y 24 to 29 um |
+| gnd | Metal5 | the sheet under the cmims, y 31 to 89 um |
+| en | Metal4 | left side, y 97 um |
+| iref | Metal3 | left side, y 120 um, a stub until the head is drawn |
+
+A deck reaches an inner net of the drawn core by its schematic path (`xcore.xm1.qc`), which signoff rewrites to `xcore.xm1_qc`. The layout must label that net in the top cell with the instance path and net joined by underscores (`xm1_qc`) on its metal's pin purpose. The labels `xm1.qc` and `xm1/qc` extract to the same name, and a net with no label gets a generated name that no probe reaches. The mirror region meets the rest of the core at these nets.
+
+| Net | Where it meets the mirror region |
+|---|---|
+| xm1_qc, xm1_qb | Metal2 at x 119.05 and 122.05 um, ending at y 92 um, labelled |
+| xm2_qc, xm2_qb | Metal2 at x 277.55 and 280.55 um, ending at y 92 um, labelled |
+| vb1 | the far end of XRB, Metal1 at x 32 um, y 147 um, labelled |
+| vb2 | Metal3 at x 210 to 212 um, ending at y 92 um |
+| en, enb | the inverter at x 189 to 196 um, y 90 to 104 um (enb on Metal1, labelled) |
+| vcc | TopMetal2 straps at x 40 to 50 um (to y 89 um) and x 190 to 200 um (to y 104.5 um) |
+| gnd | the upper edge of the Metal5 sheet, y 89.2 um, along the whole width |
+| iref | the Metal3 stub at the left side |
+| vf | nothing drawn yet: it stays inside the head and the mirrors |
+
+The drawn part passes the kit's DRC deck. signoff/urbix_core.toml, the core's own configuration, ends OPEN until the mirrors and the head are drawn and the estimated wire loads leave the schematics (signoff/pending).
+
 ## Files
 
 | Path | Contents |
@@ -89,11 +134,12 @@ Each bench is a plain ngspice deck in benches/, except `supply`, which is a Pyth
 | spice/urbix_ref.spice | the PTAT reference |
 | spice/urbix_lna.spice | the top level: pads, lumped inductors, ground return and supply path around the core |
 | spice/passives.spice | lumped inductor and pad models, Q = 15 at 28 GHz |
-| benches/ | the benches named above |
+| benches/ | the benches named above, and core_sparams.sp, the sparams deck of the drawn core |
+| layout/urbix_core.py | the script that draws the core |
 | measure/ | measurement code for the benches' post commands, tested in tests/ |
 | scripts/ | `make tables`, `make size` and the results table |
 | tables/ | generated by `make tables` (scripts/tables.py) |
-| signoff/ | urbix.toml, the locked limits (urbix.limits.toml, a copy) and the open items (pending) |
+| signoff/ | urbix.toml and urbix_core.toml, the locked limits of each (copies) and the open items (pending) |
 | tests/faults/ | planted faults, each a deliberate bug applied to a copy by signoff |
 | doc/design_review.rst | the design review's findings and how each is covered |
 | doc/notes/ | one note for each design failure met, with its cause and fix |
