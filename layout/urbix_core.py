@@ -126,7 +126,7 @@ def tv2_fill(d, x1, y1, x2, y2):
 
 
 def stage(d, x0, kinds, cascodes, b_from, o_drop, rises, qref):
-    """One cascode stage: input row, cascode row, straps; returns x of its parts."""
+    """One cascode stage with its Qref pair, straps and ties; returns the x of the pair's centre."""
     xs = [x0 + i * PITCH for i in range(len(kinds))]
     inputs = [x for x, k in zip(xs, kinds) if k == "Q"]
     refs = [x for x, k in zip(xs, kinds) if k == "R"]
@@ -167,7 +167,7 @@ def stage(d, x0, kinds, cascodes, b_from, o_drop, rises, qref):
     for x in joints:
         d.via("Metal1", "Metal4", x, Y_CAS - 1.51)
 
-    # cascode base up to its capacitors, at most about 15 um along the bar from any cascode;
+    # cascode base up to its capacitors, within 18 um along the bar of every cascode;
     # a rise between two cascode cells is held to 1.64 um to keep TM1.b to their collector pads
     for column in rises:
         x = x0 + column * PITCH
@@ -207,7 +207,7 @@ def stage(d, x0, kinds, cascodes, b_from, o_drop, rises, qref):
     d.box("Metal5", left - 1.0, Y_IN - 0.8, right_ref + 1.0, Y_IN + 0.8)
     d.box("Metal5", mid + 2.5, Y_IN - 0.8, mid + 7.5, SHEET_Y + 0.5)
 
-    return {"first": xs[0], "last": xs[-1], "mid": mid, "inputs": inputs}
+    return mid
 
 
 def coupling_cap(d, x, top_from, side=11.5):
@@ -217,7 +217,7 @@ def coupling_cap(d, x, top_from, side=11.5):
     d.box("TopMetal2", top_from, 7.0, x + side + 0.5, O_STRAP[1])
     tv2_fill(d, x + 0.58, y + 0.58, x + side - 0.58, y + side - 0.58)
     d.box("Metal5", x - 0.6, 1.0, x + side + 0.6, y)
-    d.via_row("Metal5", "TopMetal1", x + 1.2, x + side - 1.2, 2.7, 2.8, vt1=(3, 3), vn=(1, 1))
+    d.via_row("Metal5", "TopMetal1", x + 1.2, x + side - 1.2, 2.7, 2.8, vt1=(3, 3))
 
 
 def input_block(d):
@@ -228,7 +228,7 @@ def input_block(d):
     d.label("rfin", "TopMetal2", 15.0, 0.5)
 
     d.box("Metal5", 28.0, 2.4, 34.0, 10.0)
-    d.via_row("Metal5", "TopMetal1", 31.0, 33.0, 8.0, 1.96, vt1=(2, 2), vn=(1, 1))
+    d.via_row("Metal5", "TopMetal1", 31.0, 33.0, 8.0, 1.96)
     d.box("TopMetal1", 29.7, 0.0, 34.3, 10.0)
     d.label("in1", "TopMetal1", 32.0, 0.5)
 
@@ -334,10 +334,10 @@ def draw(name):
     x1 = 46.0
     kinds1 = "D" + "Q" * 9 + "RR" + "Q" * 9 + "D"
     o1 = (193.0, 198.0)
-    s1 = stage(d, x1, kinds1, list(range(1, 10)) + list(range(12, 21)),
+    mid1 = stage(d, x1, kinds1, list(range(1, 10)) + list(range(12, 21)),
                36.0, o1, [2.5, 6.5, 10.5, 14.5, 17.5], "xm1")
     d.label("b1", "TopMetal1", 37.5, 0.5)
-    d.label("e1", "TopMetal2", s1["mid"], 0.5)
+    d.label("e1", "TopMetal2", mid1, 0.5)
     d.label("o1", "TopMetal2", (o1[0] + o1[1]) / 2, 0.5)
 
     # Cc and b2, vb2 on its way up to the mirror region
@@ -350,8 +350,8 @@ def draw(name):
     x2 = 240.0
     kinds2 = "D" + "Q" * 4 + "RR" + "Q" * 4 + "D"
     o2 = (314.5, 319.5)
-    s2 = stage(d, x2, kinds2, [1, 2, 9, 10], 219.4, o2, [0, 8], "xm2")
-    d.label("e2", "TopMetal2", s2["mid"], 0.5)
+    mid2 = stage(d, x2, kinds2, [1, 2, 9, 10], 219.4, o2, [0, 8], "xm2")
+    d.label("e2", "TopMetal2", mid2, 0.5)
     d.label("o2", "TopMetal2", (o2[0] + o2[1]) / 2, 0.5)
 
     # Cout and rfout
@@ -366,6 +366,7 @@ def draw(name):
     resistors(d, x1 + 2.5 * PITCH, x2, o1[0], o2[0])
     vcc_net(d, cap_xs, order, [(40.0, 50.0, SHEET_TOP), (190.0, 200.0, MIRROR_Y + 13.5)])
 
+    # enable inverter and iref, at the lower edge of the region left for the head and mirrors
     inverter(d, 192.0, MIRROR_Y + 1.0)
     d.box("Metal3", 0.0, 119.0, 2.0, 121.0)
     d.label("iref", "Metal3", 1.0, 120.0)
