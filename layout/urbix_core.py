@@ -362,7 +362,7 @@ def draw(name):
     # cascode-base and decoupling capacitors, loads and feeds, vcc
     order = ["vcc", "cb1", "cb1", "vcc", "cb2", "cb2"]
     cap_xs = cap_bank(d, order)
-    d.label("gnd", "Metal5", 1.0, 60.0)
+    d.label("vss", "Metal5", 1.0, 60.0)
     resistors(d, x1 + 2.5 * PITCH, x2, o1[0], o2[0])
     vcc_net(d, cap_xs, order, [(40.0, 50.0, SHEET_TOP), (190.0, 200.0, MIRROR_Y + 13.5)])
 

@@ -4,31 +4,33 @@
 .include urbix_stage2.spice
 .include urbix_mirror.spice
 
-.subckt urbix_core rfin rfout in1 b1 e1 o1 b2 vb2 e2 o2 vcc gnd en iref
+* The ground port is vss, never gnd, because ngspice joins every node named gnd to node 0,
+* which would short the top level's ground return.
+.subckt urbix_core rfin rfout in1 b1 e1 o1 b2 vb2 e2 o2 vcc vss en iref
 
 * signal path
 XCin rfin in1 cap_cmim w=26u l=26u
-Xs1 in1 b1 e1 o1 vb1 vcc gnd urbix_stage1
+Xs1 in1 b1 e1 o1 vb1 vcc vss urbix_stage1
 XCc o1 b2 cap_cmim w=11.5u l=11.5u
-Xs2 b2 e2 o2 vcc gnd urbix_stage2
+Xs2 b2 e2 o2 vcc vss urbix_stage2
 XCout o2 rfout cap_cmim w=11.5u l=11.5u
 
 * bias: shared head, one mirror for each stage
-Xh vcc vf iref gnd urbix_mirror_head
-Xm1 vf iref en enb vb1 gnd urbix_mirror
-Xm2 vf iref en enb vb2 gnd urbix_mirror nref=833 npu=300 nfol=200 cx=6.6p rcw=4u rcl=0.5u ck=117f
+Xh vcc vf iref vss urbix_mirror_head
+Xm1 vf iref en enb vb1 vss urbix_mirror
+Xm2 vf iref en enb vb2 vss urbix_mirror nref=833 npu=300 nfol=200 cx=6.6p rcw=4u rcl=0.5u ck=117f
 + ndum=94 qdl=160u
 
 * enable inverter
 XMinvp enb en vcc vcc sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=13.36u pd=7.52u
-XMinvn enb en gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMinvn enb en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * supply decoupling for the RF return through the loads
-XCdec vcc gnd cap_cmim w=56.6u l=56.6u m=2
+XCdec vcc vss cap_cmim w=56.6u l=56.6u m=2
 
 * wire loads
-XWrfin rfin gnd cparasitic c=20f
-XWrfout rfout gnd cparasitic c=20f
-XWen en gnd cparasitic c=5f
-XWenb enb gnd cparasitic c=10f
+XWrfin rfin vss cparasitic c=20f
+XWrfout rfout vss cparasitic c=20f
+XWen en vss cparasitic c=5f
+XWenb enb vss cparasitic c=10f
 .ends urbix_core

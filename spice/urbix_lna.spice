@@ -12,15 +12,19 @@ Xpadout rfout gnd pad_rf c=30f
 * of gain at tt, which puts the input P1dB near -20 dBm because stage 2's 3 mA limits the
 * output swing.
 Xlb in1 b1 ind_q15 l=0.4n
-Xle e1 gndc ind_q15 l=100p
+Xle e1 gnde ind_q15 l=68p
 Xld1 o1 vccc ind_q15 l=0.25n
 Xlch2 vb2 b2 ind_q15 l=0.5n
 Xle2 e2 gndc ind_q15 l=65p
 Xld2 o2 vccc ind_q15 l=0.28n
 
-* Ground return: four bumps in parallel. Despoisse's thesis (chapter 3, section II.1.c) traces
-* an oscillation to a ground path that the simulation had shorted, so it is never left out.
-Xlgnd gndc gnd ind_q15 l=8p
+* Ground return: eight bumps of 32 pH in parallel. Despoisse's thesis (chapter 3, section
+* II.1.c) traces an oscillation to a ground path that the simulation had shorted, so it is
+* never left out. The output's return current flows in it, and the whole core moves with it
+* against the source's ground, so stage 1's emitter inductor returns through a bump of its own.
+* With one shared return of four bumps K fell to 1.4 at fast.
+Xlgnd gndc gnd ind_q15 l=4p
+Xlbe gnde gnd ind_q15 l=32p
 
 * supply path from the shared 1.5 V rail
 Xlvcc vcc vccc ind_q15 l=50p
