@@ -3,13 +3,20 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: tables size bench test unit signoff pending layout extract model datasheet clean
+.PHONY: tables size corners mismatch bench test unit signoff pending layout extract model datasheet clean
 
 tables:
 	$(PYTHON) scripts/tables.py
 
 size:
 	$(PYTHON) scripts/size.py
+
+# outside CI: crossed corners, then mismatch at the worst wake-up crossing they found
+corners:
+	$(PYTHON) scripts/corners.py
+
+mismatch:
+	$(PYTHON) scripts/mismatch.py
 
 bench:
 	signoff run signoff/urbix.toml --only spec
