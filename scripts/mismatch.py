@@ -32,6 +32,7 @@ ROWS = [
 RUNS = [(["function", "noise", "sparams"], "tt", SAMPLES), (["powerdown"], "fast", SAMPLES),
         (["wakeup"], "worst", WAKEUP_SAMPLES)]
 COUNT = re.compile(r"; (\d+) values from ")
+OUTSIDE = re.compile(r", (\d+) outside$")
 
 
 def worst_wakeup():
@@ -130,6 +131,9 @@ def render(record, folder=kit.ROOT):
         else:
             bar_text = f"{name}: no bar"
         verdict = status if status.startswith(("met", "measured")) else f"**{status}**"
+        outside = OUTSIDE.search(rest)
+        if outside and count:
+            verdict += f" ({outside.group(1)} of {count.group(1)} outside)"
         lines.append(f"| {figure} | {corner} | {cells[0]} | {nominal} | {cells[1]} | {cells[2]} | {cells[3]} | "
                      f"{bar_text} | {verdict} |")
 

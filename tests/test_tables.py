@@ -106,7 +106,8 @@ def test_mismatch_table_from_known_runs(tmp_path):
     assert table_row(text, "sparams.ic2_ma") == [
         "tt", "20", "3.763", "3.1754", "4.9009", "0.427", "mismatch_ic2: no bar", "measured on the schematic"]
     assert table_row(text, "function.power_mw") == [
-        "tt", "20", "14.82", "13.9", "17.31", "0.8", "mismatch_power: at most 16", "**missed on the schematic**"]
+        "tt", "20", "14.82", "13.9", "17.31", "0.8", "mismatch_power: at most 16",
+        "**missed on the schematic** (3 of 20 outside)"]
     assert table_row(text, "wakeup.wakeup_ns") == [
         "ss_1v6_cold", "6", "14.2", "13.1", "16.9", "1.3", "mismatch_wakeup: at most 30", "met on the schematic"]
     assert table_row(text, "powerdown.idd_ua")[:6] == ["fast", "20", "4.63", "4.51", "4.77", "0.071"]
