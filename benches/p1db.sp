@@ -29,7 +29,7 @@ foreach below 40 30 26 24 22 21 20 19 18 17 16 14
   alterparam emf = $&emf_point
   reset
   tran 1p 20n 18n 1p
-  wrdata p1db_$below.txt v(rfout)
+  wrdata p1db_{$below}.txt v(rfout)
   echo "emf_$below = $&emf_point" >> p1db.par
 end
 .endc
