@@ -26,8 +26,6 @@ OMEGA = 2 * math.pi * FREQUENCY
 SOURCE_OHM = 50.0
 
 STAGE1_BUDGET_MA = 4.2
-STAGE2_BUDGET_MA = 4.0
-STAGE2_DENSITY_MA = 0.5
 EMITTER_UM = 0.9
 
 # The top level writes Le to 5 pH and Lb to 25 pH, so a difference under one step is no difference.
@@ -148,7 +146,8 @@ class Amplifier:
     the reference, and gndc is the core's ground behind the ground-return inductor.
     """
 
-    NODES = ["rfin", "in1", "b1", "e1", "c1", "cb1", "o1", "b2", "e2", "c2", "cb2", "o2", "rfout", "vccc", "gndc"]
+    NODES = ["rfin", "in1", "b1", "e1", "c1", "cb1", "o1", "b2", "e2", "c2", "cb2", "o2", "rfout", "vccc", "gndc",
+             "gnde"]
 
     def __init__(self, cells, values):
         self.cells = cells
@@ -199,9 +198,14 @@ class Amplifier:
         branch("in1", "b1", 1 / self.inductor(lb))
         capacitor("b1", v["c_b1"])
 
-        # stage 1
+        # stage 1, its emitter inductor on the core's ground or on a bump of its own
         transistor("q1", "b1", "c1", "e1")
-        branch("e1", emitter_return, 1 / self.inductor(le))
+        if v.get("l_bump"):
+            branch("e1", "gnde", 1 / self.inductor(le))
+            branch("gnde", None, 1 / self.inductor(v["l_bump"]))
+        else:
+            branch("e1", emitter_return, 1 / self.inductor(le))
+            branch("gnde", None, 1.0)
         capacitor("e1", v["c_e1"])
         capacitor("c1", v["c_c1"])
         transistor("q2", "cb1", "o1", "c1")
@@ -254,6 +258,8 @@ class Amplifier:
         return 2 * np.linalg.solve(matrix, drive)[self.NODES.index("rfout")]
 
     def emitter(self, le):
+        if self.values.get("l_bump"):
+            return self.inductor(le) + self.inductor(self.values["l_bump"])
         return self.inductor(le) + self.inductor(self.values["l_ground"])
 
     def source(self, lb):
@@ -422,8 +428,19 @@ def network_values():
     for key, name in (("l_ground", "Xlgnd"), ("l_vcc", "Xlvcc"), ("l_d1", "Xld1"), ("l_ch2", "Xlch2"),
                       ("l_e2", "Xle2"), ("l_d2", "Xld2")):
         values[key] = netlist.instance(TOP, name).value("l")
-    print(f"ground return Xlgnd {values['l_ground'] * 1e12:.1f} pH, shared by both stages' emitters; "
-          f"supply path Xlvcc {values['l_vcc'] * 1e12:.0f} pH")
+    emitter_net = netlist.instance(TOP, "Xle").nodes[1]
+    values["l_bump"] = 0.0
+    if emitter_net != "gndc":
+        bumps = [item for item in netlist.instances(TOP) if item.model == "ind_q15" and item.nodes[0] == emitter_net]
+        if len(bumps) != 1 or bumps[0].nodes[1] != "gnd":
+            raise kit.KitError(f"{TOP}: Xle ends on {emitter_net}, which has no one inductor to gnd")
+        values["l_bump"] = bumps[0].value("l")
+        print(f"Le returns through {bumps[0].name}, a bump of its own ({values['l_bump'] * 1e12:.0f} pH), "
+              f"and stage 2 through the ground return Xlgnd ({values['l_ground'] * 1e12:.1f} pH); "
+              f"supply path Xlvcc {values['l_vcc'] * 1e12:.0f} pH")
+    else:
+        print(f"ground return Xlgnd {values['l_ground'] * 1e12:.1f} pH, shared by both stages' emitters; "
+              f"supply path Xlvcc {values['l_vcc'] * 1e12:.0f} pH")
 
     devices = [("z_cin", CORE, "XCin"), ("z_rb", STAGE1, "XRB"), ("z_cc", CORE, "XCc"), ("z_cout", CORE, "XCout"),
                ("z_cdec", CORE, "XCdec"), ("z_rd1", STAGE1, "XRd1"), ("z_rd2", STAGE2, "XRd2"),
@@ -527,10 +544,10 @@ def noise_match(amplifier, rows, density, cells, le, lb):
     print("  Le and Lb are both spent on the 50 ohm input, so the noise match rests on N1 and is only reported here")
 
 
-def stage2(rows):
-    cells = round(STAGE2_BUDGET_MA / STAGE2_DENSITY_MA)
-    ft = interpolate(rows, "ft_ghz", STAGE2_DENSITY_MA)
-    print(f"stage 2: {cells} cells at {STAGE2_DENSITY_MA} mA (fT {ft:.0f} GHz), Ic2 = {cells * STAGE2_DENSITY_MA:.1f} mA")
+def stage2(rows, cells, current_ma):
+    density = current_ma / cells
+    ft = interpolate(rows, "ft_ghz", density)
+    print(f"stage 2: {cells} cells at {density:.3f} mA (fT {ft:.0f} GHz), Ic2 = {current_ma:.2f} mA at tt")
 
 
 def drawn_inductors():
@@ -576,11 +593,11 @@ def main():
     print(f"stage 1 alone (Cc open) with every part around it: Le = {le_alone * 1e12:.1f} pH, "
           f"Lb = {lb_alone * 1e12:.0f} pH")
     le, lb = amplifier.solve(le_alone, lb_alone)
-    print(f"both stages on the shared ground return: Le = {le * 1e12:.1f} pH, Lb = {lb * 1e12:.0f} pH "
+    print(f"both stages with their ground returns: Le = {le * 1e12:.1f} pH, Lb = {lb * 1e12:.0f} pH "
           "for Zin = 50 ohm at 28 GHz")
     beta = cells["q1"].y[1, 0] / cells["q1"].y[0, 0]
     r_e = amplifier.emitter(le).real
-    print(f"  Le's loss with the ground return's, {r_e:.2f} ohm, appears at the base as R_e (1 + beta(jomega)) = "
+    print(f"  Le's loss with its return's, {r_e:.2f} ohm, appears at the base as R_e (1 + beta(jomega)) = "
           f"{ohms(r_e * (1 + beta))}")
     pulls(amplifier, le, lb)
     noise_match(amplifier, rows, density, counts["q1"], le, lb)
@@ -594,7 +611,7 @@ def main():
     print(f"  sparams bench at tt: {ohms(z_bench)} (S11 {s11_db(z_bench):.1f} dB)")
     print(f"S21 at 28 GHz with the top level's Le and Lb: {20 * math.log10(abs(amplifier.s21(le_drawn, lb_drawn))):.2f} dB "
           f"from the model, {20 * math.log10(abs(s21_bench)):.2f} dB from the sparams bench at tt")
-    stage2(rows)
+    stage2(rows, counts["q3"], currents["q3"])
 
     # slow corner
     s21_slow = figures["slow"].get("s21_min_db")

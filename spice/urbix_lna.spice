@@ -11,8 +11,8 @@ Xpadout rfout gnd pad_rf c=30f
 * matching and load inductors, Q = 15. Le2 degenerates stage 2 down to about 20 dB
 * of gain at tt, which puts the input P1dB near -20 dBm because stage 2's 3 mA limits the
 * output swing.
-Xlb in1 b1 ind_q15 l=0.4n
-Xle e1 gnde ind_q15 l=68p
+Xlb in1 b1 ind_q15 l=0.5n
+Xle e1 gnde ind_q15 l=65p
 Xld1 o1 vccc ind_q15 l=0.25n
 Xlch2 vb2 b2 ind_q15 l=0.5n
 Xle2 e2 gndc ind_q15 l=65p
