@@ -4,7 +4,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: tables size corners mismatch bench test unit signoff pending layout extract model datasheet clean
+.PHONY: tables size corners mismatch p1db bench test unit signoff pending layout extract model datasheet clean
 
 tables:
 	$(PYTHON) scripts/tables.py
@@ -18,6 +18,10 @@ corners:
 
 mismatch:
 	$(PYTHON) scripts/mismatch.py
+
+# outside CI: input P1dB of the transistors at tt and slow
+p1db:
+	$(PYTHON) scripts/p1db.py
 
 bench:
 	signoff run signoff/urbix.toml --only spec

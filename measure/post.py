@@ -187,6 +187,7 @@ def p1db(folder):
     figures = [("ip1db_dbm", input_p1db(power, gain)), ("gain_small_db", gain[0])]
     if -20 in power:
         figures.append(("compression_20dbm_db", gain[0] - gain[power.index(-20)]))
+    figures += [(f"gain_m{-pin}dbm_db", value) for pin, value in zip(power, gain)]
     return figures
 
 

@@ -79,6 +79,7 @@ def test_post_on_a_limiter(tmp_path):
     assert values["gain_small_db"] == pytest.approx(soft_limit([-40], 0.0)[0], abs=0.01)
     assert values["compression_20dbm_db"] == pytest.approx(
         soft_limit([-40], 0.0)[0] - soft_limit([-20], 0.0)[0], abs=0.01)
+    assert values["gain_m10dbm_db"] == pytest.approx(soft_limit([-10], 0.0)[0], abs=0.01)
 
 
 def test_post_missing_point(tmp_path):
