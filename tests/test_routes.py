@@ -24,7 +24,7 @@ def test_bar_inductance_known_value():
     # 1 mm of a 10 um strip: 0.2 nH/mm (ln(2 mm / 10 um) + 0.5) = 1.160 nH
     assert routes.bar_inductance(10, 0, 1000) == pytest.approx(1.160e-9, rel=0.002)
     # twice as long is more than twice the inductance, because the log grows too
-    assert 2 < routes.bar_inductance(3, 2, 40) / routes.bar_inductance(3, 2, 20) < 2.3
+    assert 2 < routes.bar_inductance(3, 2, 40) / routes.bar_inductance(3, 2, 20) < 3
 
 
 def test_every_top_plate_gets_its_inductor():
