@@ -21,6 +21,7 @@ STOP = 1.2e-6
 PHASES = 8
 PROBE_A = 10e-6
 TOLERANCE = 0.02
+RIPPLE_VECTORS = ("ic1", "ic2", "vbe3")
 
 # Test currents at the Qref collectors set the stage currents in the AC runs and stay
 # at zero in the transient. The supply's sine only acts in the transient.
@@ -59,22 +60,28 @@ def printed(log, name):
     return values
 
 
+def ripples(path):
+    """Tone of each stage current and of Q3's base-emitter voltage in the transient's table."""
+    table = read_wrdata(path, scale="time", names=RIPPLE_VECTORS)
+    return {name: tone(table.scale, table[name], TONE_HZ, start=SETTLE) for name in RIPPLE_VECTORS}
+
+
 def transient(folder, circuit):
     deck = f"""Urbix supply tone: stage-current ripple
 {circuit}
 .control
 set wr_singlescale
 set wr_vecnames
-save l.xshell.xld1.l1#branch l.xshell.xld2.l1#branch
+save l.xshell.xld1.l1#branch l.xshell.xld2.l1#branch b2 e2
 tran 0.2n {STOP} 0 0.2n
 {STAGE_CURRENTS}
-wrdata ripple.txt ic1 ic2
+let vbe3 = v(b2) - v(e2)
+wrdata ripple.txt ic1 ic2 vbe3
 .endc
 .end
 """
     run_ngspice(deck, folder, "ripple")
-    table = read_wrdata(folder / "ripple.txt", scale="time", names=("ic1", "ic2"))
-    return [tone(table.scale, table[name], TONE_HZ, start=SETTLE) for name in ("ic1", "ic2")]
+    return ripples(folder / "ripple.txt")
 
 
 def operating_points(folder, circuit, points, name):
@@ -102,9 +109,10 @@ def main():
 
     # Ripple of both stage currents, as cosines against the supply's sine. The AC runs
     # hold the supply at vdd, so that only the currents move the gain.
-    tones = transient(folder, circuit)
+    found = transient(folder, circuit)
+    tones = [found["ic1"], found["ic2"]]
     phases = 2 * np.pi * np.arange(PHASES) / PHASES
-    target = np.array([[found.mean + found.amplitude * np.cos(phase + found.phase) for found in tones]
+    target = np.array([[current.mean + current.amplitude * np.cos(phase + current.phase) for current in tones]
                        for phase in phases])
 
     # nominal point and the stage currents' response to each test current
@@ -119,7 +127,7 @@ def main():
         points = [(vdd, injection[k, 0], injection[k, 1]) for k in range(PHASES)]
         currents, s21 = operating_points(folder, circuit, points, f"phases{step}")
         error = target - currents
-        if np.all(np.abs(error) <= TOLERANCE * np.array([found.amplitude for found in tones]) + 1e-8):
+        if np.all(np.abs(error) <= TOLERANCE * np.array([current.amplitude for current in tones]) + 1e-8):
             break
         injection += np.linalg.solve(response, error.T).T
     else:
@@ -130,6 +138,7 @@ def main():
     print(f"ic2_ma = {1000 * nominal[1]:.6g}")
     print(f"ic1_ripple_pct = {100 * tones[0].amplitude / tones[0].mean:.6g}")
     print(f"ic2_ripple_pct = {100 * tones[1].amplitude / tones[1].mean:.6g}")
+    print(f"q3_vbe_ripple_mv = {1000 * found['vbe3'].amplitude:.6g}")
     print(f"s21_28g_db = {20 * np.log10(abs(s21_nominal)):.6g}")
     print(f"s21_ripple_db = {ripple_db:.6g}")
     print(f"sideband_dbc = {sideband_dbc:.6g}")

@@ -62,6 +62,16 @@ def gain_db(amplitude, reference):
     return 20 * np.log10(amplitude / reference)
 
 
+def gain_at(time, signal, frequency, reference, at, periods=1):
+    """Gain in dB of the carrier envelope at one time, interpolated between window centres."""
+    trace = envelope(time, signal, frequency, periods)
+    if not trace.time[0] <= at <= trace.time[-1]:
+        raise MeasureError(
+            f"no carrier window is centred at {at:.6g} s, the envelope runs from {trace.time[0]:.6g} to {trace.time[-1]:.6g} s"
+        )
+    return float(np.interp(at, trace.time, gain_db(trace.amplitude, reference)))
+
+
 def wake_up(time, signal, frequency, reference, edge, final_db, hold, tolerance_db=1.0, periods=1):
     """Time from the edge after which the gain stays within tolerance_db of final_db.
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .base import MeasureError, db
-from .envelope import wake_up
+from .envelope import gain_at, wake_up
 from .noise import noise_figure_db
 from .sparams import from_port_voltages, rollett
 from .spice import read_params, read_wrdata
@@ -25,6 +25,7 @@ SOURCE_RESISTANCE = 50.0
 
 WAKEUP_TOLERANCE_DB = 1.0
 WAKEUP_HOLD = 10e-9
+GAIN_ERROR_DELAY = 30e-9
 FINAL_SPAN = 3e-9
 POWER_UP_TOLERANCE = 0.01
 POWER_DOWN_ISOLATION_DB = 20.0
@@ -127,12 +128,16 @@ def wakeup(folder):
             f"gain before the edge {result.gain_before_db:.2f} dB is not {POWER_DOWN_ISOLATION_DB:g} dB"
             f" below the final {final_db:.2f} dB"
         )
+    # gain 30 ns after the edge against the final gain, negative when short of it
+    late = gain_at(record.scale, _real(record, "v(rfout)"), params["frequency"], params["amplitude"] / 2,
+                   params["edge"] + GAIN_ERROR_DELAY)
     figures = [
         ("wakeup_ns", result.time * 1e9),
         ("gain_before_db", result.gain_before_db),
         ("gain_final_db", final_db),
         ("gain_end_db", result.gain_end_db),
         ("overshoot_db", result.overshoot_db),
+        ("gain_error_30ns_db", late - final_db),
     ]
 
     # stage currents, where the deck wrote them, with the carrier averaged out

@@ -118,7 +118,7 @@ def test_noise_in_volts_per_root_hertz(tmp_path):
 
 # wakeup
 
-def wakeup_folder(folder, settle=8e-9, stop=45e-9, edge=EDGE, before_db=-20.0, par=None):
+def wakeup_folder(folder, settle=8e-9, stop=45e-9, edge=EDGE, before_db=-20.0, par=None, tail=(0.0, 1e-9)):
     step = 1e-12
     time = np.arange(0, stop + step / 2, step)
     reference = EMF / 2
@@ -126,6 +126,9 @@ def wakeup_folder(folder, settle=8e-9, stop=45e-9, edge=EDGE, before_db=-20.0, p
     low = reference * 10 ** (before_db / 20)
     tau = settle / math.log((final - low) / (final * (1 - 10 ** (-1 / 20))))
     amplitude = np.where(time < edge, low, final - (final - low) * np.exp(-(time - edge) / tau))
+    # a slow tail below the final value, as a kicked gate line leaves
+    depth, tail_tau = tail
+    amplitude = amplitude * np.where(time < edge, 1.0, 1 - depth * np.exp(-(time - edge) / tail_tau))
     enable = 1.5 * np.clip((time - edge) / 50e-12 + 0.5, 0, 1)
     write_wrdata(folder / "wakeup.txt", "time", time,
                  {"v(rfout)": amplitude * np.sin(2 * np.pi * CARRIER * time), "v(en)": enable})
@@ -141,12 +144,28 @@ def test_wakeup(tmp_path):
     result = run_post("wakeup", wakeup_folder(tmp_path))
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["wakeup_ns", "gain_before_db", "gain_final_db", "gain_end_db", "overshoot_db"]
+    assert list(values) == ["wakeup_ns", "gain_before_db", "gain_final_db", "gain_end_db", "overshoot_db",
+                            "gain_error_30ns_db"]
     assert values["wakeup_ns"] == pytest.approx(8.0, abs=0.02)
     assert values["gain_before_db"] == pytest.approx(FINAL_DB - 40, abs=0.01)
     assert values["gain_final_db"] == pytest.approx(FINAL_DB, abs=1e-6)
     assert values["gain_end_db"] == pytest.approx(FINAL_DB, abs=0.01)
     assert values["overshoot_db"] == pytest.approx(0, abs=0.01)
+    assert values["gain_error_30ns_db"] == pytest.approx(0, abs=0.005)
+
+
+def test_wakeup_gain_error_at_30ns(tmp_path):
+    # 6% short of the final gain at the edge, decaying over 20 ns: exp(-1.5) of it is left at 30 ns
+    folder = wakeup_folder(tmp_path, settle=4e-9, stop=60e-9, tail=(0.06, 20e-9))
+    result = run_post("wakeup", folder)
+    assert result.returncode == 0, result.stderr
+    expected = 20 * math.log10(1 - 0.06 * math.exp(-1.5))
+    assert figures(result.stdout)["gain_error_30ns_db"] == pytest.approx(expected, abs=0.002)
+
+
+def test_wakeup_record_short_of_30ns_fails(tmp_path):
+    # settled and held for 10 ns, but the record stops 25 ns after the edge
+    assert_failed(run_post("wakeup", wakeup_folder(tmp_path, stop=EDGE + 25e-9)), "no carrier window is centred")
 
 
 def test_wakeup_with_spice_suffixes(tmp_path):
