@@ -14,13 +14,12 @@ Xs2 b2 e2 o2 vcc gnd urbix_stage2
 XCout o2 rfout cap_cmim w=11.5u l=11.5u
 
 * bias: shared head, one mirror for each stage
-Xh vcc vf iref gnd urbix_mirror_head
-Xm1 vf iref en enb vb1 gnd urbix_mirror
-Xm2 vf iref en enb vb2 gnd urbix_mirror nref=833 npu=300 nfol=200 cx=6.6p rcw=4u rcl=0.5u ck=117f
-+ ndum=94 qdl=160u
+Xh vcc vf iref enb enq gnd urbix_mirror_head
+Xm1 vf iref en enb enq vb1 gnd urbix_mirror
+Xm2 vf iref en enb enq vb2 gnd urbix_mirror nref=36 npu=9 nfol=44 cxs=63.2u cxm=2 rcw=4u rcl=12u
 
 * enable inverter
-XMinvp enb en vcc vcc sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=13.36u pd=7.52u
+XMinvp enb en vcc vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMinvn enb en gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * supply decoupling for the RF return through the loads
