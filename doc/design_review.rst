@@ -35,12 +35,12 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - 5
      - An en edge couples each output drain's 1 V step into the gate line through the gate-drain overlap. The line holds a 7 to 8% current error for 1 to 3 us, and a final value taken at 50 ns would count that error as final.
      - serious
-     - The I_ref switch is an NMOS between the output and the Qref collector and the I_pu switch a PMOS. At the same edge an inverter powered from the filtered node drives a cmim and two PMOS dummies onto the gate line, which return the charge that the outputs take from it. One dummy's well swings with the inverter and the other's stays on the filtered node, and the three parts were fitted together at the three corners and at five crossings of supply and temperature, where the gain 30 ns after en is within 0.09 dB of its final value (gain_error_30ns_db). The wakeup bench takes its final value from AC at the en-high operating point in the same deck and fails unless the gain before the edge is at least 20 dB lower.
+     - The I_ref switch is an NMOS between the output and the Qref collector and the I_pu switch a PMOS. At the same edge an inverter powered from the filtered node drives a cmim and two PMOS dummies onto the gate line, which return the charge that the outputs take from it. One dummy's well swings with the inverter and the other's stays on the filtered node, and the three parts were fitted together at the three corners and at five crossings of supply and temperature, where the gain 30 ns after en is within 0.10 dB of its final value (gain_error_30ns_db). The wakeup bench takes its final value from AC at the en-high operating point in the same deck and fails unless the gain before the edge is at least 20 dB lower.
      - wakeup bench at every corner
    * - 6
      - With its switch open the Qref collector floats to vcc, so at wake-up the bias node overshoots and Qref runs far beyond its model's range.
      - serious
-     - In power-down clamps pull both the Qref collector and the bias node to ground. The Qref collector's clamp lets go a few ns after the bias node's, through an rsil and cmim delay and two inverters, so that the follower conducts from the start. The wakeup bench prints each stage current's overshoot with the carrier averaged out (1.6% at most at the three corners and the five crossings).
+     - In power-down clamps pull both the Qref collector and the bias node to ground. The Qref collector's clamp lets go a few ns after the bias node's, through an rsil and cmim delay and two inverters, so that the follower conducts from the start. The wakeup bench prints each stage current's overshoot with the carrier averaged out (1.7% at most at the three corners and the five crossings).
      - wakeup bench at every corner
    * - 7
      - The mirror outputs' gates and n-wells follow vcc while their drains sit on the Qref collector, so their drain capacitance pushes the tone into the loop.
@@ -60,5 +60,5 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - 10
      - The kit draws a 10% area sigma for every npn13G2 instance, so a one-cell Qref spreads each stage current by 10.5% and the gain by about 1 dB.
      - moderate
-     - Each Qref is two separate cells, and the diode is a stack of 22 units whose area keeps each mirror ratio within 0.3% (one sigma). The least in-band S21 over the 20 samples at tt was 21.4 dB.
+     - Each Qref is two separate cells, and the diode is a stack of 22 units whose area keeps each mirror ratio within 0.3% (one sigma). The least in-band S21 over the 20 samples at tt was 20.8 dB.
      - sparams bench, 20 mismatch samples at tt (s21_band_mismatch)

@@ -51,13 +51,16 @@ XMrep8 r8 pg r7 vf sg13_lv_pmos w=11u l=1u ng=1 as=3.74p ad=3.74p ps=22.68u pd=2
 XMrep9 r9 pg r8 vf sg13_lv_pmos w=11u l=1u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
 XMrep10 r10 pg r9 vf sg13_lv_pmos w=11u l=1u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
 XMrep11 su pg r10 vf sg13_lv_pmos w=11u l=1u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
-XMk su vcc gnd gnd sg13_lv_nmos w=0.15u l=35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1 uA threshold at every corner
-XMip sun su vf vf sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, trip point near 0.35 V
+XMkc su vf sk gnd sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeps the tone on XMk's gate off su, which the replica couples to pg
+XMk sk vcc gnd gnd sg13_lv_nmos w=0.3u l=90u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.7 to 1.3 uA threshold
+XMip sun su vf vf sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, trip point near 0.35 V
 XMin sun su gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpd pg sun gnd gnd sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 9 uA, slow enough for the replica to stop it in time
+XMpd pg sun gnd gnd sg13_lv_nmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 7 to 9 uA, slow enough for the replica to stop it in time
 
 * The threshold sink takes its gate from vcc, not vf. In power-down vf rises to vcc, and a
-* sink gated from vf then outgrew the replica at slow and pulled on the gate line.
+* sink gated from vf then outgrew the replica at slow and pulled on the gate line. Even from
+* vcc the sink grows with the supply, so it is sized for 82% of the replica's current or less
+* in power-down at 1.6 V and -40 C, which leaves 29 to 61% in operation at 1.4 to 1.5 V.
 
 * gate-line charge cancellation
 XMfp enf enb vf vf sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

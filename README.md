@@ -21,32 +21,32 @@ Every figure below is from `signoff run signoff/urbix.toml` on the schematic net
 
 | Figure | Unit | tt | slow | fast |
 |---|---|---|---|---|
-| Gain at 28 GHz after a supply ramp (function.gain_db) | dB | 24.22 | 22.52 | 25.91 |
-| Power, amplifying (function.power_mw) | mW | 14.82 | 9.87 | 20.90 |
-| Bias settled to 1% after a 1 us supply ramp (function.powerup_us) | us | 10.5 | 6.7 | 11.3 |
-| S21, least in 26.5 to 29.5 GHz (sparams.s21_min_db) | dB | 23.78 | 21.96 | 25.57 |
-| S21 at 28 GHz (sparams.s21_28g_db) | dB | 24.28 | 22.59 | 25.96 |
-| S11, greatest in band (sparams.s11_max_db) | dB | -18.9 | -16.0 | -18.3 |
-| S22, greatest in band (sparams.s22_max_db) | dB | -12.7 | -11.1 | -15.0 |
-| Rollett K, least in 1 to 60 GHz (sparams.k_min) |  | 9.39 | 13.70 | 6.49 |
-| Rollett delta, greatest in 1 to 60 GHz (sparams.delta_max) |  | 0.856 | 0.861 | 0.852 |
-| Stage 1 current (Ld1) (sparams.ic1_ma) | mA | 3.74 | 2.69 | 4.88 |
-| Stage 2 current (Ld2) (sparams.ic2_ma) | mA | 3.76 | 2.67 | 5.01 |
-| Noise figure at 28 GHz (noise.nf_28g_db) | dB | 2.82 | 2.72 | 2.82 |
-| Wake-up to within 1 dB (wakeup.wakeup_ns) | ns | 11.1 | 12.9 | 9.9 |
-| Gain before the en edge (wakeup.gain_before_db) | dB | -47.8 | -49.3 | -46.2 |
-| Stage 1 current overshoot at wake-up (wakeup.ic1_overshoot_pct) | % | 0.4 | 4.1 | 0.3 |
-| Stage 2 current overshoot at wake-up (wakeup.ic2_overshoot_pct) | % | 1.2 | 3.6 | 0.6 |
-| Supply current in power-down (powerdown.idd_ua) | uA | 3.39 | 2.54 | 4.63 |
-| S21 change under the supply tone (supply.s21_ripple_db) | dB | 0.021 | 0.025 | 0.021 |
-| Sidebands under the supply tone (supply.sideband_dbc) | dBc | -57.5 | -56.3 | -57.0 |
-| Stage 1 current ripple under the tone (supply.ic1_ripple_pct) | % | 0.48 | 0.62 | 0.43 |
-| Stage 2 current ripple under the tone (supply.ic2_ripple_pct) | % | 0.16 | 0.12 | 0.22 |
-| Reference after a ramp over .ic start (startup.iref_ratio) |  | 0.9996 | 0.9996 | 0.9997 |
-| Reference current (startup.iref_ua) | uA | 0.943 | 0.670 | 1.249 |
-| Bias-loop peaking (bias_loop.peaking_db) | dB | 0.00 | 0.00 | 0.00 |
+| Gain at 28 GHz after a supply ramp (function.gain_db) | dB | 22.56 | 19.91 | 24.64 |
+| Power, amplifying (function.power_mw) | mW | 13.16 | 8.95 | 18.27 |
+| Bias settled to 1% after a 1 us supply ramp (function.powerup_us) | us | 11.9 | 6.1 | 12.5 |
+| S21, least in 26.5 to 29.5 GHz (sparams.s21_min_db) | dB | 22.18 | 19.64 | 24.04 |
+| S21 at 28 GHz (sparams.s21_28g_db) | dB | 22.62 | 19.98 | 24.69 |
+| S11, greatest in band (sparams.s11_max_db) | dB | -17.4 | -21.4 | -13.3 |
+| S22, greatest in band (sparams.s22_max_db) | dB | -11.2 | -13.5 | -9.8 |
+| Rollett K, least in 1 to 60 GHz (sparams.k_min) |  | 13.15 | 23.93 | 7.49 |
+| Rollett delta, greatest in 1 to 60 GHz (sparams.delta_max) |  | 0.860 | 0.855 | 0.862 |
+| Stage 1 current (Ld1) (sparams.ic1_ma) | mA | 3.72 | 2.72 | 4.79 |
+| Stage 2 current (Ld2) (sparams.ic2_ma) | mA | 3.00 | 2.17 | 3.94 |
+| Noise figure at 28 GHz (noise.nf_28g_db) | dB | 2.79 | 2.72 | 2.77 |
+| Wake-up to within 1 dB (wakeup.wakeup_ns) | ns | 11.5 | 13.9 | 9.7 |
+| Gain before the en edge (wakeup.gain_before_db) | dB | -47.6 | -48.9 | -46.0 |
+| Stage 1 current overshoot at wake-up (wakeup.ic1_overshoot_pct) | % | 0.6 | 1.7 | 0.2 |
+| Stage 2 current overshoot at wake-up (wakeup.ic2_overshoot_pct) | % | 0.4 | 0.6 | 0.0 |
+| Supply current in power-down (powerdown.idd_ua) | uA | 3.72 | 2.91 | 5.01 |
+| S21 change under the supply tone (supply.s21_ripple_db) | dB | 0.012 | 0.017 | 0.013 |
+| Sidebands under the supply tone (supply.sideband_dbc) | dBc | -61.2 | -57.6 | -62.3 |
+| Stage 1 current ripple under the tone (supply.ic1_ripple_pct) | % | 0.45 | 0.59 | 0.39 |
+| Stage 2 current ripple under the tone (supply.ic2_ripple_pct) | % | 0.10 | 0.28 | 0.02 |
+| Reference after a ramp over .ic start (startup.iref_ratio) |  | 0.9996 | 0.9996 | 0.9996 |
+| Reference current (startup.iref_ua) | uA | 0.944 | 0.671 | 1.249 |
+| Bias-loop peaking (bias_loop.peaking_db) | dB | 0.00 | 0.00 | 0.04 |
 
-In 20 fixed-seed mismatch samples at tt the least in-band S21 was 22.93 dB, and in 20 samples at slow the reference ratio lay between 0.9996 and 0.9997. The stretch row on noise (3.5 dB at tt) is met at 2.82 dB. The model rows are not measured because the model is not built yet.
+In 20 fixed-seed mismatch samples at tt the least in-band S21 was 20.79 dB and the power at the sparams operating point lay between 11.4 and 14.3 mW, and in 20 samples at slow the reference ratio lay between 0.9996 and 0.9997. The stretch row on noise (3.5 dB at tt) is met at 2.79 dB. The gain 30 ns after en rises is within 0.07 dB of its final value at the three corners (wakeup.gain_error_30ns_db), and Q3's Vbe ripple under the supply tone is 0.018 to 0.059 mV (supply.q3_vbe_ripple_mv). The model rows are not measured because the model is not built yet.
 
 ## Running it
 
