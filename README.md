@@ -71,7 +71,7 @@ Each bench is a plain ngspice deck in benches/, except `supply`, which is a Pyth
 | sparams | two AC runs with 50 ohm ports, 1 to 60 GHz in 0.1 GHz steps | s21_min_db, s11_max_db, s22_max_db, s21_28g_db, k_min, delta_max | 4 s |
 | noise | `.noise` with a noiseless 50 ohm source, NF referred to 290 K | nf_28g_db | 3 s |
 | function | 1 us supply ramp with en high, a check that both stage currents moved less than 1% over the last 4 us, then a -40 dBm carrier at 20 us with the step held down only in its window | gain_db, power_mw | 30 s |
-| wakeup | en low at the operating point, en rising at 3 ns with a 50 ps edge through 1 kohm under a -40 dBm carrier, 53 ns; the final gain from AC at the en-high operating point of the same sample | wakeup_ns, gain_before_db, gain_error_30ns_db, ic1_overshoot_pct, ic2_overshoot_pct | 143 s |
+| wakeup | en low at the operating point, en rising at 3 ns with a 50 ps edge through 1 kohm under a -40 dBm carrier, 53 ns; the final gain from AC at the en-high operating point of the same sample | wakeup_ns, gain_before_db, gain_error_30ns_db, ic1_overshoot_pct, ic2_overshoot_pct | 185 s |
 | powerdown | supply ramp with en low; no figure unless iref is within 5% of the same reference started by `.ic` | idd_ua | 7 s |
 | supply | transient with 50 mV at 50 MHz on vcc for both stage-current ripples and Q3's Vbe ripple, then AC at eight phases of those currents, set by test currents at each Qref collector | s21_ripple_db, sideband_dbc, ic1_ripple_pct, ic2_ripple_pct, q3_vbe_ripple_mv | 46 s |
 | startup | the whole amplifier powered up from a supply ramp, against the same sample started by `.ic` | iref_ratio | 9 s |
