@@ -16,21 +16,14 @@ Xs2 b2 e2 o2 vcc vss urbix_stage2
 XCout o2 rfout cap_cmim w=11.5u l=11.5u
 
 * bias: shared head, one mirror for each stage
-Xh vcc vf iref vss urbix_mirror_head
-Xm1 vf iref en enb vb1 vss urbix_mirror
-Xm2 vf iref en enb vb2 vss urbix_mirror nref=833 npu=300 nfol=200 cx=6.6p rcw=4u rcl=0.5u ck=117f
-+ ndum=94 qdl=160u
+Xh vcc vf iref enb enq vss urbix_mirror_head
+Xm1 vf iref en enb enq vb1 vss urbix_mirror
+Xm2 vf iref en enb enq vb2 vss urbix_mirror nref=36 nfol=44 cxs=63.2u cxm=2 rcw=4u rcl=12u
 
 * enable inverter
-XMinvp enb en vcc vcc sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=13.36u pd=7.52u
+XMinvp enb en vcc vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMinvn enb en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * supply decoupling for the RF return through the loads
 XCdec vcc vss cap_cmim w=56.6u l=56.6u m=2
-
-* wire loads
-XWrfin rfin vss cparasitic c=20f
-XWrfout rfout vss cparasitic c=20f
-XWen en vss cparasitic c=5f
-XWenb enb vss cparasitic c=10f
 .ends urbix_core

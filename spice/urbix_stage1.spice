@@ -53,10 +53,4 @@ XCcas cb1 vss cap_cmim w=56.6u l=56.6u m=2
 * 200 ohm across Ld1 at 27 C (loaded Q near 4). With 147 ohm its noise was a tenth
 * of the total at slow and 85 C, and stage 2 now gives up gain for linearity
 XRd1 o1 vcc vss rsil w=2u l=56.5u
-
-* wire loads
-XWb1 b1 vss cparasitic c=15f
-XWe1 e1 vss cparasitic c=10f
-XWc1 c1 vss cparasitic c=10f
-XWo1 o1 vss cparasitic c=15f
 .ends urbix_stage1

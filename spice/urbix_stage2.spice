@@ -24,10 +24,4 @@ XCcas cb2 vss cap_cmim w=56.6u l=56.6u m=2
 
 * 147 ohm across Ld2 at 27 C, output match by Cout
 XRd2 o2 vcc vss rsil w=2u l=41.4u
-
-* wire loads
-XWb2 b2 vss cparasitic c=15f
-XWe2 e2 vss cparasitic c=10f
-XWc2 c2 vss cparasitic c=10f
-XWo2 o2 vss cparasitic c=15f
 .ends urbix_stage2
