@@ -18,13 +18,16 @@ LAYER = {
     "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134,
     "prBoundary": 189,
 }
+VIA_BELOW = {"Metal1": "Cont", "Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4",
+             "TopMetal1": "TopVia1", "TopMetal2": "TopVia2"}
+CUT = {"Cont": 6, "Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66, "TopVia1": 125, "TopVia2": 133}
+METALS = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 PIN = 25
 GRID = 0.005
 
-# core outline, with the mirrors and the head above y = MIRROR_Y
-CORE_W = 351.0
-CORE_H = 341.0
-MIRROR_Y = 91.0
+# core outline
+CORE_W = 360.5
+CORE_H = 314.6
 
 # npn13G2 rows: cells 7.0 um apart fail pSD.b
 PITCH = 7.1
@@ -51,6 +54,32 @@ SHEET_TOP = CAP_Y + CAP + 0.6
 RISE_TOP = 33.0
 BUS_FROM = 30.5
 
+# bias region: filter bank rows above the lower bank, drops to the devices in the strip between
+DROP_Y = 91.4
+FIELD_Y = 93.4
+CF = 73.0
+CF_STEP = 73.6
+ROWS = [FIELD_Y, FIELD_Y + CF_STEP, FIELD_Y + 2 * CF_STEP]
+RIGHT_X = 296.4
+SMALL_X = 208.9
+SMALL = 14.1
+CHANNEL_X = 225.75
+
+# output row of the mirrors, and the long tracks above it
+ROW_Y = 95.5
+VF_BUS = 97.0
+PG_BUS = 106.87
+TRACK_Y = {"enb": 110.2, "en": 111.2, "enq": 112.2, "su": 113.2}
+WIRE = 0.4
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def um(value):
+    return f"{value:g}u"
+
 
 class Drawing:
     def __init__(self, name):
@@ -58,6 +87,8 @@ class Drawing:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(name)
         self.cells = {}
+        self.holes = []
+        self.expected = []
         kit = db.Layout()
         kit.read(os.path.join(KIT, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds"))
         self.npn_cell = self.layout.create_cell("npn13G2")
@@ -68,10 +99,26 @@ class Drawing:
 
     def box(self, name, x1, y1, x2, y2):
         self.top.shapes(self.layer(name)).insert(
-            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+            db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def wire(self, name, x1, y1, x2, y2, width=WIRE):
+        """A straight wire between two points, squared off half a width past each end."""
+        half = width / 2
+        self.box(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def path(self, name, points, width=WIRE):
+        for a, b in zip(points, points[1:]):
+            self.wire(name, a[0], a[1], b[0], b[1], width)
 
     def label(self, net, name, x, y):
-        self.top.shapes(self.layer(name, PIN)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+        self.top.shapes(self.layer(name, PIN)).insert(db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def expect(self, net, name, x, y):
+        self.expected.append((net, name, snap(x), snap(y)))
+
+    def hole(self, x1, y1, x2, y2):
+        """Keep the ground sheet on Metal5 clear of this box."""
+        self.holes.append(db.DBox(x1, y1, x2, y2))
 
     def device(self, name, **params):
         key = (name, tuple(sorted(params.items())))
@@ -79,15 +126,17 @@ class Drawing:
             self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
         return self.cells[key]
 
-    def place(self, cell, x, y, angle=0):
-        x, y = (round(v / GRID) * GRID for v in (x, y))
-        trans = db.DCplxTrans(1.0, angle, False, db.DVector(x, y))
+    def place(self, cell, x, y, angle=0, mirror=False):
+        trans = db.DCplxTrans(1.0, angle, mirror, db.DVector(snap(x), snap(y)))
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
     def npn(self, x, y):
         self.place(self.npn_cell, x, y)
 
     def via(self, bottom, top, x, y, vn=(2, 2), vt1=(2, 2), vt2=(1, 1)):
+        # the kit's via_stack with both ends on one metal draws a whole stack to TopMetal2
+        if bottom == top:
+            return
         cell = self.device("via_stack", b_layer=bottom, t_layer=top,
                            vn_columns=vn[0], vn_rows=vn[1],
                            vt1_columns=vt1[0], vt1_rows=vt1[1],
@@ -101,19 +150,127 @@ class Drawing:
             self.via(bottom, top, start + i * pitch, y, **counts)
 
     def cap(self, x, y, side):
-        self.place(self.device("cmim", w=f"{side}u", l=f"{side}u"), x, y)
+        """Place a cmim; returns its TopMetal1 plate, whose inset from the MIM varies with size."""
+        cell = self.device("cmim", w=um(side), l=um(side))
+        self.place(cell, x, y)
+        plate = db.Region(cell.begin_shapes_rec(self.layer("TopMetal1"))).bbox().to_dtype(self.layout.dbu)
+        return plate.moved(db.DVector(snap(x), snap(y)))
+
+    def tab(self, plate, x, y, side):
+        """TopMetal1 from inside a plate out to a 2.1 um drop pad centred at (x, y); side is the
+        plate's edge it leaves by."""
+        if side == "right":
+            self.box("TopMetal1", plate.right - 1.0, y - 1.05, x, y + 1.05)
+        elif side == "bottom":
+            self.box("TopMetal1", x - 1.05, y, x + 1.05, plate.bottom + 1.0)
+        else:
+            self.box("TopMetal1", x - 1.05, plate.top - 1.0, x + 1.05, y)
 
     def resistor(self, x, y, width, length, horizontal=False):
         """Place rsil with its body's lower left corner at (x, y); returns both contact centres."""
-        cell = self.device("rsil", w=f"{width}u", l=f"{length}u")
+        cell = self.device("rsil", w=um(width), l=um(length))
         if horizontal:
             self.place(cell, x + length, y, 90)
             return (x - 0.2, y + width / 2), (x + length + 0.2, y + width / 2)
         self.place(cell, x, y)
         return (x + width / 2, y - 0.2), (x + width / 2, y + length + 0.2)
 
+    def meander(self, x, y, width, segment, count, flip=False):
+        """rsil of count segments 2 um apart, its body from (x, y) up; returns both contact centres.
+        flip puts the first segment's contact at the top."""
+        cell = self.device("rsil", w=um(width), l=um(segment), NumberOfSegments=str(count),
+                           SegmentConnection="Serial")
+        last = x + 2.0 * (count - 1) + width / 2
+        low, high = y - 0.2, y + segment + 0.2
+        if flip:
+            self.place(cell, x, y + segment, mirror=True)
+            return (x + width / 2, high), (last, low if count % 2 else high)
+        self.place(cell, x, y)
+        return (x + width / 2, low), (last, low if count % 2 == 0 else high)
+
     def tap(self, x, y, width, length):
-        self.place(self.device("ptap1", w=f"{width}u", l=f"{length}u"), x, y)
+        self.place(self.device("ptap1", w=um(width), l=um(length)), x, y)
+
+    def ntap(self, x, y, width, length):
+        self.place(self.device("ntap1", w=um(width), l=um(length)), x, y)
+
+    def ground(self, x, y, bottom="Metal1"):
+        """A stack from a pad up to the ground sheet."""
+        self.via(bottom, "Metal5", x, y)
+        self.expect("vss", bottom, x, y)
+
+
+class Mos:
+    """One MOS PCell, with the places of its strips and gates."""
+
+    def __init__(self, d, kind, x, y, w, l, ng=1):
+        self.d, self.kind = d, kind
+        self.x, self.y = snap(x), snap(y)
+        self.l, self.ng = l, ng
+        self.wf = round(w / ng, 4)
+        self.narrow = self.wf < 0.3
+        self.pitch = l + (0.44 if self.narrow else 0.38)
+        self.gate0 = 0.37 if self.narrow else 0.34
+        self.right = self.x + 0.3 + ng * self.pitch
+        self.top = self.y + (0.3 if self.narrow else self.wf)
+        d.place(d.device(kind, w=um(w), l=um(l), ng=str(ng)), self.x, self.y)
+
+    def strip(self, k):
+        return self.x + 0.15 + k * self.pitch
+
+    def gate_mid(self, k=0):
+        return self.x + self.gate0 + k * self.pitch + self.l / 2
+
+    def pad(self, k, y, net):
+        """A Via1 on strip k at height y; returns its place."""
+        x = self.strip(k)
+        tall = not self.narrow and self.wf >= 1.0
+        self.d.via("Metal1", "Metal2", x, y, vn=(1, 2) if tall else (1, 1))
+        if self.narrow:
+            self.d.box("Metal1", x - 0.15, y - 0.17, x + 0.15, y + 0.17)
+        self.d.expect(net, "Metal1", x, y)
+        return x, y
+
+    def join(self, strips, y, net, height=1.0):
+        """Via1 on each strip listed and a Metal2 bar across them at height y."""
+        for k in strips:
+            self.pad(k, y, net)
+        self.d.box("Metal2", self.strip(strips[0]) - 0.15, y - height / 2,
+                   self.strip(strips[-1]) + 0.15, y + height / 2)
+
+    def gate(self, net, side="top", via_x=None):
+        """Contact every finger through one poly bar; returns the Metal1 bar's centre line y.
+        via_x places a Via1 on the bar (the bar is lengthened to reach it)."""
+        d = self.d
+        if self.narrow:
+            x = self.gate_mid()
+            half = max(0.2, min(self.l / 2, 0.3))
+            if side == "top":
+                y1, y2, yc = self.y + 0.3, self.y + 0.95, self.y + 0.72
+            else:
+                y1, y2, yc = self.y - 0.65, self.y, self.y - 0.42
+            d.box("GatPoly", x - half, y1, x + half, y2)
+            d.box("Cont", x - 0.08, yc - 0.08, x + 0.08, yc + 0.08)
+            xs = [x]
+        else:
+            x1 = self.x + self.gate0
+            x2 = self.x + self.gate0 + (self.ng - 1) * self.pitch + self.l
+            if side == "top":
+                y1, yc = self.top + 0.12, self.top + 0.37
+            else:
+                y1, yc = self.y - 0.62, self.y - 0.37
+            xs = [self.gate_mid(k) for k in range(self.ng)]
+            d.box("GatPoly", min(x1, xs[0] - 0.16), y1, max(x2, xs[-1] + 0.16), y1 + 0.5)
+            for x in xs:
+                d.box("Cont", x - 0.08, yc - 0.08, x + 0.08, yc + 0.08)
+        left, right = xs[0] - 0.2, xs[-1] + 0.2
+        if via_x is not None:
+            left, right = min(left, via_x - 0.25), max(right, via_x + 0.25)
+        d.box("Metal1", left, yc - 0.15, right, yc + 0.15)
+        d.expect(net, "Metal1", xs[0], yc)
+        if via_x is not None:
+            d.via("Metal1", "Metal2", via_x, yc, vn=(1, 1))
+        return yc
 
 
 def tv2_fill(d, x1, y1, x2, y2):
@@ -125,7 +282,7 @@ def tv2_fill(d, x1, y1, x2, y2):
                   y1 + 0.95 + r * 1.96, 1.96, vt2=(1, 1))
 
 
-def stage(d, x0, kinds, cascodes, b_from, o_drop, rises, qref):
+def stage(d, x0, kinds, cascodes, o_drop, rises, qref, qb_top, ground=(2.5, 7.5), b_from=None):
     """One cascode stage with its Qref pair, straps and ties; returns the x of the pair's centre."""
     xs = [x0 + i * PITCH for i in range(len(kinds))]
     inputs = [x for x, k in zip(xs, kinds) if k == "Q"]
@@ -137,7 +294,7 @@ def stage(d, x0, kinds, cascodes, b_from, o_drop, rises, qref):
     for x in cas:
         d.npn(x, Y_CAS)
 
-    # input cells
+    # input cells; a cell with no cascode above reaches its neighbour's through the collector bar
     for x in inputs:
         d.box("Metal1", x - 0.6, 2.0, x + 0.6, Y_IN + BASE[3])
         d.via("Metal1", "TopMetal1", x, 2.6)
@@ -151,7 +308,7 @@ def stage(d, x0, kinds, cascodes, b_from, o_drop, rises, qref):
     # base and emitter straps; the emitter plate reaches the edge only below the Qref pair,
     # because a plate over the whole base strap put 18 fF between b1 and e1
     mid = sum(refs) / 2
-    d.box("TopMetal1", b_from, B_STRAP[0], inputs[-1] + 1.5, B_STRAP[1])
+    d.box("TopMetal1", b_from or inputs[0] - 1.5, B_STRAP[0], inputs[-1] + 1.5, B_STRAP[1])
     d.box("TopMetal2", inputs[0] - 1.5, E_FROM, inputs[-1] + 1.5, E_TOP)
     d.box("TopMetal2", mid - 5.0, 0.0, mid + 5.0, E_FROM)
 
@@ -192,22 +349,29 @@ def stage(d, x0, kinds, cascodes, b_from, o_drop, rises, qref):
         tap_mid = x - 4.28 if x == xs[0] else x + 4.28
         d.box("Metal1", x, Y_IN - 0.3, tap_mid, Y_IN + 0.3)
 
-    # Qref pair: collector and base up to the mirror, emitters to gnd
+    # Qref pair: collector and base up to the mirror, emitters to vss
     left, right_ref = refs
+    qc, qb = mid - 1.5, mid + 1.5
     d.box("Metal1", left + COLLECTOR[0], Y_IN + COLLECTOR[1], right_ref + COLLECTOR[2], Y_IN + COLLECTOR[3])
     d.box("Metal1", left + BASE[0], Y_IN + BASE[1], right_ref + BASE[2], Y_IN + BASE[3])
-    d.via("Metal1", "Metal2", mid - 1.5, Y_IN + 1.13, vn=(1, 1))
-    d.via("Metal1", "Metal2", mid + 1.5, Y_IN - 1.14, vn=(1, 1))
-    d.box("Metal2", mid - 1.7, Y_IN + 1.03, mid - 1.3, MIRROR_Y + 1.0)
-    d.box("Metal2", mid + 1.3, Y_IN - 1.26, mid + 1.7, MIRROR_Y + 1.0)
-    d.label(qref + "_qc", "Metal2", mid - 1.5, MIRROR_Y + 0.5)
-    d.label(qref + "_qb", "Metal2", mid + 1.5, MIRROR_Y + 0.5)
+    d.via("Metal1", "Metal2", qc, Y_IN + 1.13, vn=(1, 1))
+    d.via("Metal1", "Metal2", qb, Y_IN - 1.14, vn=(1, 1))
+    d.box("Metal2", qc - 0.2, Y_IN + 1.03, qc + 0.2, QC_TOP)
+    d.box("Metal2", qb - 0.2, Y_IN - 1.26, qb + 0.2, qb_top)
+    d.label(qref + "_qc", "Metal2", qc, 24.0)
+    d.label(qref + "_qb", "Metal2", qb, 24.0)
+    d.expect(qref + "_qc", "Metal2", qc, 24.0)
+    d.expect(qref + "_qb", "Metal2", qb, 24.0)
     for x in refs:
         d.via("Metal2", "Metal5", x, Y_IN + EMITTER_Y)
     d.box("Metal5", left - 1.0, Y_IN - 0.8, right_ref + 1.0, Y_IN + 0.8)
-    d.box("Metal5", mid + 2.5, Y_IN - 0.8, mid + 7.5, SHEET_Y + 0.5)
+    d.box("Metal5", mid + ground[0], Y_IN - 0.8, mid + ground[1], SHEET_Y + 0.5)
+    d.expect(qref + "_qb", "Metal1", right_ref, Y_IN + BASE[1] + 0.1)
 
     return mid
+
+
+QC_TOP = 76.6
 
 
 def coupling_cap(d, x, top_from, side=11.5):
@@ -221,7 +385,7 @@ def coupling_cap(d, x, top_from, side=11.5):
 
 
 def input_block(d):
-    """rfin, Cin, in1 and the stage-1 bias resistor."""
+    """rfin, Cin, in1 and the stage-1 bias resistor R_B; returns R_B's upper end (vb1)."""
     d.cap(2.0, 3.0, 26)
     d.box("TopMetal2", 2.0, 0.0, 28.0, 29.0)
     tv2_fill(d, 2.6, 3.6, 27.4, 28.4)
@@ -232,10 +396,11 @@ def input_block(d):
     d.box("TopMetal1", 29.7, 0.0, 34.3, 10.0)
     d.label("in1", "TopMetal1", 32.0, 0.5)
 
-    low, high = d.resistor(31.5, 6.0, 1, 141)
+    # R_B in three segments, so that vb1 comes out beside the companion resistor
+    low, high = d.meander(31.5, 6.0, 1, 47, 3)
     d.box("Metal1", 31.5, 4.3, 32.5, low[1] + 0.13)
     d.via("Metal1", "TopMetal1", 32.0, 4.9)
-    d.label("vb1", "Metal1", high[0], high[1])
+    return high
 
 
 def resistors(d, cb1, cb2, o1, o2):
@@ -245,8 +410,8 @@ def resistors(d, cb1, cb2, o1, o2):
         d.box("Metal1", point[0] - 1.0 * side, point[1] - 0.31, point[0] + 0.13 * side, point[1] + 0.31)
         d.via("Metal1", top, via_x, point[1])
 
-    for drop in (o1, o2):
-        left, right = d.resistor(drop + 3.4 - 41.4, TRACK["load"] - 1.0, 2, 41.4, horizontal=True)
+    for drop, length in ((o1, 56.5), (o2, 41.4)):
+        left, right = d.resistor(drop + 3.4 - length, TRACK["load"] - 1.0, 2, length, horizontal=True)
         end(left, 1, "TopMetal2", left[0] - 0.6)
         d.box("Metal1", right[0] - 0.15, 20.6, drop + 4.65, right[1] + 1.0)
         d.via("Metal1", "TopMetal2", drop + 4.3, 21.1)
@@ -260,117 +425,692 @@ def resistors(d, cb1, cb2, o1, o2):
     end(right, -1, "TopMetal1", right[0] + 0.5)
 
 
-def cap_bank(d, order):
-    """Cascode-base and decoupling cmims on one gnd Metal5 sheet."""
-    d.box("Metal5", 0.0, SHEET_Y, CORE_W, SHEET_TOP)
+def lower_bank(d, order):
+    """Cascode-base, decoupling and stage-1 pole cmims over the stages; returns their x."""
     xs = [0.6 + i * (CAP + CAP_GAP) for i in range(len(order))]
-    for x in xs:
-        d.cap(x, CAP_Y, CAP)
+    d.plates = [d.cap(x, CAP_Y, CX1 if name == "qc1" else CAP) for x, name in zip(xs, order)]
     for i in range(len(order) - 1):
         if order[i] == order[i + 1]:
             d.box("TopMetal1", xs[i] + CAP - 2.0, CAP_Y + 1.0, xs[i + 1] + 2.0, CAP_Y + 8.0)
     return xs
 
 
-def vcc_net(d, cap_xs, order, strap_x):
+CX1 = 51.6
+
+
+def vcc_net(d, cap_xs, order, strap):
     d.box("TopMetal2", BUS_FROM, VCC_BUS[0], CORE_W, VCC_BUS[1])
     d.label("vcc", "TopMetal2", 200.0, 26.6)
+    d.expect("vcc", "TopMetal2", 200.0, 26.6)
     for x, name in zip(cap_xs, order):
         if name != "vcc":
             continue
         # two fingers, so that no TopMetal2 wider than 5 um runs 50 um along the collector strap (TM2.bR)
         for x1, x2 in ((x + 0.6, x + 25.6), (x + 31.0, x + CAP - 0.6)):
-            if x1 < BUS_FROM:
-                continue
             d.box("TopMetal2", x1, VCC_BUS[0], x2, CAP_Y + 5.0)
             tv2_fill(d, x1, CAP_Y + 0.6, x2, CAP_Y + 4.5)
-    for x1, x2, top in strap_x:
-        d.box("TopMetal2", x1, VCC_BUS[0], x2, top)
-        tv2_fill(d, x1, CAP_Y + 5.0, x2, CAP_Y + CAP - 0.6)
+        d.expect("vcc", "TopMetal1", x + CAP / 2, CAP_Y + CAP / 2)
+    x1, x2 = strap
+    d.box("TopMetal2", x1, VCC_BUS[0], x2, SHEET_TOP - 0.6)
+    tv2_fill(d, x1, CAP_Y + 5.0, x2, CAP_Y + CAP - 0.6)
 
 
-def inverter(d, x, y):
-    """enb from en: one lv PMOS (two fingers) over one lv NMOS."""
-    d.place(d.device("nmos", w="4u", l="0.13u", ng="1"), x, y)
-    d.place(d.device("pmos", w="8u", l="0.13u", ng="2"), x, y + 6.0)
-    d.tap(x - 1.5, y, 1.0, 4.0)
-    d.place(d.device("ntap1", w="1u", l="4u"), x + 2.2, y + 6.0)
-    d.box("NWell", x - 0.31, y + 5.69, x + 3.44, y + 10.31)
+def drop(d, x, y, net, down_to="Metal4"):
+    """A TopMetal1 pad over its own Metal5 island, with a stack on down to a lower metal."""
+    d.via("Metal5", "TopMetal1", x, y)
+    d.via(down_to, "Metal5", x, y)
+    d.hole(x - 0.73, y - 0.73, x + 0.73, y + 0.73)
+    d.expect(net, "TopMetal1", x, y)
+    d.expect(net, down_to, x, y)
 
-    # gates and en
-    d.box("GatPoly", x + 0.34, y + 4.18, x + 0.98, y + 5.82)
-    d.box("GatPoly", x - 0.6, y + 4.7, x + 0.98, y + 5.3)
-    d.box("Cont", x - 0.45, y + 4.92, x - 0.29, y + 5.08)
-    d.box("Metal1", x - 3.1, y + 4.65, x - 0.22, y + 5.35)
-    d.via("Metal1", "Metal4", x - 2.6, y + 5.0)
-    d.box("Metal4", 0.0, y + 4.5, x - 2.2, y + 5.5)
-    d.label("en", "Metal4", 0.5, y + 5.0)
 
-    # enb, drains joined over the gate bar
-    d.box("Metal1", x + 0.58, y, x + 0.74, y + 10.0)
-    d.label("enb", "Metal1", x + 0.66, y + 5.0)
+def filter_bank(d):
+    """The vf filter and gate-line cmims, both mirrors' pole and C_B caps, the release-delay cap."""
+    # vf: ten filter cmims and the two gate-line cmims on one TopMetal1 plate
+    cf = [(0.6, ROWS[0]), (74.2, ROWS[0])] + [(x, y) for y in ROWS[1:] for x in (0.6, 74.2, 147.8, 221.4)]
+    for x, y in cf:
+        d.cap(x, y, CF)
+        d.expect("vf", "TopMetal1", x + CF / 2, y + CF / 2)
+    # one plate over the whole grid, so that no notch is left where four cmims meet
+    d.box("TopMetal1", 0.56, ROWS[0] - 0.04, 147.24, ROWS[1])
+    d.box("TopMetal1", 0.56, ROWS[1] - 0.04, 294.44, ROWS[2] + CF + 0.04)
+    gate_a = d.cap(149.2, ROWS[0], 57.7)
+    d.box("TopMetal1", 147.24 - 1.0, gate_a.bottom + 1.0, gate_a.left + 1.0, gate_a.top - 1.0)
+    gate_b = d.cap(RIGHT_X, 222.3, 57.7)
+    d.box("TopMetal1", 294.44 - 1.0, gate_b.bottom + 1.0, gate_b.left + 1.0, gate_b.top - 1.0)
 
-    # vcc: sources and well tie
-    for sx in (0.07, 1.09):
-        d.box("Metal1", x + sx, y + 10.0, x + sx + 0.16, y + 10.3)
-    d.box("Metal1", x + 2.28, y + 9.8, x + 3.12, y + 10.3)
-    d.box("Metal1", x + 0.07, y + 10.3, x + 3.12, y + 11.9)
-    d.via("Metal1", "TopMetal2", x + 1.6, y + 11.3)
+    # gate line and the charge-cancelling cap on Metal5 islands of their own (pg)
+    cancel = d.cap(150.0, 153.1, 7.4)
+    d.box("Metal5", 149.4, 151.5, 158.0, 152.6)
+    for box in ((148.6, 92.8, 207.5, 151.7), (149.4, 151.5, 158.0, 161.1), (295.8, 221.7, 354.7, 280.6)):
+        d.hole(*box)
+    d.expect("iref", "Metal5", 178.0, 120.0)
+    d.expect("iref", "Metal5", 325.0, 250.0)
+    d.tab(cancel, 160.5, 156.8, "right")
+    drop(d, 160.5, 156.8, "enf")
 
-    # gnd: source and substrate tie down to the sheet
-    d.box("Metal1", x + 0.07, y - 0.6, x + 0.23, y)
-    d.box("Metal1", x - 1.42, y - 1.5, x + 0.23, y - 0.3)
-    d.box("Metal1", x - 1.42, y - 0.3, x - 0.58, y + 0.2)
-    d.via("Metal1", "Metal5", x - 0.96, y - 1.05)
-    d.box("Metal5", x - 1.5, SHEET_TOP - 0.5, x - 0.4, y - 0.6)
+    # mirror 2's pole cmims, over its mirror; the release-delay cap above them
+    pole_a = d.cap(RIGHT_X, ROWS[0], 63.2)
+    pole_b = d.cap(RIGHT_X, 157.2, 63.2)
+    d.box("TopMetal1", pole_a.left, pole_a.top - 1.0, pole_a.right, pole_b.bottom + 1.0)
+    d.tab(pole_a, RIGHT_X + 4.05, DROP_Y, "bottom")
+    drop(d, RIGHT_X + 4.05, DROP_Y, "xm2_qc")
+    delay = d.cap(RIGHT_X, 281.9, 28.3)
+    d.tab(delay, 327.6, 292.0, "right")
+    drop(d, 327.6, 292.0, "enbd")
+    # no ground sheet beside it, which would be over 30 um wide with no cmim on it (Slt.c)
+    d.hole(330.0, 281.0, CORE_W + 1.0, CORE_H + 1.0)
+
+    # companion bypass and C_B of each mirror, their top plates dropped in the channel beside them
+    smalls = [("vb1", "xm1_qb"), ("xm1_nb", "vss"), ("vb2", "xm2_qb"), ("xm2_nb", "vss")]
+    for i, (top, bottom) in enumerate(smalls):
+        y = ROWS[0] + i * (SMALL + 2.0)
+        plate = d.cap(SMALL_X, y, SMALL)
+        if bottom != "vss":
+            d.hole(SMALL_X - 0.6, y - 0.6, SMALL_X + SMALL + 0.6, y + SMALL + 0.6)
+            d.expect(bottom, "Metal5", SMALL_X + SMALL / 2, y + SMALL / 2)
+        yc = y + SMALL / 2
+        d.tab(plate, CHANNEL_X, yc, "right")
+        drop(d, CHANNEL_X, yc, top)
+
+    # vf down to the output row, and vcc up from the stage-1 decoupling cmim
+    for x, plate in ((60.0, None), (130.0, None), (175.0, gate_a)):
+        plate = plate or db.DBox(0.56, ROWS[0] - 0.04, 147.24, ROWS[1])
+        d.tab(plate, x, DROP_Y, "bottom")
+        drop(d, x, DROP_Y, "vf")
+        d.wire("Metal4", x, DROP_Y, x, VF_BUS, 0.5)
+        d.via("Metal3", "Metal4", x, VF_BUS)
+    d.tab(d.plates[3], 199.0, 90.65, "top")
+    drop(d, 199.0, 90.65, "vcc")
+
+
+def second_cascode_cap(d, x):
+    """Stage 2's second cascode-base cmim, stacked on its first with the top plates joined."""
+    lower = d.plates[4]
+    upper = d.cap(x, SHEET_TOP, CAP)
+    d.box("TopMetal1", upper.left, lower.top - 1.0, upper.right, upper.bottom + 1.0)
+
+
+def ground_sheet(d):
+    sheet = db.Region(db.Box(0, int(SHEET_Y * 1000), int(CORE_W * 1000), int(CORE_H * 1000)))
+    for box in d.holes:
+        sheet -= db.Region(box.to_itype(d.layout.dbu)).sized(620)
+    # an opening drops the slivers left between neighbouring holes (M5.a)
+    sheet = sheet.sized(-300).sized(300)
+    d.top.shapes(d.layer("Metal5")).insert(sheet)
+    d.label("vss", "Metal5", 1.0, 60.0)
+    d.expect("vss", "Metal5", 1.0, 60.0)
+
+
+def output_row(d):
+    """I_pu and I_ref outputs of both mirrors around the shared diode stack and its replica,
+    in two vf wells, each array with a shorted dummy at its ends."""
+    y = ROW_Y
+    dev = {}
+    x = 88.0
+
+    def put(name, w, l, ng):
+        nonlocal x
+        dev[name] = Mos(d, "pmos", x, y, w, l, ng)
+        x = dev[name].right + 1.0
+
+    for name, w, l, ng in (("swp1", 40, 0.2, 4), ("dummy1", 11, 1, 1), ("pu1", 77, 0.5, 7),
+                           ("dummy2", 11, 1, 1), ("ref1", 242, 1, 22), ("dummy3", 11, 1, 1),
+                           ("diode", 242, 1, 22), ("replica", 121, 1, 11), ("dumv", 66.4, 2, 8)):
+        put(name, w, l, ng)
+    x = 242.3
+    for name, w, l, ng in (("dummy4", 11, 1, 1), ("ref2", 396, 1, 36), ("dummy5", 11, 1, 1),
+                           ("pu2", 77, 0.5, 7), ("dummy6", 11, 1, 1), ("swp2", 40, 0.2, 4)):
+        put(name, w, l, ng)
+
+    # wells and their ties, vf
+    for x1, x2, taps in ((dev["swp1"].x, dev["dumv"].right, (96.0, 145.0, 180.0, 200.0)),
+                         (dev["dummy4"].x, dev["swp2"].right, (255.0, 290.0))):
+        d.box("NWell", x1 - 0.31, y - 2.24, x2 + 0.31, y + 11.31)
+        for tx in taps:
+            d.ntap(tx - 5.0, y - 2.0, 10, 1)
+            d.via("Metal1", "Metal3", tx, y - 1.5)
+            d.wire("Metal3", tx, y - 1.5, tx, VF_BUS)
+            d.expect("vf", "Metal1", tx, y - 1.5)
+
+    # vf sources, and the dummies shorted to vf through their strips and gate
+    for name, m in dev.items():
+        if name.startswith("dummy"):
+            gy = m.gate("vf")
+            d.box("Metal1", m.strip(0) - 0.08, gy - 0.15, m.strip(1) + 0.08, gy + 0.15)
+            for k in (0, 1):
+                d.box("Metal1", m.strip(k) - 0.08, m.top, m.strip(k) + 0.08, m.top + 0.3)
+            m.join([0, 1], VF_BUS, "vf")
+        elif name in ("pu1", "pu2", "ref1", "ref2"):
+            m.join(list(range(0, m.ng + 1, 2)), VF_BUS, "vf")
+        elif name in ("diode", "replica"):
+            m.join([0], VF_BUS, "vf")
+    d.wire("Metal3", 54.0, VF_BUS, 353.0, VF_BUS, 1.0)
+    for name, m in dev.items():
+        if name.startswith("swp") or name == "dumv":
+            continue
+        first = m.strip(0)
+        last = m.strip(m.ng - m.ng % 2 if name not in ("diode", "replica") else 0)
+        for vx in sorted({first, (first + last) / 2, last}):
+            d.via("Metal2", "Metal3", vx, VF_BUS, vn=(1, 2))
+
+    # gate line: every output, the stack and the replica; dumv reaches it by a stub
+    for name in ("pu1", "ref1", "diode", "replica", "ref2", "pu2"):
+        m = dev[name]
+        m.gate("iref")
+        for k in range(0, m.ng, 4):
+            d.via("Metal1", "Metal2", m.gate_mid(k), PG_BUS, vn=(1, 1))
+    gy = dev["dumv"].gate("iref", via_x=dev["dumv"].gate_mid(0))
+    d.wire("Metal2", dev["dumv"].gate_mid(0), gy, dev["dumv"].gate_mid(0), PG_BUS, 0.3)
+    d.wire("Metal2", dev["pu1"].x, PG_BUS, dev["dumv"].right, PG_BUS, 0.5)
+    d.wire("Metal2", dev["dummy4"].x, PG_BUS, dev["pu2"].right, PG_BUS, 0.5)
+    d.wire("Metal3", 0.0, PG_BUS, 306.0, PG_BUS, 0.5)
+    for vx in (96.0, 150.0, 200.0, 250.0, 300.0):
+        d.via("Metal2", "Metal3", vx, PG_BUS, vn=(2, 1))
+    d.label("iref", "Metal3", 0.5, PG_BUS)
+    d.expect("iref", "Metal3", 0.5, PG_BUS)
+    d.expect("iref", "Metal1", dev["diode"].gate_mid(0), PG_BUS)
+    d.via("Metal2", "Metal5", 160.0, PG_BUS)
+    d.via("Metal3", "Metal4", 305.0, PG_BUS)
+    d.wire("Metal4", 305.0, PG_BUS, 305.0, 230.0, 0.5)
+    d.via("Metal4", "Metal5", 305.0, 230.0)
+
+    # diode stack ends: vf at strip 0, the gate line at its last strip
+    diode = dev["diode"]
+    diode.pad(diode.ng, 105.0, "iref")
+    d.wire("Metal2", diode.strip(diode.ng), 105.0, diode.strip(diode.ng), PG_BUS, 0.2)
+
+    # replica's far end is su
+    rep = dev["replica"]
+    rep.pad(rep.ng, 101.0, "su")
+    d.via("Metal2", "Metal4", rep.strip(rep.ng), 101.0)
+    d.wire("Metal4", rep.strip(rep.ng), 101.0, rep.strip(rep.ng), TRACK_Y["su"], 0.5)
+    d.via("Metal3", "Metal4", rep.strip(rep.ng), TRACK_Y["su"])
+
+    # charge-cancelling dummy: every strip is enf
+    dumv = dev["dumv"]
+    dumv.join(list(range(dumv.ng + 1)), 100.0, "enf")
+    d.via("Metal2", "Metal4", 190.0, 100.0)
+    d.wire("Metal4", 190.0, 100.0, 190.0, 127.5, 0.5)
+    d.via("Metal3", "Metal4", 190.0, 127.5)
+
+    # output drains: dref down to the mirror switches, dpu over to the I_pu switch
+    for ref, net, vx in (("ref1", "xm1_dref", 112.66), ("ref2", "xm2_dref", 270.66)):
+        m = dev[ref]
+        m.join(list(range(1, m.ng + 1, 2)), 104.5, net)
+        d.via("Metal2", "Metal4", vx, 104.5)
+    for pu, swp, net in (("pu1", "swp1", "xm1_dpu"), ("pu2", "swp2", "xm2_dpu")):
+        p, s = dev[pu], dev[swp]
+        for k in range(1, p.ng + 1, 2):
+            p.pad(k, 104.5, net)
+        for k in (0, 2, 4):
+            s.pad(k, 104.5, net)
+        x1, x2 = min(p.strip(1), s.strip(0)), max(p.strip(p.ng), s.strip(4))
+        d.box("Metal2", x1 - 0.15, 104.0, x2 + 0.15, 105.0)
+
+    # I_pu switches: bias out at strips 1 and 3, enb on the gate
+    for swp, net, side in (("swp1", "vb1", -1), ("swp2", "vb2", 1)):
+        s = dev[swp]
+        s.join([1, 3], 100.0, net)
+        d.via("Metal2", "Metal4", s.strip(2), 100.0)
+        vx = s.x - 0.6 if side < 0 else s.right + 0.6
+        gy = s.gate("enb", via_x=vx)
+        d.wire("Metal2", vx, gy, vx, TRACK_Y["enb"], 0.3)
+        d.via("Metal2", "Metal3", vx, TRACK_Y["enb"], vn=(1, 1))
+    return dev
+
+
+def stub(d, x, y1, y2, track_net=None):
+    """A Metal2 wire from a device pad at y1 to a Metal3 track at y2, with the Via2 there."""
+    d.wire("Metal2", x, y1, x, y2, 0.2)
+    d.via("Metal2", "Metal3", x, y2, vn=(1, 1))
+    if track_net:
+        d.expect(track_net, "Metal3", x, y2)
+
+
+def rise(d, x, y1, y2, bottom="Metal3", top_via="Metal3", width=0.5):
+    """A Metal4 wire between two points on lower metals, with a stack at each end."""
+    for end, y in ((bottom, y1), (top_via, y2)):
+        lower, upper = sorted((end, "Metal4"), key=METALS.index)
+        d.via(lower, upper, x, y)
+    d.wire("Metal4", x, y1, x, y2, width)
+
+
+def mirror_one(d, vb1):
+    """Stage 1's beta helper: the follower, the switches and clamps, R_C beside R_B, R_S."""
+    # companion resistor beside R_B, 25 segments (634 um)
+    rc_top, rc_low = d.meander(39.0, 33.0, 0.5, 25.36, 25, flip=True)
+    d.path("Metal1", [vb1, (vb1[0], rc_top[1]), rc_top], 0.3)
+    d.expect("vb1", "Metal1", *vb1)
+    d.via("Metal1", "Metal2", 37.6, rc_top[1], vn=(1, 1))
+    d.path("Metal2", [(37.6, rc_top[1]), (37.6, 63.5), (80.5, 63.5)], 0.4)
+
+    # R_S, its C_B end in the bank's channel
+    rs_top, rs_low = d.meander(20.0, 33.0, 1, 47, 3, flip=True)
+    d.via("Metal1", "Metal2", *rs_top, vn=(1, 1))
+    d.path("Metal2", [rs_top, (rs_top[0], 63.5), (37.6, 63.5)], 0.4)
+    d.via("Metal1", "Metal3", *rs_low)
+    d.expect("xm1_nb", "Metal1", *rs_low)
+    d.path("Metal3", [rs_low, (rs_low[0], 84.4), (228.0, 84.4)])
+    rise(d, 228.0, 84.4, 116.55, top_via="Metal4")
+    d.wire("Metal4", 228.0, 116.55, CHANNEL_X, 116.55, 0.5)
+
+    # follower: 60 fingers of 12 um, its own well on vb1
+    f = Mos(d, "pmos", 80.0, 62.0, 720, 0.25, 60)
+    f.join(list(range(0, 61, 2)), 63.5, "vb1")
+    f.join(list(range(1, 61, 2)), 72.5, "vss")
+    for x in (82.0, 86.0, 92.0, 96.0):
+        d.ground(x, 72.5, "Metal2")
+    f.gate("xm1_qc", via_x=119.05)
+    d.ntap(81.0, 59.8, 36, 1)
+    d.box("NWell", 79.69, 59.56, 118.41, 62.0)
+    for x in (84.0, 104.0):
+        d.via("Metal1", "Metal2", x, 60.3, vn=(1, 1))
+        d.wire("Metal2", x, 60.3, x, 63.5, 0.3)
+        d.expect("vb1", "Metal1", x, 60.3)
+
+    # clamps and the I_ref switch on one substrate tie
+    cb = Mos(d, "nmos", 100.0, 44.0, 2, 0.13)
+    cq = Mos(d, "nmos", 106.0, 44.0, 5, 0.13)
+    sw = Mos(d, "nmos", 112.0, 44.0, 20, 0.13, 2)
+    d.tap(99.0, 41.5, 15, 1)
+    for x in (102.5, 110.0):
+        d.ground(x, 42.0)
+    d.box("Metal1", 99.0, 41.7, 114.0, 42.3)
+
+    d.box("Metal2", 105.9, 45.0, 119.25, 46.0)
+    cq.pad(0, 45.5, "xm1_qc")
+    sw.pad(0, 45.5, "xm1_qc")
+    sw.pad(2, 45.5, "xm1_qc")
+    sw.pad(1, 52.5, "xm1_dref")
+    rise(d, 112.66, 52.5, 104.5, bottom="Metal2", top_via="Metal2")
+    gy = sw.gate("en", via_x=111.3)
+    d.path("Metal2", [(111.3, gy), (111.3, 56.0), (108.5, 56.0)], 0.3)
+    rise(d, 108.5, 56.0, TRACK_Y["en"], bottom="Metal2")
+
+    cq.pad(1, 47.5, "vss")
+    d.ground(cq.strip(1), 47.5, "Metal2")
+    gy = cq.gate("enq", via_x=105.3)
+    d.path("Metal2", [(105.3, gy), (105.3, 50.5), (104.5, 50.5)], 0.3)
+    rise(d, 104.5, 50.5, TRACK_Y["enq"], bottom="Metal2")
+
+    cb.pad(0, 45.0, "vb1")
+    d.wire("Metal2", cb.strip(0), 45.0, cb.strip(0), 63.5, 0.2)
+    cb.pad(1, 45.0, "vss")
+    d.wire("Metal2", cb.strip(1), 45.0, 101.6, 45.0, 0.3)
+    d.ground(101.6, 45.0, "Metal2")
+    gy = cb.gate("enb", via_x=99.3)
+    d.path("Metal2", [(99.3, gy), (99.3, 47.5), (98.5, 47.5)], 0.3)
+    rise(d, 98.5, 47.5, TRACK_Y["enb"], bottom="Metal2")
+
+    # R_C's Qref end, then the Qref base on to its bypass cmim's plate
+    d.via("Metal1", "Metal3", *rc_low)
+    d.expect("xm1_qb", "Metal1", *rc_low)
+    d.wire("Metal3", rc_low[0], rc_low[1], 122.05, rc_low[1])
+    d.via("Metal2", "Metal3", 122.05, rc_low[1], vn=(1, 1))
+    d.via("Metal2", "Metal3", 122.05, 82.0, vn=(1, 1))
+    d.wire("Metal3", 122.05, 82.0, 215.5, 82.0)
+    rise(d, 215.5, 82.0, 100.0, top_via="Metal5")
+
+    # Qref collector over to its pole cmim
+    d.via("Metal2", "Metal3", 119.05, 76.0, vn=(1, 1))
+    d.wire("Metal3", 54.2, 76.0, 119.05, 76.0)
+    d.tab(d.plates[0], 54.2, 76.0, "right")
+    drop(d, 54.2, 76.0, "xm1_qc", down_to="Metal3")
+
+    # bias from the I_pu switch, and on to the bypass cmim
+    rise(d, 89.31, 63.5, 100.0, bottom="Metal2", top_via="Metal2")
+    d.via("Metal3", "Metal4", 89.31, 83.2, vn=(1, 1))
+    d.wire("Metal3", 89.31, 83.2, CHANNEL_X, 83.2)
+    rise(d, CHANNEL_X, 83.2, ROWS[0] + SMALL / 2, top_via="Metal4")
+
+
+def mirror_two(d):
+    """Stage 2's beta helper, on the vb2 line from the lower edge."""
+    d.box("Metal3", 210.0, 0.0, 212.0, 40.0)
+    d.wire("Metal3", 211.0, 39.5, 311.0, 39.5, 0.6)
+    d.expect("vb2", "Metal3", 211.0, 20.0)
+
+    f = Mos(d, "pmos", 248.5, 62.0, 528, 0.25, 44)
+    f.join(list(range(0, 45, 2)), 63.5, "vb2")
+    f.join(list(range(1, 45, 2)), 72.5, "vss")
+    for x in (252.0, 256.0):
+        d.ground(x, 72.5, "Metal2")
+    f.gate("xm2_qc", via_x=277.55)
+    d.ntap(249.5, 59.8, 26, 1)
+    d.box("NWell", 248.19, 59.56, 276.83, 62.0)
+    for x in (252.5, 258.5):
+        d.via("Metal1", "Metal2", x, 60.3, vn=(1, 1))
+        d.wire("Metal2", x, 60.3, x, 63.5, 0.3)
+        d.expect("vb2", "Metal1", x, 60.3)
+    d.wire("Metal2", 250.0, 39.5, 250.0, 63.5, 0.3)
+    d.via("Metal2", "Metal3", 250.0, 39.5, vn=(1, 1))
+
+    cb = Mos(d, "nmos", 262.0, 44.0, 2, 0.13)
+    cq = Mos(d, "nmos", 266.0, 44.0, 5, 0.13)
+    sw = Mos(d, "nmos", 270.0, 44.0, 20, 0.13, 2)
+    d.tap(261.0, 41.5, 12, 1)
+    for x in (264.5, 272.0):
+        d.ground(x, 42.0)
+    d.box("Metal1", 261.0, 41.7, 273.0, 42.3)
+
+    d.box("Metal2", 265.9, 45.0, 277.75, 46.0)
+    cq.pad(0, 45.5, "xm2_qc")
+    sw.pad(0, 45.5, "xm2_qc")
+    sw.pad(2, 45.5, "xm2_qc")
+    sw.pad(1, 52.5, "xm2_dref")
+    rise(d, 270.66, 52.5, 104.5, bottom="Metal2", top_via="Metal2")
+    gy = sw.gate("en", via_x=269.3)
+    d.path("Metal2", [(269.3, gy), (269.3, 56.0), (268.0, 56.0)], 0.3)
+    rise(d, 268.0, 56.0, TRACK_Y["en"], bottom="Metal2")
+
+    cq.pad(1, 47.5, "vss")
+    d.ground(cq.strip(1), 47.5, "Metal2")
+    gy = cq.gate("enq", via_x=265.3)
+    d.path("Metal2", [(265.3, gy), (265.3, 50.5), (264.5, 50.5)], 0.3)
+    rise(d, 264.5, 50.5, TRACK_Y["enq"], bottom="Metal2")
+
+    cb.pad(0, 45.0, "vb2")
+    d.wire("Metal2", cb.strip(0), 39.5, cb.strip(0), 45.0, 0.2)
+    d.via("Metal2", "Metal3", cb.strip(0), 39.5, vn=(1, 1))
+    cb.pad(1, 45.0, "vss")
+    d.wire("Metal2", cb.strip(1), 45.0, 263.6, 45.0, 0.3)
+    d.ground(263.6, 45.0, "Metal2")
+    gy = cb.gate("enb", via_x=261.3)
+    d.path("Metal2", [(261.3, gy), (261.3, 47.5), (260.5, 47.5)], 0.3)
+    rise(d, 260.5, 47.5, TRACK_Y["enb"], bottom="Metal2")
+
+    # R_C, then the Qref base on to its bypass cmim
+    low, high = d.resistor(283.0, 40.0, 4, 12)
+    d.via("Metal1", "Metal3", low[0], 39.6)
+    d.expect("vb2", "Metal1", low[0], low[1])
+    d.via("Metal1", "Metal2", 284.0, high[1] + 0.2, vn=(1, 1))
+    d.wire("Metal2", 280.55, high[1] + 0.2, 284.0, high[1] + 0.2, 0.3)
+    d.expect("xm2_qb", "Metal1", 284.0, high[1] + 0.2)
+    d.via("Metal2", "Metal3", 280.55, 87.0, vn=(1, 1))
+    d.wire("Metal3", 211.0, 87.0, 280.55, 87.0)
+    rise(d, 211.0, 87.0, ROWS[0] + 2 * (SMALL + 2.0) + SMALL / 2, top_via="Metal5")
+
+    # R_S and its C_B end
+    low, high = d.meander(292.0, 36.0, 1, 47, 3)
+    d.via("Metal1", "Metal3", *low)
+    d.wire("Metal3", low[0], low[1], low[0], 39.5)
+    d.via("Metal1", "Metal3", *high)
+    d.expect("xm2_nb", "Metal1", *high)
+    d.path("Metal3", [high, (high[0], 85.6), (230.0, 85.6)])
+    rise(d, 230.0, 85.6, ROWS[0] + 3 * (SMALL + 2.0) + SMALL / 2, top_via="Metal4")
+    d.wire("Metal4", 230.0, ROWS[0] + 3 * (SMALL + 2.0) + SMALL / 2, CHANNEL_X,
+           ROWS[0] + 3 * (SMALL + 2.0) + SMALL / 2, 0.5)
+
+    # bias from the I_pu switch, and up to the bypass cmim
+    rise(d, 310.09, 39.5, 100.0, top_via="Metal2")
+    yc = ROWS[0] + 2 * (SMALL + 2.0) + SMALL / 2
+    rise(d, 214.5, 39.5, yc, top_via="Metal4")
+    d.wire("Metal4", 214.5, yc, CHANNEL_X, yc, 0.5)
+
+    # Qref collector up to the pole cmims
+    d.via("Metal2", "Metal3", 277.55, 76.0, vn=(1, 1))
+    d.wire("Metal3", 277.55, 76.0, RIGHT_X + 4.05, 76.0)
+    rise(d, RIGHT_X + 4.05, 76.0, DROP_Y, top_via="Metal4")
+
+
+def head(d):
+    """Enable inverter, start-up pull-down and the charge cancellers, with the supply filter
+    resistor above them; short Metal3 tracks between an NMOS row and a PMOS row."""
+    ny, py = 118.0, 134.0
+    tracks = {"en": 123.5, "enb": 124.5, "su": 125.5, "sun": 126.5, "enf": 127.5, "vcc": 128.5,
+              "vf": 129.5, "iref": 130.5}
+    invn = Mos(d, "nmos", 62.0, ny, 4, 0.13)
+    fn = Mos(d, "nmos", 65.0, ny, 2, 0.13)
+    inn = Mos(d, "nmos", 68.0, ny, 0.5, 0.13)
+    pd = Mos(d, "nmos", 71.0, ny, 0.15, 2)
+    k = Mos(d, "nmos", 76.0, ny, 0.15, 35)
+    invp = Mos(d, "pmos", 62.0, py, 8, 0.13)
+    ip = Mos(d, "pmos", 69.0, py, 0.15, 0.5)
+    fp = Mos(d, "pmos", 72.0, py, 4, 0.2)
+    dum = Mos(d, "pmos", 78.0, py, 14.4, 2, 2)
+
+    # substrate tie under the NMOS row, sources down onto it
+    d.tap(61.0, 115.8, 52, 1)
+    for x in (67.0, 75.0, 90.0, 105.0):
+        d.ground(x, 116.3)
+    for m in (invn, fn, inn, pd, k):
+        d.box("Metal1", m.strip(0) - 0.08, 116.5, m.strip(0) + 0.08, ny + 0.1)
+
+    # wells: vcc, vf and enf, each with its tie
+    d.ntap(64.0, py, 1, 4)
+    d.ntap(74.0, py, 1, 4)
+    d.ntap(84.5, py, 1, 4)
+    d.box("NWell", 61.69, py - 0.31, 65.24, py + 8.31)
+    d.box("NWell", 68.69, py - 0.31, 75.24, py + 4.31)
+    d.box("NWell", 77.69, py - 0.31, 85.74, py + 7.51)
+
+    def up(m, k_strip, net):
+        y = ny + (0.15 if m.narrow else 0.25)
+        m.pad(k_strip, y, net)
+        stub(d, m.strip(k_strip), y, tracks[net], net)
+
+    def down(m, k_strip, net):
+        y = py + (0.15 if m.narrow else 0.4)
+        m.pad(k_strip, y, net)
+        stub(d, m.strip(k_strip), y, tracks[net], net)
+
+    def gate(m, net, side):
+        vx = m.gate_mid() if m.narrow else m.x - 0.8
+        gy = m.gate(net, side, via_x=vx)
+        stub(d, vx, gy, tracks[net], net)
+
+    up(invn, 1, "enb")
+    gate(invn, "en", "top")
+    up(fn, 1, "enf")
+    gate(fn, "enb", "top")
+    up(inn, 1, "sun")
+    gate(inn, "su", "top")
+    up(pd, 1, "iref")
+    gate(pd, "sun", "top")
+    up(k, 1, "su")
+    gate(k, "vcc", "top")
+
+    down(invp, 0, "vcc")
+    down(invp, 1, "enb")
+    gate(invp, "en", "bottom")
+    down(ip, 0, "vf")
+    down(ip, 1, "sun")
+    gate(ip, "su", "bottom")
+    down(fp, 0, "vf")
+    down(fp, 1, "enf")
+    gate(fp, "enb", "bottom")
+    dum.join([0, 1, 2], py + 0.4, "enf")
+    stub(d, dum.strip(1), py + 0.4, tracks["enf"], "enf")
+    gate(dum, "iref", "bottom")
+    for x, net in ((64.5, "vcc"), (74.5, "vf"), (85.0, "enf")):
+        d.via("Metal1", "Metal2", x, py + 0.5, vn=(1, 1))
+        stub(d, x, py + 0.5, tracks[net], net)
+        d.expect(net, "Metal1", x, py + 0.5)
+
+    # the tracks, and where each meets the rest of the core
+    ends = {"en": (58.5, 61.2), "enb": (57.5, 71.2), "su": (67.2, 113.0), "sun": (68.66, 72.37),
+            "enf": (65.66, 190.0), "vcc": (62.15, 114.5), "vf": (54.2, 74.5), "iref": (73.59, 115.5)}
+    for net, (x1, x2) in ends.items():
+        d.wire("Metal3", x1, tracks[net], x2, tracks[net])
+    rise(d, 58.5, TRACK_Y["en"], tracks["en"])
+    rise(d, 57.5, TRACK_Y["enb"], tracks["enb"])
+    rise(d, 113.0, TRACK_Y["su"], tracks["su"])
+    rise(d, 115.5, PG_BUS, tracks["iref"])
+    rise(d, 60.0, DROP_Y, tracks["vf"], bottom="Metal4")
+    rise(d, 160.5, tracks["enf"], 156.8, top_via="Metal4")
+
+    # supply filter resistor, 150 ohm from vcc to vf
+    left, right = d.resistor(55.0, 146.0, 4, 85, horizontal=True)
+    d.box("Metal1", 53.8, 147.6, left[0] + 0.1, 148.4)
+    d.box("Metal1", right[0] - 0.1, 147.6, 141.2, 148.4)
+    d.expect("vf", "Metal1", 54.2, 148.0)
+    d.expect("vcc", "Metal1", 140.8, 148.0)
+    rise(d, 54.2, tracks["vf"], 148.0, top_via="Metal1")
+    rise(d, 140.8, 144.0, 148.0, top_via="Metal1")
+    rise(d, 114.5, tracks["vcc"], 144.0)
+    d.wire("Metal3", 114.5, 144.0, 199.0, 144.0)
+    rise(d, 199.0, 90.65, 144.0, bottom="Metal4")
+
+
+def release_delay(d):
+    """The qc release: enb through a 356 um rsil onto its cmim, then two inverters to enq."""
+    ny, py = 115.0, 123.0
+    tracks = {"enbd": 117.5, "ens": 118.5, "enq": 119.5, "vf": 120.5}
+    dn1 = Mos(d, "nmos", 343.0, ny, 0.5, 0.13)
+    dn2 = Mos(d, "nmos", 347.0, ny, 0.5, 0.13)
+    dp1 = Mos(d, "pmos", 343.0, py, 1, 0.13)
+    dp2 = Mos(d, "pmos", 347.0, py, 1, 0.13)
+    d.tap(341.5, 112.8, 8, 1)
+    d.ground(345.5, 113.3)
+    for m in (dn1, dn2):
+        d.box("Metal1", m.strip(0) - 0.08, 113.5, m.strip(0) + 0.08, ny + 0.1)
+    d.ntap(350.0, py, 1, 4)
+    d.box("NWell", 342.69, py - 0.31, 351.24, py + 4.31)
+
+    for m, net_in, net_out in ((dn1, "enbd", "ens"), (dn2, "ens", "enq")):
+        m.pad(1, ny + 0.25, net_out)
+        stub(d, m.strip(1), ny + 0.25, tracks[net_out], net_out)
+        gy = m.gate(net_in, "top", via_x=m.x - 0.8)
+        stub(d, m.x - 0.8, gy, tracks[net_in], net_in)
+    for m, net_in, net_out in ((dp1, "enbd", "ens"), (dp2, "ens", "enq")):
+        for k_strip, net in ((0, "vf"), (1, net_out)):
+            m.pad(k_strip, py + 0.5, net)
+            stub(d, m.strip(k_strip), py + 0.5, tracks[net], net)
+        gy = m.gate(net_in, "bottom", via_x=m.x - 0.8)
+        stub(d, m.x - 0.8, gy, tracks[net_in], net_in)
+    d.via("Metal1", "Metal2", 350.5, py + 0.5, vn=(1, 1))
+    stub(d, 350.5, py + 0.5, tracks["vf"], "vf")
+
+    for net, (x1, x2) in {"enbd": (340.25, 342.2), "ens": (343.66, 346.2), "enq": (338.5, 347.66),
+                          "vf": (343.15, 352.5)}.items():
+        d.wire("Metal3", x1, tracks[net], x2, tracks[net])
+    rise(d, 338.5, TRACK_Y["enq"], tracks["enq"])
+    rise(d, 352.5, VF_BUS, tracks["vf"])
+
+    # the delay resistor, both ends at its foot
+    first, last = d.meander(322.0, 128.0, 0.5, 35.6, 10)
+    for x, net in ((first[0], "enb"), (last[0], "enbd")):
+        d.box("Metal1", x - 0.23, 126.6, x + 0.23, first[1] + 0.07)
+        d.expect(net, "Metal1", x, first[1])
+    rise(d, first[0], TRACK_Y["enb"], 127.0, top_via="Metal1")
+    rise(d, last[0], tracks["enbd"], 127.0, top_via="Metal1")
+    d.path("Metal4", [(last[0], 127.0), (357.0, 127.0), (357.0, 292.0), (327.6, 292.0)], 0.5)
+
+
+def long_tracks(d):
+    d.wire("Metal3", 57.5, TRACK_Y["enb"], 322.25, TRACK_Y["enb"])
+    d.wire("Metal3", 0.0, TRACK_Y["en"], 268.0, TRACK_Y["en"])
+    d.wire("Metal3", 104.5, TRACK_Y["enq"], 338.5, TRACK_Y["enq"])
+    d.wire("Metal3", 113.0, TRACK_Y["su"], 185.77, TRACK_Y["su"])
+    d.label("en", "Metal3", 0.5, TRACK_Y["en"])
+    d.expect("en", "Metal3", 0.5, TRACK_Y["en"])
+
+
+def substrate_ties(d):
+    for x, y in ((10.0, 50.0), (160.0, 50.0), (190.0, 60.0), (30.0, 200.0), (110.0, 200.0),
+                 (190.0, 200.0), (260.0, 200.0), (30.0, 280.0), (110.0, 280.0), (190.0, 280.0),
+                 (260.0, 280.0), (330.0, 200.0)):
+        d.tap(x - 2.0, y - 0.5, 4, 1)
+        d.ground(x, y)
 
 
 def draw(name):
     d = Drawing(name)
     d.box("prBoundary", 0.0, 0.0, CORE_W, CORE_H)
-    input_block(d)
+    vb1 = input_block(d)
 
     # stage 1: 18 input cells, Qref pair of mirror 1 in the middle, 18 cascodes
     x1 = 46.0
     kinds1 = "D" + "Q" * 9 + "RR" + "Q" * 9 + "D"
     o1 = (193.0, 198.0)
-    mid1 = stage(d, x1, kinds1, list(range(1, 10)) + list(range(12, 21)),
-               36.0, o1, [2.5, 6.5, 10.5, 14.5, 17.5], "xm1")
-    d.label("b1", "TopMetal1", 37.5, 0.5)
+    mid1 = stage(d, x1, kinds1, list(range(1, 10)) + list(range(12, 21)), o1,
+                 [2.5, 6.5, 10.5, 14.5, 17.5], "xm1", 82.4)
+    d.label("b1", "TopMetal1", mid1 - 7.5, 0.5)
     d.label("e1", "TopMetal2", mid1, 0.5)
     d.label("o1", "TopMetal2", (o1[0] + o1[1]) / 2, 0.5)
 
-    # Cc and b2, vb2 on its way up to the mirror region
+    # Cc and b2, vb2 on its way up to mirror 2
     coupling_cap(d, 220.0, o1[0])
     d.label("b2", "TopMetal1", 226.0, 0.5)
-    d.box("Metal3", 210.0, 0.0, 212.0, MIRROR_Y + 1.0)
     d.label("vb2", "Metal3", 211.0, 0.5)
 
-    # stage 2: 8 input cells, Qref pair of mirror 2, 4 cascodes
+    # stage 2: 8 input cells, Qref pair of mirror 2, cascodes over the four inner input cells
     x2 = 240.0
     kinds2 = "D" + "Q" * 4 + "RR" + "Q" * 4 + "D"
     o2 = (314.5, 319.5)
-    mid2 = stage(d, x2, kinds2, [1, 2, 9, 10], 219.4, o2, [0, 8], "xm2")
+    # its Qref ground stub is narrower, to clear the cascode-base rise beside it
+    mid2 = stage(d, x2, kinds2, [3, 4, 7, 8], o2, [0, 2, 6.5], "xm2", 87.4, ground=(2.5, 4.5),
+                 b_from=219.4)
     d.label("e2", "TopMetal2", mid2, 0.5)
     d.label("o2", "TopMetal2", (o2[0] + o2[1]) / 2, 0.5)
 
     # Cout and rfout
     coupling_cap(d, 333.5, o2[0])
-    d.box("TopMetal1", 332.9, 0.0, CORE_W, 4.5)
+    d.box("TopMetal1", 332.9, 0.0, 351.0, 4.5)
     d.label("rfout", "TopMetal1", 345.0, 0.5)
 
-    # cascode-base and decoupling capacitors, loads and feeds, vcc
-    order = ["vcc", "cb1", "cb1", "vcc", "cb2", "cb2"]
-    cap_xs = cap_bank(d, order)
-    d.label("vss", "Metal5", 1.0, 60.0)
+    # cascode-base, decoupling and pole cmims over the stages, loads and feeds, vcc
+    order = ["qc1", "cb1", "cb1", "vcc", "cb2", "vcc"]
+    cap_xs = lower_bank(d, order)
+    second_cascode_cap(d, cap_xs[4])
     resistors(d, x1 + 2.5 * PITCH, x2, o1[0], o2[0])
-    vcc_net(d, cap_xs, order, [(40.0, 50.0, SHEET_TOP), (190.0, 200.0, MIRROR_Y + 13.5)])
+    vcc_net(d, cap_xs, order, (190.0, 200.0))
 
-    # enable inverter and iref, at the lower edge of the region left for the head and mirrors
-    inverter(d, 192.0, MIRROR_Y + 1.0)
-    d.box("Metal3", 0.0, 119.0, 2.0, 121.0)
-    d.label("iref", "Metal3", 1.0, 120.0)
+    # head and mirrors
+    filter_bank(d)
+    output_row(d)
+    mirror_one(d, vb1)
+    mirror_two(d)
+    head(d)
+    release_delay(d)
+    long_tracks(d)
+    substrate_ties(d)
+    ground_sheet(d)
     return d
+
+
+def connectivity(d):
+    layout = db.Layout()
+    layout.assign(d.layout)
+    top = layout.cell(d.top.name)
+    top.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    regions = {}
+    for name in METALS:
+        regions[name] = l2n.make_layer(layout.layer(LAYER[name], 0), name)
+    for name, number in CUT.items():
+        regions[name] = l2n.make_layer(layout.layer(number, 0), name)
+    for name in METALS:
+        l2n.connect(regions[name])
+    l2n.connect(regions["GatPoly"], regions["Cont"])
+    l2n.connect(regions["Cont"], regions["Metal1"])
+    for lower, upper in zip(METALS[1:], METALS[2:]):
+        cut = VIA_BELOW[upper]
+        l2n.connect(regions[lower], regions[cut])
+        l2n.connect(regions[cut], regions[upper])
+    l2n.extract_netlist()
+    return l2n, regions
+
+
+def check(d):
+    """Probe every expected net on the flattened metal and report opens and shorts."""
+    l2n, regions = connectivity(d)
+    found, names, problems = {}, {}, []
+    for net, name, x, y in d.expected:
+        probe = l2n.probe_net(regions[name], db.DPoint(x, y))
+        if probe is None:
+            problems.append(f"nothing on {name} at ({x}, {y}) for {net}")
+            continue
+        found.setdefault(net, set()).add(probe.cluster_id)
+        names.setdefault(probe.cluster_id, set()).add(net)
+    for net, ids in sorted(found.items()):
+        if len(ids) > 1:
+            problems.append(f"{net} is in {len(ids)} pieces")
+    for ids, nets in names.items():
+        if len(nets) > 1:
+            problems.append("shorted: " + ", ".join(sorted(nets)))
+    return problems
 
 
 def snapshot(gds, png):
@@ -382,8 +1122,8 @@ def snapshot(gds, png):
         if layer.source_layer == 63:
             layer.visible = False
     view.max_hier()
-    view.zoom_box(db.DBox(-2.0, -3.0, CORE_W + 2.0, MIRROR_Y + 22.0))
-    view.save_image(png, 1600, 520)
+    view.zoom_box(db.DBox(-2.0, -2.0, CORE_W + 2.0, CORE_H + 2.0))
+    view.save_image(png, 1100, 960)
 
 
 def main():
@@ -391,10 +1131,17 @@ def main():
     parser.add_argument("--cell", default="urbix_core")
     parser.add_argument("--gds", default="build/gds/urbix_core.gds")
     parser.add_argument("--png")
+    parser.add_argument("--check", action="store_true", help="probe the drawn nets for opens and shorts")
     args = parser.parse_args()
     d = draw(args.cell)
     os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
     d.layout.write(args.gds)
+    if args.check:
+        problems = check(d)
+        for line in problems:
+            print(line)
+        if problems:
+            sys.exit(1)
     if args.png:
         snapshot(args.gds, args.png)
 
