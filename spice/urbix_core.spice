@@ -18,7 +18,7 @@ XCout o2 rfout cap_cmim w=11.5u l=11.5u
 * bias: shared head, one mirror for each stage
 Xh vcc vf iref enb enq vss urbix_mirror_head
 Xm1 vf iref en enb enq vb1 vss urbix_mirror
-Xm2 vf iref en enb enq vb2 vss urbix_mirror nref=36 nfol=44 cxs=63.2u cxm=2 rcw=4u rcl=12u
+Xm2 vf iref en enb enq vb2 vss urbix_mirror nref=36 npu=9 nfol=44 cxs=63.2u cxm=2 rcw=4u rcl=12u
 
 * enable inverter
 XMinvp enb en vcc vcc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
