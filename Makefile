@@ -46,7 +46,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# first cut: the mirrors and the head are not drawn yet
+# the drawn core (layout/urbix_core.py --check also probes its nets for opens and shorts)
 layout:
 	$(LAYOUT_PYTHON) layout/urbix_core.py --cell urbix_core --gds build/gds/urbix_core.gds
 

@@ -2,6 +2,7 @@
 """Supply-tone bench: stage-current ripple from a transient, then S21 from AC at those currents."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -39,8 +40,8 @@ Rp2 p2 0 50
 Xshell p1 p2 vcc 0 in1 b1 e1 o1 b2 vb2 e2 o2 vccc gndc urbix_shell
 Xcore p1 p2 in1 b1 e1 o1 b2 vb2 e2 o2 vccc gndc en iref urbix_core
 Xref vccc iref gndc urbix_ref
-Iq1 0 xcore.xm1.qc dc {{inj1}}
-Iq2 0 xcore.xm2.qc dc {{inj2}}
+Iq1 0 {qc1} dc {{inj1}}
+Iq2 0 {qc2} dc {{inj2}}
 """
 
 STAGE_CURRENTS = "let ic1 = -l.xshell.xld1.l1#branch\nlet ic2 = -l.xshell.xld2.l1#branch"
@@ -48,6 +49,17 @@ STAGE_CURRENTS = "let ic1 = -l.xshell.xld1.l1#branch\nlet ic2 = -l.xshell.xld2.l
 
 class BenchError(RuntimeError):
     pass
+
+
+def qref_collectors(netlist):
+    """Both Qref collectors by hierarchical name. signoff renames xcore.xm1.qc only in plain
+    decks, and the drawn core's extracted netlist is flat, with the labelled net xm1_qc."""
+    text = Path(netlist).read_text().lower()
+    core = re.search(r"^\.subckt urbix_core\b(.*?)^\.ends", text, re.S | re.M)
+    if core is None:
+        raise BenchError(f"{netlist}: no urbix_core")
+    flat = re.search(r"\bxm1_qc\b", core.group(1)) is not None
+    return [f"xcore.xm{k}_qc" if flat else f"xcore.xm{k}.qc" for k in (1, 2)]
 
 
 def printed(log, name):
@@ -97,8 +109,9 @@ def operating_points(folder, circuit, points, name):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    qc1, qc2 = qref_collectors(os.environ["SIGNOFF_NETLIST"])
     circuit = CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                             root=Path.cwd(), vdd=vdd, tone_v=TONE_V, tone_hz=TONE_HZ)
+                             root=Path.cwd(), vdd=vdd, tone_v=TONE_V, tone_hz=TONE_HZ, qc1=qc1, qc2=qc2)
 
     # Ripple of both stage currents, as cosines against the supply's sine. The AC runs
     # hold the supply at vdd, so that only the currents move the gain.
