@@ -226,7 +226,7 @@ class Mos:
         x = self.strip(k)
         tall = not self.narrow and self.wf >= 1.0
         self.d.via("Metal1", "Metal2", x, y, vn=(1, 2) if tall else (1, 1))
-        if self.narrow:
+        if self.wf < 0.5:
             self.d.box("Metal1", x - 0.15, y - 0.17, x + 0.15, y + 0.17)
         self.d.expect(net, "Metal1", x, y)
         return x, y
@@ -436,6 +436,7 @@ def lower_bank(d, order):
 
 
 CX1 = 51.6
+CK = 7.6
 
 
 def vcc_net(d, cap_xs, order, strap):
@@ -480,9 +481,9 @@ def filter_bank(d):
     d.box("TopMetal1", 294.44 - 1.0, gate_b.bottom + 1.0, gate_b.left + 1.0, gate_b.top - 1.0)
 
     # gate line and the charge-cancelling cap on Metal5 islands of their own (pg)
-    cancel = d.cap(150.0, 153.1, 7.4)
-    d.box("Metal5", 149.4, 151.5, 158.0, 152.6)
-    for box in ((148.6, 92.8, 207.5, 151.7), (149.4, 151.5, 158.0, 161.1), (295.8, 221.7, 354.7, 280.6)):
+    cancel = d.cap(150.0, 153.1, CK)
+    d.box("Metal5", 149.4, 151.5, 150.6 + CK, 152.6)
+    for box in ((148.6, 92.8, 207.5, 151.7), (149.4, 151.5, 150.6 + CK, 153.7 + CK), (295.8, 221.7, 354.7, 280.6)):
         d.hole(*box)
     d.expect("iref", "Metal5", 178.0, 120.0)
     d.expect("iref", "Metal5", 325.0, 250.0)
@@ -556,11 +557,11 @@ def output_row(d):
 
     for name, w, l, ng in (("swp1", 40, 0.2, 4), ("dummy1", 11, 1, 1), ("pu1", 77, 0.5, 7),
                            ("dummy2", 11, 1, 1), ("ref1", 242, 1, 22), ("dummy3", 11, 1, 1),
-                           ("diode", 242, 1, 22), ("replica", 121, 1, 11), ("dumv", 66.4, 2, 8)):
+                           ("diode", 242, 1, 22), ("replica", 121, 1, 11), ("dumv", 64.8, 2, 8)):
         put(name, w, l, ng)
     x = 242.3
     for name, w, l, ng in (("dummy4", 11, 1, 1), ("ref2", 396, 1, 36), ("dummy5", 11, 1, 1),
-                           ("pu2", 77, 0.5, 7), ("dummy6", 11, 1, 1), ("swp2", 40, 0.2, 4)):
+                           ("pu2", 99, 0.5, 9), ("dummy6", 11, 1, 1), ("swp2", 40, 0.2, 4)):
         put(name, w, l, ng)
 
     # wells and their ties, vf
@@ -676,7 +677,7 @@ def rise(d, x, y1, y2, bottom="Metal3", top_via="Metal3", width=0.5):
     d.wire("Metal4", x, y1, x, y2, width)
 
 
-def mirror_one(d, vb1):
+def mirror_one(d, vb1, pull_up):
     """Stage 1's beta helper: the follower, the switches and clamps, R_C beside R_B, R_S."""
     # companion resistor beside R_B, 25 segments (634 um)
     rc_top, rc_low = d.meander(39.0, 33.0, 0.5, 25.36, 25, flip=True)
@@ -759,16 +760,16 @@ def mirror_one(d, vb1):
     drop(d, 54.2, 76.0, "xm1_qc", down_to="Metal3")
 
     # bias from the I_pu switch, and on to the bypass cmim
-    rise(d, 89.31, 63.5, 100.0, bottom="Metal2", top_via="Metal2")
-    d.via("Metal3", "Metal4", 89.31, 83.2, vn=(1, 1))
-    d.wire("Metal3", 89.31, 83.2, CHANNEL_X, 83.2)
+    rise(d, pull_up, 63.5, 100.0, bottom="Metal2", top_via="Metal2")
+    d.via("Metal3", "Metal4", pull_up, 83.2, vn=(1, 1))
+    d.wire("Metal3", pull_up, 83.2, CHANNEL_X, 83.2)
     rise(d, CHANNEL_X, 83.2, ROWS[0] + SMALL / 2, top_via="Metal4")
 
 
-def mirror_two(d):
+def mirror_two(d, pull_up):
     """Stage 2's beta helper, on the vb2 line from the lower edge."""
     d.box("Metal3", 210.0, 0.0, 212.0, 40.0)
-    d.wire("Metal3", 211.0, 39.5, 311.0, 39.5, 0.6)
+    d.wire("Metal3", 211.0, 39.5, pull_up + 0.5, 39.5, 0.6)
     d.expect("vb2", "Metal3", 211.0, 20.0)
 
     f = Mos(d, "pmos", 248.5, 62.0, 528, 0.25, 44)
@@ -843,7 +844,7 @@ def mirror_two(d):
            ROWS[0] + 3 * (SMALL + 2.0) + SMALL / 2, 0.5)
 
     # bias from the I_pu switch, and up to the bypass cmim
-    rise(d, 310.09, 39.5, 100.0, top_via="Metal2")
+    rise(d, pull_up, 39.5, 100.0, top_via="Metal2")
     yc = ROWS[0] + 2 * (SMALL + 2.0) + SMALL / 2
     rise(d, 214.5, 39.5, yc, top_via="Metal4")
     d.wire("Metal4", 214.5, yc, CHANNEL_X, yc, 0.5)
@@ -863,15 +864,16 @@ def head(d):
     invn = Mos(d, "nmos", 62.0, ny, 4, 0.13)
     fn = Mos(d, "nmos", 65.0, ny, 2, 0.13)
     inn = Mos(d, "nmos", 68.0, ny, 0.5, 0.13)
-    pd = Mos(d, "nmos", 71.0, ny, 0.15, 2)
-    k = Mos(d, "nmos", 76.0, ny, 0.15, 35)
+    pd = Mos(d, "nmos", 71.0, ny, 0.3, 8)
+    k = Mos(d, "nmos", 81.0, ny, 0.3, 90)
+    kc = Mos(d, "nmos", 173.5, ny, 0.3, 1)
     invp = Mos(d, "pmos", 62.0, py, 8, 0.13)
-    ip = Mos(d, "pmos", 69.0, py, 0.15, 0.5)
+    ip = Mos(d, "pmos", 69.0, py, 0.3, 1)
     fp = Mos(d, "pmos", 72.0, py, 4, 0.2)
-    dum = Mos(d, "pmos", 78.0, py, 14.4, 2, 2)
+    dum = Mos(d, "pmos", 78.0, py, 15.12, 2, 2)
 
     # substrate tie under the NMOS row, sources down onto it
-    d.tap(61.0, 115.8, 52, 1)
+    d.tap(61.0, 115.8, 116, 1)
     for x in (67.0, 75.0, 90.0, 105.0):
         d.ground(x, 116.3)
     for m in (invn, fn, inn, pd, k):
@@ -883,20 +885,20 @@ def head(d):
     d.ntap(84.5, py, 1, 4)
     d.box("NWell", 61.69, py - 0.31, 65.24, py + 8.31)
     d.box("NWell", 68.69, py - 0.31, 75.24, py + 4.31)
-    d.box("NWell", 77.69, py - 0.31, 85.74, py + 7.51)
+    d.box("NWell", 77.69, py - 0.31, 85.74, py + 7.87)
 
     def up(m, k_strip, net):
-        y = ny + (0.15 if m.narrow else 0.25)
+        y = ny + (0.15 if m.wf < 0.5 else 0.25)
         m.pad(k_strip, y, net)
         stub(d, m.strip(k_strip), y, tracks[net], net)
 
     def down(m, k_strip, net):
-        y = py + (0.15 if m.narrow else 0.4)
+        y = py + (0.15 if m.wf < 0.5 else 0.4)
         m.pad(k_strip, y, net)
         stub(d, m.strip(k_strip), y, tracks[net], net)
 
-    def gate(m, net, side):
-        vx = m.gate_mid() if m.narrow else m.x - 0.8
+    def gate(m, net, side, middle=False):
+        vx = m.gate_mid() if middle else m.x - 0.8
         gy = m.gate(net, side, via_x=vx)
         stub(d, vx, gy, tracks[net], net)
 
@@ -907,16 +909,22 @@ def head(d):
     up(inn, 1, "sun")
     gate(inn, "su", "top")
     up(pd, 1, "iref")
-    gate(pd, "sun", "top")
-    up(k, 1, "su")
-    gate(k, "vcc", "top")
+    gate(pd, "sun", "top", middle=True)
+    gate(k, "vcc", "top", middle=True)
+
+    # the threshold sink's drain on to its cascode (sk), beside it
+    d.box("Metal1", k.strip(1) - 0.08, ny + 0.05, kc.strip(0) + 0.08, ny + 0.25)
+    d.expect("xh_sk", "Metal1", k.strip(1), ny + 0.15)
+    d.expect("xh_sk", "Metal1", kc.strip(0), ny + 0.15)
+    up(kc, 1, "su")
+    gate(kc, "vf", "top", middle=True)
 
     down(invp, 0, "vcc")
     down(invp, 1, "enb")
     gate(invp, "en", "bottom")
     down(ip, 0, "vf")
     down(ip, 1, "sun")
-    gate(ip, "su", "bottom")
+    gate(ip, "su", "bottom", middle=True)
     down(fp, 0, "vf")
     down(fp, 1, "enf")
     gate(fp, "enb", "bottom")
@@ -929,8 +937,9 @@ def head(d):
         d.expect(net, "Metal1", x, py + 0.5)
 
     # the tracks, and where each meets the rest of the core
-    ends = {"en": (58.5, 61.2), "enb": (57.5, 71.2), "su": (67.2, 113.0), "sun": (68.66, 72.37),
-            "enf": (65.66, 190.0), "vcc": (62.15, 114.5), "vf": (54.2, 74.5), "iref": (73.59, 115.5)}
+    ends = {"en": (58.5, 61.2), "enb": (57.5, 71.2), "su": (67.2, kc.strip(1)), "sun": (68.66, pd.gate_mid()),
+            "enf": (65.66, 190.0), "vcc": (62.15, k.gate_mid()), "vf": (54.2, kc.gate_mid()),
+            "iref": (77.2, 115.5)}
     for net, (x1, x2) in ends.items():
         d.wire("Metal3", x1, tracks[net], x2, tracks[net])
     rise(d, 58.5, TRACK_Y["en"], tracks["en"])
@@ -1059,9 +1068,9 @@ def draw(name):
 
     # head and mirrors
     filter_bank(d)
-    output_row(d)
-    mirror_one(d, vb1)
-    mirror_two(d)
+    row = output_row(d)
+    mirror_one(d, vb1, row["swp1"].strip(2))
+    mirror_two(d, row["swp2"].strip(2))
     head(d)
     release_delay(d)
     long_tracks(d)
@@ -1123,7 +1132,7 @@ def snapshot(gds, png):
             layer.visible = False
     view.max_hier()
     view.zoom_box(db.DBox(-2.0, -2.0, CORE_W + 2.0, CORE_H + 2.0))
-    view.save_image(png, 1100, 960)
+    view.save_image(png, 940, 820)
 
 
 def main():
