@@ -53,6 +53,8 @@ CAP_GAP = 2.0
 SHEET_TOP = CAP_Y + CAP + 0.6
 RISE_TOP = 33.0
 BUS_FROM = 30.5
+QC_TOP = 76.6
+CX1 = 51.6
 
 # bias region: filter bank rows above the lower bank, drops to the devices in the strip between
 DROP_Y = 91.4
@@ -64,6 +66,7 @@ RIGHT_X = 296.4
 SMALL_X = 208.9
 SMALL = 14.1
 CHANNEL_X = 225.75
+CK = 7.6
 
 # output row of the mirrors, and the long tracks above it
 ROW_Y = 95.5
@@ -89,6 +92,7 @@ class Drawing:
         self.cells = {}
         self.holes = []
         self.expected = []
+        self.plates = []
         kit = db.Layout()
         kit.read(os.path.join(KIT, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds"))
         self.npn_cell = self.layout.create_cell("npn13G2")
@@ -371,8 +375,6 @@ def stage(d, x0, kinds, cascodes, o_drop, rises, qref, qb_top, ground=(2.5, 7.5)
     return mid
 
 
-QC_TOP = 76.6
-
 
 def coupling_cap(d, x, top_from, side=11.5):
     """Series cmim between a stage's collector strap (top plate) and the next node down at the edge."""
@@ -434,9 +436,6 @@ def lower_bank(d, order):
             d.box("TopMetal1", xs[i] + CAP - 2.0, CAP_Y + 1.0, xs[i + 1] + 2.0, CAP_Y + 8.0)
     return xs
 
-
-CX1 = 51.6
-CK = 7.6
 
 
 def vcc_net(d, cap_xs, order, strap):

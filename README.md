@@ -83,46 +83,60 @@ Each bench is a plain ngspice deck in benches/, except `supply`, which is a Pyth
 
 ## Layout
 
-The core is drawn by layout/urbix_core.py, a KLayout script run with the klayout Python module. It copies the kit's fixed npn13G2 cell, places the SG13_dev PCells (rsil, cmim, nmos, pmos, ptap1, ntap1 and via_stack) and draws every wire itself, with no router. Each block has its own function (`input_block`, `stage`, `coupling_cap`, `resistors`, `cap_bank`, `vcc_net` and `inverter`), called in turn by `draw`. The mirrors and the head are not drawn yet. They will get a function of their own that draws above y = 91 um and meets the nets listed below.
+The core is drawn by layout/urbix_core.py, a KLayout script run with the klayout Python module. It copies the kit's fixed npn13G2 cell, places the SG13_dev PCells (rsil, cmim, nmos, pmos, ptap1, ntap1 and via_stack) and draws every wire itself, with no router. Each block has its own function, called in turn by `draw`. `layout/urbix_core.py --check` also probes the drawn metal at the 434 points where the script expects a given net, and reports every net that falls into pieces and every pair of nets that meet. It takes seconds and catches most shorts before LVS.
 
-![The drawn part of urbix_core, the lower 113 um](doc/urbix_core.png)
+![urbix_core as drawn](doc/urbix_core.png)
 
-The core is 351 by 341 um (0.1197 mm2). The RF path runs along the lower edge from left to right: rfin over Cin, in1, the stage-1 rows, the o1 drop, vb2, Cc, the stage-2 rows, the o2 drop, and Cout with rfout. Each input row lies 9.6 um from the edge with its cascode row 7.6 um behind it, and the cells sit at a pitch of 7.1 um. Stage 1's input row holds a dummy, nine input cells, the two Qref cells of mirror 1, nine input cells and a dummy, with a cascode above every input cell. Stage 2's holds a dummy, four input cells, mirror 2's Qref pair, four input cells and a dummy, with cascodes above its two outer pairs. The dummies are shorted to gnd, and LVS drops them.
+The core is 360.5 by 314.6 um (0.1134 mm2). The RF path runs along the lower edge from left to right: rfin over Cin, in1, stage 1's rows, the o1 drop, vb2, Cc, stage 2's rows, the o2 drop, and Cout with rfout. Each input row lies 9.6 um from the edge with its cascode row 7.6 um behind it, and the cells sit at a pitch of 7.1 um. Stage 1's input row holds a dummy, nine input cells, mirror 1's Qref pair, nine input cells and a dummy, with a cascode above every input cell. Stage 2's holds a dummy, four input cells, mirror 2's Qref pair, four input cells and a dummy, with cascodes above its four inner input cells. The dummies are shorted to vss, and LVS drops them. b1 is labelled on its base strap beside e1, below the Qref pair, so that no base is more than 75 um from it.
 
-Below each input row the base strap (TopMetal1, 4.2 um) runs along the edge, and each base reaches it through its own via stack. The emitter plate (TopMetal2, 5.2 um) covers the row and reaches the edge in one 10 um finger below the Qref pair. The collector strap (TopMetal2, 3.8 um) runs above each cascode row to a 5 um drop at the stage's right end. Behind the rows, the load resistors and cascode-base feeds lie on three tracks under the vcc bus (TopMetal2), and behind those is one row of six 56.6 um cmims on a gnd Metal5 sheet. From the left they are a decoupling cmim over Cin, stage 1's two cascode-base cmims, the second decoupling cmim over the o1 drop and Cc, and stage 2's two. Each cascode base reaches its cmims through TopMetal1 rises about 17 um long, and no cascode is more than 18 um along its base bar from a rise. Every ground is the one gnd net, tied to the substrate by ptap columns at both ends of each stage and by the inverter's tap. The region above y = 91 um (351 by 250 um) is left for the head and the two mirrors, with the enable inverter at its lower edge.
+Above the rows, one row of six cmims lies on the ground sheet. From the left they are mirror 1's pole cmim (51.6 um), stage 1's two cascode-base cmims, stage 1's decoupling cmim over the o1 drop and Cc, stage 2's first cascode-base cmim, and stage 2's decoupling cmim over the o2 drop and Cout. Stage 2's second cascode-base cmim is stacked on its first, with the top plates joined. Every cascode base reaches a cmim through a TopMetal1 rise of 18 um, and no cascode is more than 18 um along its base bar from a rise.
+
+The head and both mirrors fill the rest. Their cmims form the upper part of the core: the ten 73 um filter cmims (two beside each other in the lowest row, four in each row above) and the first gate-line cmim share one TopMetal1 plate at vf. The right column holds mirror 2's two pole cmims over its mirror, the second gate-line cmim and the release-delay cmim. Both mirrors' bypass and C_B cmims stand in a column beside stage 2's stacked cascode-base cmim, and Ck sits above the first gate-line cmim. The devices lie under the cmims and are wired on Metal1 to Metal4, because Metal5 is the ground sheet and the cmims' bottom plates. Gate-line islands are cut out of the sheet under the gate-line cmims and Ck, and smaller islands carry each top plate down through a TopMetal1 tab.
+
+| Block | Place (x, y in um) |
+|---|---|
+| output row: mirror 1's I_pu switch, I_pu and I_ref outputs, the 22-unit diode stack, the 11-unit replica and XMdumv, in one vf well | x 88 to 206, y 95.5 to 106.5 |
+| output row: mirror 2's I_ref and I_pu outputs and I_pu switch, in a second vf well | x 242 to 313, y 95.5 to 106.5 |
+| mirror 1: R_C (25 segments) beside R_B, R_S, the follower, the I_ref switch and both clamps | x 20 to 126, y 33 to 84 |
+| mirror 2: R_C, R_S, the follower, the I_ref switch and both clamps | x 248 to 297, y 36 to 84 |
+| head: enable inverter, start-up sink and pull-down, charge cancellers, on tracks between an NMOS and a PMOS row, with XRf above | x 54 to 177, y 115 to 150 |
+| release delay: XRq and its two inverters | x 322 to 352, y 112 to 164 |
+
+Each output array has a shorted dummy unit (11/1 um, every terminal on vf) at each end, and the diode stack and its replica sit between the two mirrors' arrays. All outputs and the stack use the same 11 um by 1 um unit. Every n-well has its own ntap1 tie, and ptap1 rows tie the substrate to vss beside every NMOS group and in twelve more places under the cmims.
 
 | Port | Metal | Place |
 |---|---|---|
 | rfin | TopMetal2 | lower edge, x 2 to 28 um, over Cin |
 | in1 | TopMetal1 | lower edge, x 30 to 34 um |
-| b1 | TopMetal1 | lower edge, x 36 to 40 um, the left end of the base strap |
-| e1 | TopMetal2 | lower edge, x 116 to 126 um |
+| b1 | TopMetal1 | lower edge, the base strap from x 51.6 to 189.5 um, labelled at x 113 um |
+| e1 | TopMetal2 | lower edge, x 115.5 to 125.5 um |
 | o1 | TopMetal2 | lower edge, x 193 to 198 um |
-| vb2 | Metal3 | lower edge, x 210 to 212 um, and up to the mirror region |
-| b2 | TopMetal1 | lower edge, x 219 to 232 um, below Cc |
+| vb2 | Metal3 | lower edge, x 210 to 212 um |
+| b2 | TopMetal1 | lower edge, x 219 to 232 um below Cc, on along stage 2's base strap |
 | e2 | TopMetal2 | lower edge, x 274 to 284 um |
 | o2 | TopMetal2 | lower edge, x 314.5 to 319.5 um |
 | rfout | TopMetal1 | lower edge, x 333 to 351 um |
-| vcc | TopMetal2 | the bus at y 24 to 29 um |
-| gnd | Metal5 | the sheet under the cmims, y 31 to 89 um |
-| en | Metal4 | left side, y 97 um |
-| iref | Metal3 | left side, y 120 um, a stub until the head is drawn |
+| vcc | TopMetal2 | the bus at y 24.2 to 29 um, labelled at x 200 um |
+| vss | Metal5 | the ground sheet, everywhere above y 31.4 um |
+| en | Metal3 | left edge, y 111.2 um |
+| iref | Metal3 | left edge, y 106.9 um (the gate line) |
 
-A deck reaches an inner net of the drawn core by its schematic path (`xcore.xm1.qc`), which signoff rewrites to `xcore.xm1_qc`. The layout must label that net in the top cell with the instance path and net joined by underscores (`xm1_qc`) on its metal's pin purpose. The labels `xm1.qc` and `xm1/qc` extract to the same name, and a net with no label gets a generated name that no probe reaches. The mirror region meets the rest of the core at these nets.
+A deck reaches an inner net of the drawn core by its schematic path (`xcore.xm1.qc`), which signoff rewrites to `xcore.xm1_qc` in plain decks. The layout labels xm1_qc, xm1_qb, xm2_qc and xm2_qb on Metal2 at y 24 um on the Qref lines. A command bench writes its own decks and must choose the name itself, as benches/supply.py does.
 
-| Net | Where it meets the mirror region |
+The blocks meet at these places.
+
+| Net | Where |
 |---|---|
-| xm1_qc, xm1_qb | Metal2 at x 119.05 and 122.05 um, ending at y 92 um, labelled |
-| xm2_qc, xm2_qb | Metal2 at x 277.55 and 280.55 um, ending at y 92 um, labelled |
-| vb1 | the far end of XRB, Metal1 at x 32 um, y 147 um, labelled |
-| vb2 | Metal3 at x 210 to 212 um, ending at y 92 um |
-| en, enb | the inverter at x 189 to 196 um, y 90 to 104 um (enb on Metal1, labelled) |
-| vcc | TopMetal2 straps at x 40 to 50 um (to y 89 um) and x 190 to 200 um (to y 104.5 um) |
-| gnd | the upper edge of the Metal5 sheet, y 89.2 um, along the whole width |
-| iref | the Metal3 stub at the left side |
-| vf | nothing drawn yet: it stays inside the head and the mirrors |
+| xm1_qc, xm1_qb | Metal2 lines up from the Qref pair at x 119.05 and 122.05 um, to the follower's gate (y 74) and the pole cmim (Metal3 at y 76), and to R_C (Metal3 at y 33) and the bypass cmim (Metal3 at y 82) |
+| xm2_qc, xm2_qb | the same at x 277.55 and 280.55 um, the pole cmims reached through a drop at x 300 um |
+| vb1 | R_B's upper end at x 36, y 53 um, joined to R_C and on in Metal2 at y 63.5 to the follower |
+| vb2 | the Metal3 line from the lower edge, along y 39.5 um to mirror 2 |
+| vcc | a TopMetal1 tab on stage 1's decoupling cmim, dropped at x 199, y 90.7 um to Metal4 and a Metal3 track at y 144 |
+| vf | three drops from the filter plate at y 91.4 um (x 60, 130 and 175) onto a Metal3 bus along the output row at y 97 |
+| iref | a Metal2 and Metal3 bus along the output row at y 106.9, up to the gate-line islands at x 160 and 305 |
+| en, enb, enq | Metal3 tracks at y 111.2, 110.2 and 112.2 um over the output row, with Metal4 drops to each mirror's switches and clamps |
 
-The drawn part passes the kit's DRC deck. signoff/urbix_core.toml, the core's own configuration, ends OPEN until the mirrors and the head are drawn and the estimated wire loads leave the schematics (signoff/pending).
+The core passes the kit's DRC deck and matches spice/urbix_core.spice in LVS (108 devices after merging, 68 nets). The extracted netlist holds 256 MOS instances (one for each finger), 56 npn13g2, 30 cmim, 50 rsil segments and 751 wiring capacitors. On the extracted core inside the whole amplifier, S21 is at least 18.6 dB from 26.5 to 29.5 GHz at tt, 16.0 dB at slow and 20.8 dB at fast, and both stage currents at tt lie within 0.5% of the schematic's.
 
 ## Files
 
