@@ -91,7 +91,7 @@ The core is 360.5 by 314.6 um (0.1134 mm2). The RF path runs along the lower edg
 
 Above the rows, one row of six cmims lies on the ground sheet. From the left they are mirror 1's pole cmim (51.6 um), stage 1's two cascode-base cmims, stage 1's decoupling cmim over the o1 drop and Cc, stage 2's first cascode-base cmim, and stage 2's decoupling cmim over the o2 drop and Cout. Stage 2's second cascode-base cmim is stacked on its first, with the top plates joined. Every cascode base reaches a cmim through a TopMetal1 rise of 18 um, and no cascode is more than 18 um along its base bar from a rise.
 
-The head and both mirrors fill the rest. Their cmims form the upper part of the core: the ten 73 um filter cmims (two beside each other in the lowest row, four in each row above) and the first gate-line cmim share one TopMetal1 plate at vf. The right column holds mirror 2's two pole cmims over its mirror, the second gate-line cmim and the release-delay cmim. Both mirrors' bypass and C_B cmims stand in a column beside stage 2's stacked cascode-base cmim, and Ck sits above the first gate-line cmim. The devices lie under the cmims and are wired on Metal1 to Metal4, because Metal5 is the ground sheet and the cmims' bottom plates. Gate-line islands are cut out of the sheet under the gate-line cmims and Ck, and smaller islands carry each top plate down through a TopMetal1 tab.
+The head and both mirrors fill the rest. Their cmims form the upper part of the core: the ten 73 um filter cmims (two beside each other in the lowest row, four in each row above) and both gate-line cmims share one TopMetal1 plate at vf. The right column holds mirror 2's two pole cmims over its mirror, the second gate-line cmim and the release-delay cmim. Both mirrors' bypass and C_B cmims stand in a column beside stage 2's stacked cascode-base cmim, and Ck sits above the first gate-line cmim. The devices lie under the cmims and are wired on Metal1 to Metal4, because Metal5 is the ground sheet and the cmims' bottom plates. Gate-line islands are cut out of the sheet under the gate-line cmims and Ck, and smaller islands carry each top plate down through a TopMetal1 tab.
 
 | Block | Place (x, y in um) |
 |---|---|
@@ -102,7 +102,7 @@ The head and both mirrors fill the rest. Their cmims form the upper part of the 
 | head: enable inverter, start-up sink and pull-down, charge cancellers, on tracks between an NMOS and a PMOS row, with XRf above | x 54 to 177, y 115 to 150 |
 | release delay: XRq and its two inverters | x 322 to 352, y 112 to 164 |
 
-Each output array has a shorted dummy unit (11/1 um, every terminal on vf) at each end, and the diode stack and its replica sit between the two mirrors' arrays. All outputs and the stack use the same 11 um by 1 um unit. Every n-well has its own ntap1 tie, and ptap1 rows tie the substrate to vss beside every NMOS group and in twelve more places under the cmims.
+Each output array has a shorted dummy unit (11/1 um, every terminal on vf) at each end, and the diode stack and its replica sit between the two mirrors' arrays. The I_ref outputs and the stack are built of one 11 um by 1 um unit, and the I_pu outputs of 11 um by 0.5 um fingers. Every n-well has its own ntap1 tie, and ptap1 rows tie the substrate to vss beside every NMOS group and in twelve more places under the cmims.
 
 | Port | Metal | Place |
 |---|---|---|
@@ -137,6 +137,21 @@ The blocks meet at these places.
 | en, enb, enq | Metal3 tracks at y 111.2, 110.2 and 112.2 um over the output row, with Metal4 drops to each mirror's switches and clamps |
 
 The core passes the kit's DRC deck and matches spice/urbix_core.spice in LVS (108 devices after merging, 68 nets). The extracted netlist holds 256 MOS instances (one for each finger), 56 npn13g2, 30 cmim, 50 rsil segments and 751 wiring capacitors. On the extracted core inside the whole amplifier, S21 is at least 18.6 dB from 26.5 to 29.5 GHz at tt, 16.0 dB at slow and 20.8 dB at fast, and both stage currents at tt lie within 0.5% of the schematic's.
+
+Every bench takes about three times the CPU on the extracted core that it takes on the schematic. The times below are for one bench at tt, run alone with `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`, with a configuration that includes signoff/urbix.toml and gives urbix_core its layout, and with `--schematic` for the second column.
+
+| Bench | CPU, extracted core | CPU, schematic |
+|---|---|---|
+| sparams | 27 s | 9 s |
+| noise | 22 s | 6 s |
+| function | 156 s | 54 s |
+| wakeup | 577 s | 200 s |
+| powerdown | 32 s | 10 s |
+| supply | 262 s | 96 s |
+| startup | 40 s | 14 s |
+| bias_loop | 73 s | 19 s |
+
+Magic extracts each MOS finger as an instance of its own, so the extracted core holds 256 MOS instances where the schematic holds 62. In a trial on the function deck, merging the parallel fingers back into one instance each cut the run from 193 s to 74 s. The 50 resistor bodies that the extraction leaves floating on 1e15 ohm, with their 268 capacitors, cost about a third of the run, and the other 483 wiring capacitors cost nothing measurable. The outputs and followers keep the schematic's finger widths all the same, because wider fingers move the mirror currents in the kit's PSP card (by 2% for followers of 36 um fingers).
 
 ## Files
 
