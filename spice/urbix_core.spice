@@ -26,10 +26,4 @@ XMinvn enb en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 
 * supply decoupling for the RF return through the loads
 XCdec vcc vss cap_cmim w=56.6u l=56.6u m=2
-
-* wire loads
-XWrfin rfin vss cparasitic c=20f
-XWrfout rfout vss cparasitic c=20f
-XWen en vss cparasitic c=5f
-XWenb enb vss cparasitic c=10f
 .ends urbix_core

@@ -91,10 +91,6 @@ XMdn2 enq ens vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 * otherwise drags qc up with the bias node, the follower stays off, and the stage current
 * overshoots by 60% at slow. The two inverters make the clamp let go at once rather than
 * along the tail of the RC, whose time constant rsil stretches by a third at ss and 85 C.
-
-* wire loads
-Xw1 pg vss cparasitic c=20f
-Xw2 vf vss cparasitic c=20f
 .ends urbix_mirror_head
 
 
@@ -117,7 +113,7 @@ XQr2 qc qb vss vss npn13G2 Nx=1
 XCx qc vss cap_cmim w={cxs} l={cxs} m={cxm} $ 4 and 12 pF, so that qc rises no faster than I_pu lifts the bias node at wake-up
 
 * companion resistor, bypassed so it adds no pole
-XRc bias qb bias rsil w={rcw} l={rcl} $ nine times R_B for stage 1 (the cell ratio), about four times the choke's loss for stage 2
+XRc bias qb vss rsil w={rcw} l={rcl} $ nine times R_B for stage 1 (the cell ratio), about four times the choke's loss for stage 2
 XCbyp bias qb cap_cmim w=14.1u l=14.1u $ 0.3 pF, so that XRc's drop builds up within a few ns of wake-up
 
 * XRc lies on an n-well tied to the bias node, its third terminal, so that its body
@@ -144,8 +140,4 @@ XMswp bias enb dpu vf sg13_lv_pmos w=40u l=0.2u ng=4 as=10.6p ad=7.6p ps=62.12u 
 * power-down clamps
 XMcb bias enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMcq qc enq vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ sinks I_ref until the release
-
-* wire loads, the bias node's with the follower's n-well
-Xw1 qc vss cparasitic c=20f
-Xw2 bias vss cparasitic c=200f
 .ends urbix_mirror
