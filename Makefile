@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 tables:
 	$(PYTHON) scripts/tables.py
 
-size:
+size: extract
 	$(PYTHON) scripts/size.py
 
 # outside CI: crossed corners, then mismatch at the worst wake-up crossing they found

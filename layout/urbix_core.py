@@ -14,7 +14,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 LAYER = {
-    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "NWell": 31,
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "NWell": 31, "nBuLay": 32,
     "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134,
     "prBoundary": 189,
 }
@@ -23,6 +23,7 @@ VIA_BELOW = {"Metal1": "Cont", "Metal2": "Via1", "Metal3": "Via2", "Metal4": "Vi
 CUT = {"Cont": 6, "Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66, "TopVia1": 125, "TopVia2": 133}
 METALS = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 PIN = 25
+BLOCK = 21
 GRID = 0.005
 
 # core outline
@@ -101,8 +102,8 @@ class Drawing:
     def layer(self, name, purpose=0):
         return self.layout.layer(LAYER[name], purpose)
 
-    def box(self, name, x1, y1, x2, y2):
-        self.top.shapes(self.layer(name)).insert(
+    def box(self, name, x1, y1, x2, y2, purpose=0):
+        self.top.shapes(self.layer(name, purpose)).insert(
             db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
     def wire(self, name, x1, y1, x2, y2, width=WIRE):
@@ -412,11 +413,19 @@ def resistors(d, cb1, cb2, o1, o2):
         d.box("Metal1", point[0] - 1.0 * side, point[1] - 0.31, point[0] + 0.13 * side, point[1] + 0.31)
         d.via("Metal1", top, via_x, point[1])
 
-    for drop, length in ((o1, 56.5), (o2, 41.4)):
-        left, right = d.resistor(drop + 3.4 - length, TRACK["load"] - 1.0, 2, length, horizontal=True)
-        end(left, 1, "TopMetal2", left[0] - 0.6)
-        d.box("Metal1", right[0] - 0.15, 20.6, drop + 4.65, right[1] + 1.0)
-        d.via("Metal1", "TopMetal2", drop + 4.3, 21.1)
+    # Rd2: vcc at its left end, o2 down into the collector drop
+    left, right = d.resistor(o2 + 3.4 - 41.4, TRACK["load"] - 1.0, 2, 41.4, horizontal=True)
+    end(left, 1, "TopMetal2", left[0] - 0.6)
+    d.box("Metal1", right[0] - 0.15, 20.6, o2 + 4.65, right[1] + 1.0)
+    d.via("Metal1", "TopMetal2", o2 + 4.3, 21.1)
+
+    # Rd1 is turned round so that its vcc end lies under the decoupling cmim's finger. Its o1
+    # end drops on Metal1 onto the nearest cascode's collector pad.
+    left, right = d.resistor(o1 + 3.4 - 56.5, TRACK["load"] - 1.0, 2, 56.5, horizontal=True)
+    end(right, -1, "TopMetal2", right[0] + 0.6)
+    d.box("Metal1", left[0] - 1.0, 19.0, left[0] + 0.13, left[1] + 0.31)
+    d.expect("o1", "Metal1", left[0] - 0.5, 22.0)
+    d.expect("vcc", "Metal1", right[0] + 0.6, right[1])
 
     left, right = d.resistor(cb1 + 0.75, TRACK["cascode1"] - 0.5, 1, 141, horizontal=True)
     end(left, 1, "TopMetal1", left[0] - 0.5)
@@ -678,8 +687,18 @@ def rise(d, x, y1, y2, bottom="Metal3", top_via="Metal3", width=0.5):
 
 def mirror_one(d, vb1, pull_up):
     """Stage 1's beta helper: the follower, the switches and clamps, R_C beside R_B, R_S."""
-    # companion resistor beside R_B, 25 segments (634 um)
+    # companion resistor beside R_B, 25 segments (634 um), on an n-well tied to vb1 at its top left
     rc_top, rc_low = d.meander(39.0, 33.0, 0.5, 25.36, 25, flip=True)
+    d.box("NWell", 38.5, 32.2, 88.0, 58.9)
+    d.box("NWell", 38.5, 58.9, 39.98, 61.44)
+    d.ntap(38.74, 60.2, 1, 1)
+    d.box("Metal1", 38.9, rc_top[1], 39.58, 60.6)
+    d.expect("vb1", "Metal1", 39.24, 60.7)
+
+    # The deck grows nBuLay inside a wide well and cuts it at every resistor body, which leaves
+    # strips 0.5 um apart (NBL.b), so we block it under the meander. The block keeps 1.5 um from
+    # the taps' own nBuLay (NBLB.d), which is why the tie sits on a narrow tab.
+    d.box("nBuLay", 39.0, 32.7, 87.5, 58.0, BLOCK)
     d.path("Metal1", [vb1, (vb1[0], rc_top[1]), rc_top], 0.3)
     d.expect("vb1", "Metal1", *vb1)
     d.via("Metal1", "Metal2", 37.6, rc_top[1], vn=(1, 1))
@@ -820,10 +839,14 @@ def mirror_two(d, pull_up):
     d.path("Metal2", [(261.3, gy), (261.3, 47.5), (260.5, 47.5)], 0.3)
     rise(d, 260.5, 47.5, TRACK_Y["enb"], bottom="Metal2")
 
-    # R_C, then the Qref base on to its bypass cmim
+    # R_C on its own n-well, tied to vb2 below its vb2 end, then the Qref base on to its bypass cmim
     low, high = d.resistor(283.0, 40.0, 4, 12)
+    d.box("NWell", 282.5, 37.0, 287.5, 53.0)
+    d.ntap(283.5, 37.5, 3, 1)
+    d.box("Metal1", 284.5, 38.3, 285.5, 39.8)
     d.via("Metal1", "Metal3", low[0], 39.6)
     d.expect("vb2", "Metal1", low[0], low[1])
+    d.expect("vb2", "Metal1", 285.0, 38.0)
     d.via("Metal1", "Metal2", 284.0, high[1] + 0.2, vn=(1, 1))
     d.wire("Metal2", 280.55, high[1] + 0.2, 284.0, high[1] + 0.2, 0.3)
     d.expect("xm2_qb", "Metal1", 284.0, high[1] + 0.2)
@@ -1037,6 +1060,7 @@ def draw(name):
     d.label("b1", "TopMetal1", mid1 - 7.5, 0.5)
     d.label("e1", "TopMetal2", mid1, 0.5)
     d.label("o1", "TopMetal2", (o1[0] + o1[1]) / 2, 0.5)
+    d.expect("o1", "TopMetal2", (o1[0] + o1[1]) / 2, 0.5)
 
     # Cc and b2, vb2 on its way up to mirror 2
     coupling_cap(d, 220.0, o1[0])

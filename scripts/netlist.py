@@ -97,15 +97,9 @@ def instance(path, name, subckt=None):
     return matches[0]
 
 
-def net_capacitance(path, nets):
-    """Sum of the capacitors in an extracted netlist that touch any of the nets.
-
-    Coupling capacitors count as if their far side were ground. A capacitor line that
-    cannot be read stops the sum, because a silent skip would understate the load.
-    """
-    wanted = {net.lower() for net in nets}
-    total = 0.0
-    count = 0
+def capacitors(path):
+    """Every capacitor of an extracted netlist as (first net, second net, farads)."""
+    found = []
     for statement in statements(path):
         words = statement.split()
         if not words[0].lower().startswith("c") or words[0].startswith("."):
@@ -119,9 +113,27 @@ def net_capacitance(path, nets):
             raise kit.KitError(f"{path}: cannot read the capacitor {statement!r}") from None
         if farads < 0:
             raise kit.KitError(f"{path}: negative capacitor {statement!r}")
-        if words[1].lower() in wanted or words[2].lower() in wanted:
-            total += farads
-            count += 1
-    if count == 0:
-        raise kit.KitError(f"{path}: no capacitor on {' or '.join(nets)}")
-    return total
+        found.append((words[1].lower(), words[2].lower(), farads))
+    return found
+
+
+def wiring(path, aliases):
+    """Wiring capacitance among named nodes: to ground for each node, and between pairs.
+
+    aliases maps a node name to the extracted nets that are that node. A capacitor whose
+    far side is no such node counts as one to ground.
+    """
+    owner = {net.lower(): node for node, nets in aliases.items() for net in nets}
+    grounded = {node: 0.0 for node in aliases}
+    coupled = {}
+    for first, second, farads in capacitors(path):
+        a, b = owner.get(first), owner.get(second)
+        if a and b and a != b:
+            key = tuple(sorted((a, b)))
+            coupled[key] = coupled.get(key, 0.0) + farads
+        elif a or b:
+            grounded[a or b] += farads
+    bare = [node for node in aliases if grounded[node] == 0 and not any(node in pair for pair in coupled)]
+    if bare:
+        raise kit.KitError(f"{path}: no capacitor on {', '.join(bare)}")
+    return grounded, coupled

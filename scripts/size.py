@@ -39,7 +39,14 @@ CORE = SPICE / "urbix_core.spice"
 TOP = SPICE / "urbix_lna.spice"
 PASSIVES = SPICE / "passives.spice"
 RUNS = kit.ROOT / "build" / "size" / "sparams"
-NEWTON_STEPS = 40
+
+# Le and Lb search. The S11 aim at 28 GHz and tt leaves room for the band edges, the corners
+# and mismatch under the specification's -7 dB.
+S11_AIM_DB = -15.0
+LE_RANGE = (5e-12, 250e-12)
+LB_RANGE = (200e-12, 800e-12)
+LB_STEPS = 120
+GOLDEN_STEPS = 60
 
 
 def read_table(name):
@@ -98,13 +105,13 @@ def passive_model(name, pattern):
     return float(match.group("q")), float(match.group("f"))
 
 
-def wire(net_names, path, name):
-    """Capacitance on a net: extracted when the core has been extracted, else the schematic's wire load."""
-    if netlist.EXTRACTED_CORE.is_file():
-        value = netlist.net_capacitance(netlist.EXTRACTED_CORE, net_names)
-        return value, f"extracted, {' or '.join(net_names)} in {netlist.EXTRACTED_CORE.relative_to(kit.ROOT)}"
-    item = netlist.instance(path, name)
-    return item.value("c"), f"wire load {item.name} in {path.relative_to(kit.ROOT)}"
+# the model's nodes as the extracted core names them
+EXTRACTED_NODES = {
+    "rfin": ["rfin"], "in1": ["in1", "xs1_in1"], "b1": ["b1", "xs1_b1"], "e1": ["e1", "xs1_e1"],
+    "c1": ["xs1_c1"], "cb1": ["xs1_cb1"], "o1": ["o1", "xs1_o1"], "b2": ["b2", "xs2_b2"],
+    "e2": ["e2", "xs2_e2"], "c2": ["xs2_c2"], "cb2": ["xs2_cb2"], "o2": ["o2", "xs2_o2"],
+    "rfout": ["rfout"], "vccc": ["vcc"],
+}
 
 
 def kit_devices(items):
@@ -235,6 +242,12 @@ class Amplifier:
         branch("rfout", None, 1j * OMEGA * v["c_pad_out"] + 1 / v["r_pad_out"] + 1 / SOURCE_OHM)
         capacitor("rfout", v["c_rfout"])
 
+        # wiring to ground where the model had none, and between nodes
+        for node in ("in1", "cb1", "cb2", "vccc"):
+            capacitor(node, v.get(f"c_{node}", 0.0))
+        for (first, second), farads in v.get("couplings", {}).items():
+            branch(first, second, 1j * OMEGA * farads)
+
         # supply and ground returns
         branch("vccc", ground, 1 / v["z_cdec"])
         branch("vccc", None, 1 / self.inductor(v["l_vcc"]))
@@ -270,23 +283,58 @@ class Amplifier:
         at_in1 = parallel(at_rfin + v["z_cin"], v["z_rb"])
         return 1 / (1 / (at_in1 + self.inductor(lb)) + 1j * OMEGA * v["c_b1"])
 
-    def solve(self, le, lb):
-        """Le and Lb for Zin = 50 ohm, by Newton's method."""
-        unknowns = np.array([le, lb])
-        for _ in range(NEWTON_STEPS):
-            error = self.input(*unknowns) - SOURCE_OHM
-            if abs(error) < 1e-6:
-                return unknowns
-            jacobian = np.zeros((2, 2))
-            for column in range(2):
-                step = np.zeros(2)
-                step[column] = 1e-15
-                moved = (self.input(*(unknowns + step)) - SOURCE_OHM - error) / 1e-15
-                jacobian[:, column] = [moved.real, moved.imag]
-            unknowns = unknowns - np.linalg.solve(jacobian, [error.real, error.imag])
-            if np.any(unknowns <= 0):
-                raise kit.KitError("no positive Le and Lb give a 50 ohm input")
-        raise kit.KitError(f"Le and Lb did not converge in {NEWTON_STEPS} steps")
+    def best_le(self, lb):
+        """The Le that gives the least |S11| at 28 GHz with this Lb, by golden section."""
+        low, high = LE_RANGE
+        ratio = (math.sqrt(5) - 1) / 2
+        for _ in range(GOLDEN_STEPS):
+            first, second = high - ratio * (high - low), low + ratio * (high - low)
+            if abs(gamma(self.input(first, lb))) < abs(gamma(self.input(second, lb))):
+                high = second
+            else:
+                low = first
+        le = (low + high) / 2
+        return le, abs(gamma(self.input(le, lb)))
+
+
+class Noise:
+    """Noise parameters of the stage-1 array at its density, from the tables."""
+
+    def __init__(self, rows, density, cells):
+        self.r_opt = interpolate(rows, "ropt_ohm", density) / cells
+        self.x_opt = interpolate(rows, "xopt_ohm", density) / cells
+        self.r_n = interpolate(rows, "rn_ohm", density) / cells
+        self.f_min = 10 ** (interpolate(rows, "nfmin_db", density) / 10)
+
+    def z_opt(self, amplifier, le):
+        # series feedback without loss leaves NFmin and Rn and moves Zopt by -jomega Le
+        return complex(self.r_opt, self.x_opt - amplifier.emitter(le).imag)
+
+    def nf_db(self, amplifier, le, lb):
+        y_source, y_opt = 1 / amplifier.source(lb), 1 / self.z_opt(amplifier, le)
+        return 10 * math.log10(self.f_min + self.r_n / y_source.real * abs(y_source - y_opt) ** 2)
+
+
+def choose(amplifier, noise):
+    """Lb for the least transistor noise figure among those whose best Le meets the S11 aim.
+
+    Lb is stepped over its range; at each step Le is set for the least |S11| at 28 GHz,
+    and a pair whose S11 misses the aim is dropped. Returns (nf, Lb, Le, |S11|).
+    """
+    candidates = []
+    for step in range(LB_STEPS + 1):
+        lb = LB_RANGE[0] + step * (LB_RANGE[1] - LB_RANGE[0]) / LB_STEPS
+        le, reflection = amplifier.best_le(lb)
+        if 20 * math.log10(reflection) <= S11_AIM_DB:
+            candidates.append((noise.nf_db(amplifier, le, lb), lb, le, reflection))
+    if not candidates:
+        raise kit.KitError(f"no Lb from {LB_RANGE[0] * 1e12:.0f} to {LB_RANGE[1] * 1e12:.0f} pH reaches "
+                           f"S11 of {S11_AIM_DB} dB at 28 GHz")
+    return min(candidates)
+
+
+def gamma(impedance):
+    return (impedance - SOURCE_OHM) / (impedance + SOURCE_OHM)
 
 
 def parallel(first, second):
@@ -457,14 +505,17 @@ def network_values():
         print(f"{item.name} in {item.path.name} ({item.model} {size}), ngspice AC at tt: {figure}")
     print("R_B runs from in1 to the bias node, which its mirror holds at AC ground")
 
-    wires = [("c_rfin", ["rfin"], CORE, "XWrfin"), ("c_b1", ["b1", "xs1_b1"], STAGE1, "XWb1"),
-             ("c_e1", ["e1", "xs1_e1"], STAGE1, "XWe1"), ("c_c1", ["xs1_c1"], STAGE1, "XWc1"),
-             ("c_o1", ["o1", "xs1_o1"], STAGE1, "XWo1"), ("c_b2", ["b2", "xs2_b2"], STAGE2, "XWb2"),
-             ("c_e2", ["e2", "xs2_e2"], STAGE2, "XWe2"), ("c_c2", ["xs2_c2"], STAGE2, "XWc2"),
-             ("c_o2", ["o2", "xs2_o2"], STAGE2, "XWo2"), ("c_rfout", ["rfout"], CORE, "XWrfout")]
-    for key, nets, path, name in wires:
-        values[key], origin = wire(nets, path, name)
-        print(f"capacitance on {nets[0]}: {values[key] * 1e15:.1f} fF ({origin})")
+    if not netlist.EXTRACTED_CORE.is_file():
+        raise kit.KitError(f"{netlist.EXTRACTED_CORE} is missing: run make extract first")
+    grounded, coupled = netlist.wiring(netlist.EXTRACTED_CORE, EXTRACTED_NODES)
+    for node, farads in grounded.items():
+        values[f"c_{node}"] = farads
+    values["couplings"] = coupled
+    where = netlist.EXTRACTED_CORE.relative_to(kit.ROOT)
+    print(f"wiring capacitance from {where}, to ground: " +
+          ", ".join(f"{node} {farads * 1e15:.1f} fF" for node, farads in grounded.items()))
+    print("  between nodes: " + ", ".join(f"{a}-{b} {farads * 1e15:.1f} fF" for (a, b), farads in sorted(coupled.items())
+                                           if farads >= 1e-15))
     return values
 
 
@@ -491,15 +542,16 @@ def without_mu(array):
     return changed
 
 
-def pulls(amplifier, le, lb):
+def pulls(amplifier, noise):
     """How far each part moves the solution: solve again with that part taken out."""
     cases = [
         ("the input pad", {"c_pad": 0.0, "r_pad": math.inf}, {}),
-        ("the rfin wire load", {"c_rfin": 0.0}, {}),
+        ("the wiring at rfin", {"c_rfin": 0.0}, {}),
         ("Cin (shorted)", {"z_cin": 1e-9}, {}),
         ("R_B", {"z_rb": 1e12}, {}),
-        ("the capacitance at b1", {"c_b1": 0.0}, {}),
-        ("the capacitance at e1", {"c_e1": 0.0}, {}),
+        ("the wiring at b1", {"c_b1": 0.0}, {}),
+        ("the wiring at e1", {"c_e1": 0.0}, {}),
+        ("the wiring between nodes", {"couplings": {}}, {}),
         ("inductor loss", {"inductor_q": math.inf}, {}),
         ("C_mu of Q1 (y12 of its cells)", {}, {"q1": without_mu(amplifier.cells["q1"])}),
         ("the ground return (Xlgnd shorted)", {"l_ground": 0.0}, {}),
@@ -509,39 +561,22 @@ def pulls(amplifier, le, lb):
         trial = Amplifier({**amplifier.cells, **cells}, amplifier.values)
         trial.values.update(changes)
         try:
-            le_without, lb_without = trial.solve(le, lb)
+            _, lb_without, le_without, _ = choose(trial, noise)
             print(f"  without {label}: Le {le_without * 1e12:.1f} pH, Lb {lb_without * 1e12:.0f} pH")
         except (kit.KitError, np.linalg.LinAlgError) as error:
             print(f"  without {label}: {error}")
 
 
-def noise_match(amplifier, rows, density, cells, le, lb):
+def noise_match(amplifier, noise, le, lb):
     """Zopt of the degenerated array against what the input network presents at b1."""
-    r_opt = interpolate(rows, "ropt_ohm", density) / cells
-    x_opt = interpolate(rows, "xopt_ohm", density) / cells
-    r_n = interpolate(rows, "rn_ohm", density) / cells
-    f_min = 10 ** (interpolate(rows, "nfmin_db", density) / 10)
-
-    # Series feedback without loss leaves NFmin and Rn and moves Zopt by -jomega Le.
-    z_opt = complex(r_opt, x_opt - amplifier.emitter(le).imag)
-
-    def device_nf(lb_trial):
-        y_source, y_opt = 1 / amplifier.source(lb_trial), 1 / z_opt
-        return 10 * math.log10(f_min + r_n / y_source.real * abs(y_source - y_opt) ** 2)
-
-    print(f"noise match: N1 puts Ropt at {r_opt:.1f} ohm. With Le and the ground return, Zopt at b1 = {ohms(z_opt)}, "
+    z_opt = noise.z_opt(amplifier, le)
+    print(f"noise match: N1 puts Ropt at {noise.r_opt:.1f} ohm. With Le and its return, Zopt at b1 = {ohms(z_opt)}, "
           f"and the input network presents {ohms(amplifier.source(lb))}")
-    low, high = 0.1 * lb, 3 * lb
-    for _ in range(60):
-        first, second = low + (high - low) / 3, high - (high - low) / 3
-        if device_nf(first) < device_nf(second):
-            high = second
-        else:
-            low = first
-    best = (low + high) / 2
-    print(f"  transistor NF with that source {device_nf(lb):.2f} dB, NFmin {10 * math.log10(f_min):.2f} dB, "
-          f"least {device_nf(best):.2f} dB at Lb = {best * 1e12:.0f} pH")
-    print("  Le and Lb are both spent on the 50 ohm input, so the noise match rests on N1 and is only reported here")
+    best = min((noise.nf_db(amplifier, le, LB_RANGE[0] + step * (LB_RANGE[1] - LB_RANGE[0]) / LB_STEPS),
+                LB_RANGE[0] + step * (LB_RANGE[1] - LB_RANGE[0]) / LB_STEPS) for step in range(LB_STEPS + 1))
+    print(f"  transistor NF with that source {noise.nf_db(amplifier, le, lb):.2f} dB, NFmin "
+          f"{10 * math.log10(noise.f_min):.2f} dB, least {best[0]:.2f} dB at Lb = {best[1] * 1e12:.0f} pH "
+          "whatever the input match")
 
 
 def stage2(rows, cells, current_ma):
@@ -589,18 +624,21 @@ def main():
     values = network_values()
     amplifier = Amplifier(cells, values)
     alone = Amplifier(cells, {**values, "z_cc": 1e12})
-    le_alone, lb_alone = alone.solve(le_first, lb_first)
+    noise = Noise(rows, density, counts["q1"])
+    print(f"Lb from {LB_RANGE[0] * 1e12:.0f} to {LB_RANGE[1] * 1e12:.0f} pH, each with the Le of least |S11| at "
+          f"28 GHz, keeping those with S11 of {S11_AIM_DB:g} dB or less, for the least transistor noise figure")
+    nf_alone, lb_alone, le_alone, _ = choose(alone, noise)
     print(f"stage 1 alone (Cc open) with every part around it: Le = {le_alone * 1e12:.1f} pH, "
           f"Lb = {lb_alone * 1e12:.0f} pH")
-    le, lb = amplifier.solve(le_alone, lb_alone)
-    print(f"both stages with their ground returns: Le = {le * 1e12:.1f} pH, Lb = {lb * 1e12:.0f} pH "
-          "for Zin = 50 ohm at 28 GHz")
+    nf, lb, le, reflection = choose(amplifier, noise)
+    print(f"both stages with their ground returns: Le = {le * 1e12:.1f} pH, Lb = {lb * 1e12:.0f} pH, "
+          f"S11 {20 * math.log10(reflection):.1f} dB and transistor NF {nf:.2f} dB at 28 GHz")
     beta = cells["q1"].y[1, 0] / cells["q1"].y[0, 0]
     r_e = amplifier.emitter(le).real
     print(f"  Le's loss with its return's, {r_e:.2f} ohm, appears at the base as R_e (1 + beta(jomega)) = "
           f"{ohms(r_e * (1 + beta))}")
-    pulls(amplifier, le, lb)
-    noise_match(amplifier, rows, density, counts["q1"], le, lb)
+    pulls(amplifier, noise)
+    noise_match(amplifier, noise, le, lb)
 
     # the equations on the built top level
     le_drawn, lb_drawn = drawn_inductors()

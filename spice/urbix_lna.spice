@@ -11,12 +11,12 @@ Xpadout rfout gnd pad_rf c=30f
 * matching and load inductors, Q = 15. Le2 degenerates stage 2 down to about 20 dB
 * of gain at tt, which puts the input P1dB near -20 dBm because stage 2's 3 mA limits the
 * output swing.
-Xlb in1 b1 ind_q15 l=0.5n
-Xle e1 gnde ind_q15 l=65p
-Xld1 o1 vccc ind_q15 l=0.25n
+Xlb in1 b1 ind_q15 l=0.4n
+Xle e1 gnde ind_q15 l=60p
+Xld1 o1 vccc ind_q15 l=0.2n
 Xlch2 vb2 b2 ind_q15 l=0.5n
 Xle2 e2 gndc ind_q15 l=65p
-Xld2 o2 vccc ind_q15 l=0.28n
+Xld2 o2 vccc ind_q15 l=0.26n
 
 * Ground return: eight bumps of 32 pH in parallel. Despoisse's thesis (chapter 3, section
 * II.1.c) traces an oscillation to a ground path that the simulation had shorted, so it is

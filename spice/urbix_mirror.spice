@@ -113,7 +113,7 @@ XQr2 qc qb vss vss npn13G2 Nx=1
 XCx qc vss cap_cmim w={cxs} l={cxs} m={cxm} $ 4 and 12 pF, so that qc rises no faster than I_pu lifts the bias node at wake-up
 
 * companion resistor, bypassed so it adds no pole
-XRc bias qb vss rsil w={rcw} l={rcl} $ nine times R_B for stage 1 (the cell ratio), about four times the choke's loss for stage 2
+XRc bias qb bias rsil w={rcw} l={rcl} $ nine times R_B for stage 1 (the cell ratio), about four times the choke's loss for stage 2
 XCbyp bias qb cap_cmim w=14.1u l=14.1u $ 0.3 pF, so that XRc's drop builds up within a few ns of wake-up
 
 * XRc lies on an n-well tied to the bias node, its third terminal, so that its body

@@ -11,28 +11,30 @@ import netlist  # noqa: E402
 FOLDER = CASES / "netlist"
 
 
-def test_wire_capacitance_sums_every_capacitor_on_the_net():
-    total = netlist.net_capacitance(FOLDER / "extracted_core.spice", ["b1", "xs1_b1"])
-    assert total == pytest.approx(7.25e-15)
+ALIASES = {"b1": ["b1", "xs1_b1"], "e1": ["e1"], "c1": ["xs1_c1"]}
 
 
-def test_wire_capacitance_reads_the_c_form():
-    assert netlist.net_capacitance(FOLDER / "extracted_core.spice", ["e1"]) == pytest.approx(6e-15)
+def test_wiring_splits_ground_and_coupling():
+    grounded, coupled = netlist.wiring(FOLDER / "extracted_core.spice", ALIASES)
+    assert grounded["b1"] == pytest.approx(7.0e-15)
+    assert grounded["e1"] == pytest.approx(6e-15)
+    assert grounded["c1"] == pytest.approx(3e-15)
+    assert coupled == {("b1", "c1"): pytest.approx(0.25e-15)}
 
 
-def test_wire_capacitance_fails_on_a_garbled_value():
+def test_wiring_fails_on_a_garbled_value():
     with pytest.raises(kit.KitError, match="cannot read the capacitor"):
-        netlist.net_capacitance(FOLDER / "garbled.spice", ["b1"])
+        netlist.wiring(FOLDER / "garbled.spice", ALIASES)
 
 
-def test_wire_capacitance_fails_on_a_net_with_no_capacitor():
+def test_wiring_fails_on_a_node_with_no_capacitor():
     with pytest.raises(kit.KitError, match="no capacitor on o1"):
-        netlist.net_capacitance(FOLDER / "extracted_core.spice", ["o1"])
+        netlist.wiring(FOLDER / "extracted_core.spice", {**ALIASES, "o1": ["o1"]})
 
 
-def test_wire_capacitance_fails_on_a_missing_file():
+def test_wiring_fails_on_a_missing_file():
     with pytest.raises(kit.KitError, match="missing"):
-        netlist.net_capacitance(FOLDER / "absent.spice", ["b1"])
+        netlist.wiring(FOLDER / "absent.spice", ALIASES)
 
 
 def test_instances_join_continuations_and_drop_comments():
