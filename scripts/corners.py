@@ -53,7 +53,8 @@ def run():
     write_config()
     locked = [corner["name"] for corner in kit.corners()]
     names = [corner["name"] for corner in CROSSINGS] + locked
-    record = {"config": simrun.relative(CONFIG), "crossings": CROSSINGS, "locked": kit.corners(), "runs": []}
+    record = {"config": simrun.relative(CONFIG), "cores": simrun.CORES, "crossings": CROSSINGS,
+              "locked": kit.corners(), "runs": []}
 
     # startup first, because its reference current picks the wake-up crossings
     startup_logs = {}
@@ -181,7 +182,7 @@ def render(record, folder=kit.ROOT):
     wall = sum(entry["wall_s"] for entry in record["runs"])
     cpu = sum(entry["cpu_s"] for entry in record["runs"])
     lines += ["", f"The {len(record['runs'])} runs took {wall / 60:.1f} min of wall time and {cpu / 60:.1f} min of "
-              "CPU, one signoff command at a time with two cores."]
+              f"CPU, one signoff command at a time with {record['cores']} cores."]
     if record.get("unranked"):
         lines += ["", "Startup printed no reference current at " + ", ".join(record["unranked"])
                   + ", so those crossings were not ranked for the wake-up runs."]

@@ -72,7 +72,7 @@ def run():
     worst = worst_wakeup()
     print(f"wake-up samples at {worst['name']}, the longest wake-up in make corners")
     write_config(worst)
-    record = {"config": simrun.relative(CONFIG), "worst": worst, "runs": []}
+    record = {"config": simrun.relative(CONFIG), "cores": simrun.CORES, "worst": worst, "runs": []}
     for benches, corner, samples in RUNS:
         name = worst["name"] if corner == "worst" else corner
         record["runs"].append(simrun.sim(CONFIG, benches, name, FOLDER, "mismatch", samples))
@@ -92,7 +92,7 @@ def render(record, folder=kit.ROOT):
         "",
         "Each figure comes from fixed-seed mismatch samples drawn by `signoff sim` with the configuration that "
         f"the script writes ({record['config']}), which adds a stretch row with `samples` for each figure below "
-        "to signoff/urbix.toml. The wake-up samples run at the crossing with the longest wake-up in doc/corners.md "
+        "to signoff/urbix.toml. The wake-up samples run at the crossing with the longest wake-up in Crossed corners "
         f"({record['worst']['name']}: {record['worst']['process']}, HBT {record['worst']['hbt']}, resistors "
         f"{record['worst']['res']}, capacitors {record['worst']['cap']}, {record['worst']['vdd']} V, "
         f"{record['worst']['temp']} C). Least, greatest and sigma are as signoff printed them, and the verdict is "
@@ -149,7 +149,7 @@ def render(record, folder=kit.ROOT):
     wall = sum(entry["wall_s"] for entry in record["runs"])
     cpu = sum(entry["cpu_s"] for entry in record["runs"])
     lines += ["", f"The {len(record['runs'])} runs took {wall / 60:.1f} min of wall time and {cpu / 60:.1f} min of "
-              "CPU, one signoff command at a time with two cores."]
+              f"CPU, one signoff command at a time with {record['cores']} cores."]
     return "\n".join(lines) + "\n"
 
 

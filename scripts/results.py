@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the last `signoff run signoff/urbix.toml`, corner by corner, as a Markdown table."""
+"""Figures of the last `signoff run signoff/urbix.toml` (or of the spec folder given), corner by corner, as a Markdown table."""
 
 import re
 import sys
@@ -26,6 +26,7 @@ ROWS = [
     ("noise", "nf_28g_db", "Noise figure at 28 GHz", "dB", 2),
     ("wakeup", "wakeup_ns", "Wake-up to within 1 dB", "ns", 1),
     ("wakeup", "gain_before_db", "Gain before the en edge", "dB", 1),
+    ("wakeup", "gain_error_30ns_db", "Gain 30 ns after en rises, less its final value", "dB", 2),
     ("wakeup", "ic1_overshoot_pct", "Stage 1 current overshoot at wake-up", "%", 1),
     ("wakeup", "ic2_overshoot_pct", "Stage 2 current overshoot at wake-up", "%", 1),
     ("powerdown", "idd_ua", "Supply current in power-down", "uA", 2),
@@ -33,15 +34,16 @@ ROWS = [
     ("supply", "sideband_dbc", "Sidebands under the supply tone", "dBc", 1),
     ("supply", "ic1_ripple_pct", "Stage 1 current ripple under the tone", "%", 2),
     ("supply", "ic2_ripple_pct", "Stage 2 current ripple under the tone", "%", 2),
+    ("supply", "q3_vbe_ripple_mv", "Q3's Vbe ripple under the tone", "mV", 3),
     ("startup", "iref_ratio", "Reference after a ramp over .ic start", "", 4),
     ("startup", "iref_ua", "Reference current", "uA", 3),
     ("bias_loop", "peaking_db", "Bias-loop peaking", "dB", 2),
 ]
 
 
-def figures(bench, corner):
+def figures(runs, bench, corner):
     found = {}
-    folder = RUNS / bench / corner
+    folder = runs / bench / corner
     for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if path.is_file():
@@ -52,9 +54,14 @@ def figures(bench, corner):
     return found
 
 
-def main():
-    if not RUNS.is_dir():
-        print(f"results: {RUNS} is missing; run signoff first", file=sys.stderr)
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1:
+        print("usage: results.py [SPEC_FOLDER]", file=sys.stderr)
+        return 2
+    runs = Path(argv[0]) if argv else RUNS
+    if not runs.is_dir():
+        print(f"results: {runs} is missing; run signoff first", file=sys.stderr)
         return 1
     cache = {}
     print("| Figure | Unit | " + " | ".join(CORNERS) + " |")
@@ -63,7 +70,7 @@ def main():
     for bench, name, label, unit, digits in ROWS:
         cells = []
         for corner in CORNERS:
-            values = cache.setdefault((bench, corner), figures(bench, corner))
+            values = cache.setdefault((bench, corner), figures(runs, bench, corner))
             if name in values:
                 cells.append(f"{values[name]:.{digits}f}")
             else:

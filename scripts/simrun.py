@@ -1,6 +1,7 @@
 """Run `signoff sim` one command at a time, keeping its output, exit code and time."""
 
 import json
+import os
 import resource
 import subprocess
 import time
@@ -8,7 +9,8 @@ from pathlib import Path
 
 import kit
 
-CORES = 2
+# cores for one signoff command: URBIX_CORES, two unless it says otherwise
+CORES = int(os.environ.get("URBIX_CORES", "2"))
 TIMEOUT_S = 3 * 3600
 
 

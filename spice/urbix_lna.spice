@@ -10,7 +10,9 @@ Xpadout rfout gnd pad_rf c=30f
 
 * matching and load inductors, Q = 15. Le2 degenerates stage 2 down to about 20 dB
 * of gain at tt, which puts the input P1dB near -20 dBm because stage 2's 3 mA limits the
-* output swing.
+* output swing. Each value is the whole inductance that its stage needs from the core's port,
+* so the route inside the core is part of it: the inductor drawn outside is this less the
+* route's estimate in Route inductance of the drawn core (make routes), for example 51 of Le's 60 pH.
 Xlb in1 b1 ind_q15 l=0.4n
 Xle e1 gnde ind_q15 l=60p
 Xld1 o1 vccc ind_q15 l=0.2n

@@ -44,3 +44,43 @@ def test_every_top_plate_gets_its_inductor():
 def test_a_net_with_no_capacitor_fails():
     with pytest.raises(kit.KitError, match="xs3_cb3"):
         routes.with_routes(CORE, {"xs1_cb1": 8e-12, "xs3_cb3": 8e-12})
+
+
+def test_strap_fed_in_the_middle_counts_less_than_one_fed_at_an_end():
+    end = routes.strap_inductance("TopMetal2", 5.0, 100.0, "end", (0.1, 5.0))
+    middle = routes.strap_inductance("TopMetal2", 5.0, 100.0, "middle", (0.1, 5.0))
+    assert end == pytest.approx(routes.bar_inductance(5.0, 3.0, 100.0) / 3, rel=0.01)
+    assert middle < end / 3
+
+
+def test_an_unknown_feed_fails():
+    with pytest.raises(kit.KitError, match="sideways"):
+        routes.strap_inductance("TopMetal2", 5.0, 100.0, "sideways", (1.0, 5.0))
+
+
+def test_base_strap_moves_only_the_bases():
+    core = """.subckt urbix_core o1 b2 e2 vss
+X0 o1 b2 cap_cmim l=11.5u w=11.5u
+X1 xs2_c2 b2 e2 vss npn13g2 nx=1
+X2 xs2_c2 b2 e2 vss npn13g2 nx=1
+Cw0 b2 vss 1e-15
+.ends urbix_core
+"""
+    text, count = routes.with_base_strap(core, "b2", 25e-12)
+    lines = text.splitlines()
+    assert count == 2
+    assert "X1 xs2_c2 b2_strap e2 vss npn13g2 nx=1" in lines
+    assert "X0 o1 b2 cap_cmim l=11.5u w=11.5u" in lines
+    assert "Cw0 b2 vss 1e-15" in lines
+    assert lines.index("Lstrap_b2 b2 b2_strap 2.5e-11") < lines.index(".ends urbix_core")
+
+
+def test_base_strap_on_a_net_with_no_base_fails():
+    with pytest.raises(kit.KitError, match="b9"):
+        routes.with_base_strap(".subckt urbix_core b9\n.ends urbix_core\n", "b9", 1e-12)
+
+
+def test_lumped_inductors_are_read_from_the_top_level():
+    found = routes.lumped_inductors()
+    assert {"lb", "le", "ld1", "ld2", "le2"} <= set(found)
+    assert all(1e-12 < value < 2e-9 for value in found.values())
