@@ -56,6 +56,10 @@ RISE_TOP = 33.0
 BUS_FROM = 30.5
 QC_TOP = 76.6
 CX1 = 51.6
+# stage 1's second cascode-base cmim is shortened to leave room above it for mirror 1's
+# bypass cmim, beside the Qref pair, so that the Qref base's route stays short
+CB1B = 40.4
+BYPASS1 = (120.0, 74.5)
 
 # bias region: filter bank rows above the lower bank, drops to the devices in the strip between
 DROP_Y = 91.4
@@ -154,9 +158,10 @@ class Drawing:
         for i in range(n):
             self.via(bottom, top, start + i * pitch, y, **counts)
 
-    def cap(self, x, y, side):
-        """Place a cmim; returns its TopMetal1 plate, whose inset from the MIM varies with size."""
-        cell = self.device("cmim", w=um(side), l=um(side))
+    def cap(self, x, y, side, height=None):
+        """Place a cmim, side wide and height (side unless given) tall; returns its TopMetal1 plate,
+        whose inset from the MIM varies with size."""
+        cell = self.device("cmim", w=um(side), l=um(height or side))
         self.place(cell, x, y)
         plate = db.Region(cell.begin_shapes_rec(self.layer("TopMetal1"))).bbox().to_dtype(self.layout.dbu)
         return plate.moved(db.DVector(snap(x), snap(y)))
@@ -439,9 +444,10 @@ def resistors(d, cb1, cb2, o1, o2):
 def lower_bank(d, order):
     """Cascode-base, decoupling and stage-1 pole cmims over the stages; returns their x."""
     xs = [0.6 + i * (CAP + CAP_GAP) for i in range(len(order))]
-    d.plates = [d.cap(x, CAP_Y, CX1 if name == "qc1" else CAP) for x, name in zip(xs, order)]
+    sizes = {"qc1": (CX1, CX1), "cb1b": (CAP, CB1B)}
+    d.plates = [d.cap(x, CAP_Y, *sizes.get(name, (CAP, CAP))) for x, name in zip(xs, order)]
     for i in range(len(order) - 1):
-        if order[i] == order[i + 1]:
+        if order[i].rstrip("b") == order[i + 1].rstrip("b"):
             d.box("TopMetal1", xs[i] + CAP - 2.0, CAP_Y + 1.0, xs[i + 1] + 2.0, CAP_Y + 8.0)
     return xs
 
@@ -510,9 +516,13 @@ def filter_bank(d):
     # no ground sheet beside it, which would be over 30 um wide with no cmim on it (Slt.c)
     d.hole(330.0, 281.0, CORE_W + 1.0, CORE_H + 1.0)
 
-    # companion bypass and C_B of each mirror, their top plates dropped in the channel beside them
-    smalls = [("vb1", "xm1_qb"), ("xm1_nb", "vss"), ("vb2", "xm2_qb"), ("xm2_nb", "vss")]
-    for i, (top, bottom) in enumerate(smalls):
+    # mirror 2's companion bypass (its top plate on qb) and both mirrors' C_B, their top plates
+    # dropped in the channel beside them; mirror 1's bypass sits over its Qref pair (mirror_one)
+    smalls = [None, ("xm1_nb", "vss"), ("xm2_qb", "vb2"), ("xm2_nb", "vss")]
+    for i, pair in enumerate(smalls):
+        if pair is None:
+            continue
+        top, bottom = pair
         y = ROWS[0] + i * (SMALL + 2.0)
         plate = d.cap(SMALL_X, y, SMALL)
         if bottom != "vss":
@@ -767,9 +777,18 @@ def mirror_one(d, vb1, pull_up):
     d.expect("xm1_qb", "Metal1", *rc_low)
     d.wire("Metal3", rc_low[0], rc_low[1], 122.05, rc_low[1])
     d.via("Metal2", "Metal3", 122.05, rc_low[1], vn=(1, 1))
-    d.via("Metal2", "Metal3", 122.05, 82.0, vn=(1, 1))
-    d.wire("Metal3", 122.05, 82.0, 215.5, 82.0)
-    rise(d, 215.5, 82.0, 100.0, top_via="Metal5")
+
+    # bypass cmim over the Qref pair, its bottom plate on the vb1 line at y 83.2 and its top
+    # plate dropped onto a Metal3 stub to the Qref line, which runs under the bottom plate
+    bx, by = BYPASS1
+    plate = d.cap(bx, by, SMALL)
+    d.hole(bx - 0.6, by - 0.6, bx + SMALL + 0.6, by + SMALL + 0.6)
+    d.via("Metal3", "Metal5", 128.0, 83.2)
+    d.expect("vb1", "Metal5", bx + SMALL / 2, by + SMALL / 2)
+    d.tab(plate, 137.5, 78.0, "right")
+    drop(d, 137.5, 78.0, "xm1_qb", down_to="Metal3")
+    d.via("Metal2", "Metal3", 122.05, 78.0, vn=(1, 1))
+    d.wire("Metal3", 122.05, 78.0, 137.5, 78.0)
 
     # Qref collector over to its pole cmim
     d.via("Metal2", "Metal3", 119.05, 76.0, vn=(1, 1))
@@ -780,8 +799,7 @@ def mirror_one(d, vb1, pull_up):
     # bias from the I_pu switch, and on to the bypass cmim
     rise(d, pull_up, 63.5, 100.0, bottom="Metal2", top_via="Metal2")
     d.via("Metal3", "Metal4", pull_up, 83.2, vn=(1, 1))
-    d.wire("Metal3", pull_up, 83.2, CHANNEL_X, 83.2)
-    rise(d, CHANNEL_X, 83.2, ROWS[0] + SMALL / 2, top_via="Metal4")
+    d.wire("Metal3", pull_up, 83.2, 130.0, 83.2)
 
 
 def mirror_two(d, pull_up):
@@ -851,8 +869,10 @@ def mirror_two(d, pull_up):
     d.wire("Metal2", 280.55, high[1] + 0.2, 284.0, high[1] + 0.2, 0.3)
     d.expect("xm2_qb", "Metal1", 284.0, high[1] + 0.2)
     d.via("Metal2", "Metal3", 280.55, 87.0, vn=(1, 1))
-    d.wire("Metal3", 211.0, 87.0, 280.55, 87.0)
-    rise(d, 211.0, 87.0, ROWS[0] + 2 * (SMALL + 2.0) + SMALL / 2, top_via="Metal5")
+    d.wire("Metal3", 218.0, 87.0, 280.55, 87.0)
+    yq = ROWS[0] + 2 * (SMALL + 2.0) + SMALL / 2
+    rise(d, 218.0, 87.0, yq, top_via="Metal4")
+    d.wire("Metal4", 218.0, yq, CHANNEL_X, yq, 0.5)
 
     # R_S and its C_B end
     low, high = d.meander(292.0, 36.0, 1, 47, 3)
@@ -865,11 +885,10 @@ def mirror_two(d, pull_up):
     d.wire("Metal4", 230.0, ROWS[0] + 3 * (SMALL + 2.0) + SMALL / 2, CHANNEL_X,
            ROWS[0] + 3 * (SMALL + 2.0) + SMALL / 2, 0.5)
 
-    # bias from the I_pu switch, and up to the bypass cmim
+    # bias from the I_pu switch, and up to the bypass cmim's bottom plate
     rise(d, pull_up, 39.5, 100.0, top_via="Metal2")
     yc = ROWS[0] + 2 * (SMALL + 2.0) + SMALL / 2
-    rise(d, 214.5, 39.5, yc, top_via="Metal4")
-    d.wire("Metal4", 214.5, yc, CHANNEL_X, yc, 0.5)
+    rise(d, 214.5, 39.5, yc, top_via="Metal5")
 
     # Qref collector up to the pole cmims
     d.via("Metal2", "Metal3", 277.55, 76.0, vn=(1, 1))
@@ -1056,7 +1075,7 @@ def draw(name):
     kinds1 = "D" + "Q" * 9 + "RR" + "Q" * 9 + "D"
     o1 = (193.0, 198.0)
     mid1 = stage(d, x1, kinds1, list(range(1, 10)) + list(range(12, 21)), o1,
-                 [2.5, 6.5, 10.5, 14.5, 17.5], "xm1", 82.4)
+                 [2.5, 6.5, 10.5, 14.5, 17.5], "xm1", 78.4)
     d.label("b1", "TopMetal1", mid1 - 7.5, 0.5)
     d.label("e1", "TopMetal2", mid1, 0.5)
     d.label("o1", "TopMetal2", (o1[0] + o1[1]) / 2, 0.5)
@@ -1083,7 +1102,7 @@ def draw(name):
     d.label("rfout", "TopMetal1", 345.0, 0.5)
 
     # cascode-base, decoupling and pole cmims over the stages, loads and feeds, vcc
-    order = ["qc1", "cb1", "cb1", "vcc", "cb2", "vcc"]
+    order = ["qc1", "cb1", "cb1b", "vcc", "cb2", "vcc"]
     cap_xs = lower_bank(d, order)
     second_cascode_cap(d, cap_xs[4])
     resistors(d, x1 + 2.5 * PITCH, x2, o1[0], o2[0])

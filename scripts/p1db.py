@@ -19,7 +19,7 @@ TARGET_DBM = -20.0
 
 def write_config():
     lines = ['include = "signoff/urbix.toml"', "", "[[bench]]", 'name = "p1db"', 'deck = "benches/p1db.sp"',
-             'post = "python3 -m measure.post p1db"', "minutes = 60"]
+             'post = "python3 -m measure.post p1db"', "minutes = 240"]
     simrun.write_config(CONFIG, "\n".join(lines) + "\n")
 
 
@@ -27,9 +27,9 @@ def run():
     FOLDER.mkdir(parents=True, exist_ok=True)
     write_config()
     record = {"config": simrun.relative(CONFIG), "runs": []}
-    for corner in CORNERS:
-        record["runs"].append(simrun.sim(CONFIG, ["p1db"], corner, FOLDER, "p1db"))
-        RECORD.write_text(json.dumps(record, indent=1))
+    # both corners side by side: on the extracted core each takes about an hour of one core
+    record["runs"] = simrun.sims(CONFIG, ["p1db"], CORNERS, FOLDER, "p1db")
+    RECORD.write_text(json.dumps(record, indent=1))
 
 
 def render(record, folder=kit.ROOT):
@@ -94,6 +94,7 @@ def render(record, folder=kit.ROOT):
         entry, log, _ = results[corner]
         lines.append(f"| {corner} | `{' '.join(entry['argv'])}` | {log.netlists} | {entry['wall_s']:.0f} | "
                      f"{entry['cpu_s']:.0f} |")
+    lines += ["", "The corners ran side by side, one `signoff sim` each."]
     return "\n".join(lines) + "\n"
 
 

@@ -31,13 +31,27 @@ def write_config(path, text):
         raise kit.KitError(f"signoff does not accept {relative(path)}: {(result.stdout + result.stderr).strip()}")
 
 
-def sim(config, benches, corner, folder, tag, samples=0):
-    """One `signoff sim`, its stdout in logs/TAG_CORNER.log and its stderr beside it."""
+def _argv(config, benches, corner, folder, tag, samples):
     out = Path(folder) / "runs" / f"{tag}_{corner}"
+    return ["signoff", "sim", relative(config), *benches, "--corner", corner, "--samples", str(samples),
+            "-j", str(CORES), "--out", relative(out)]
+
+
+def _entry(argv, benches, corner, folder, tag, samples, stdout, stderr, returncode, wall, cpu):
     log = Path(folder) / "logs" / f"{tag}_{corner}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
-    argv = ["signoff", "sim", relative(config), *benches, "--corner", corner, "--samples", str(samples),
-            "-j", str(CORES), "--out", relative(out)]
+    log.write_text(stdout)
+    log.with_suffix(".stderr").write_text(stderr)
+    # signoff exits 1 when a bench fails or a row is missed, which the tables show
+    if returncode not in (0, 1):
+        raise kit.KitError(f"{' '.join(argv)} exited {returncode}: see {relative(log)}")
+    return {"tag": tag, "corner": corner, "benches": benches, "samples": samples, "argv": argv,
+            "log": relative(log), "returncode": returncode, "wall_s": wall, "cpu_s": cpu}
+
+
+def sim(config, benches, corner, folder, tag, samples=0):
+    """One `signoff sim`, its stdout in logs/TAG_CORNER.log and its stderr beside it."""
+    argv = _argv(config, benches, corner, folder, tag, samples)
     print("running: " + " ".join(argv), flush=True)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -49,14 +63,44 @@ def sim(config, benches, corner, folder, tag, samples=0):
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return _entry(argv, benches, corner, folder, tag, samples, result.stdout, result.stderr,
+                  result.returncode, wall, cpu)
 
-    log.write_text(result.stdout)
-    log.with_suffix(".stderr").write_text(result.stderr)
-    # signoff exits 1 when a bench fails or a row is missed, which the tables show
-    if result.returncode not in (0, 1):
-        raise kit.KitError(f"{' '.join(argv)} exited {result.returncode}: see {relative(log)}")
-    return {"tag": tag, "corner": corner, "benches": benches, "samples": samples, "argv": argv,
-            "log": relative(log), "returncode": result.returncode, "wall_s": wall, "cpu_s": cpu}
+
+def sims(config, benches, corners, folder, tag, samples=0):
+    """`signoff sim` at several corners side by side, each with its own CPU time from wait4."""
+    jobs = []
+    for corner in corners:
+        argv = _argv(config, benches, corner, folder, tag, samples)
+        print("running: " + " ".join(argv), flush=True)
+        out = Path(folder) / "logs" / f"{tag}_{corner}.out"
+        err = out.with_suffix(".err")
+        out.parent.mkdir(parents=True, exist_ok=True)
+        with open(out, "w") as stdout, open(err, "w") as stderr:
+            process = subprocess.Popen(argv, cwd=kit.ROOT, stdout=stdout, stderr=stderr, text=True)
+        jobs.append((corner, argv, process, out, err, time.monotonic()))
+    entries = {}
+    deadline = time.monotonic() + TIMEOUT_S
+    pending = {job[2].pid: job for job in jobs}
+    while pending:
+        if time.monotonic() > deadline:
+            for job in pending.values():
+                job[2].kill()
+            raise kit.KitError(f"{tag} runs went past {TIMEOUT_S} s")
+        pid, status, usage = os.wait4(-1, os.WNOHANG)
+        if pid == 0:
+            time.sleep(5)
+            continue
+        if pid not in pending:
+            continue
+        corner, argv, process, out, err, start = pending.pop(pid)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        wall = time.monotonic() - start
+        entries[corner] = _entry(argv, benches, corner, folder, tag, samples, out.read_text(), err.read_text(),
+                                 process.returncode, wall, usage.ru_utime + usage.ru_stime)
+        out.unlink()
+        err.unlink()
+    return [entries[corner] for corner in corners]
 
 
 def check_stderr(root, entry):

@@ -114,7 +114,7 @@ XCx qc vss cap_cmim w={cxs} l={cxs} m={cxm} $ 4 and 12 pF, so that qc rises no f
 
 * companion resistor, bypassed so it adds no pole
 XRc bias qb bias rsil w={rcw} l={rcl} $ nine times R_B for stage 1 (the cell ratio), about four times the choke's loss for stage 2
-XCbyp bias qb cap_cmim w=14.1u l=14.1u $ 0.3 pF, so that XRc's drop builds up within a few ns of wake-up
+XCbyp qb bias cap_cmim w=14.1u l=14.1u $ 0.3 pF, so that XRc's drop builds up within a few ns of wake-up; its bottom plate is on bias, so that its capacitance to the substrate does not hold qb back
 
 * XRc lies on an n-well tied to the bias node, its third terminal, so that its body
 * capacitance moves with the bias node. Over the substrate it held qb back at wake-up.
