@@ -74,6 +74,8 @@ def sparams(folder):
         ("s21_28g_db", value_at(frequency, db(s.s21), CARRIER)),
         ("k_min", least(k, frequency, *STABILITY_BAND).value),
         ("delta_max", greatest(delta, frequency, *STABILITY_BAND).value),
+        # where S21 peaks over the whole sweep, to see how the loads are centred on the band
+        ("s21_peak_ghz", greatest(db(s.s21), frequency, *STABILITY_BAND).frequency / 1e9),
     ]
 
 

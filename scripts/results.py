@@ -17,6 +17,7 @@ ROWS = [
     ("function", "powerup_us", "Bias settled to 1% after a 1 us supply ramp", "us", 1),
     ("sparams", "s21_min_db", "S21, least in 26.5 to 29.5 GHz", "dB", 2),
     ("sparams", "s21_28g_db", "S21 at 28 GHz", "dB", 2),
+    ("sparams", "s21_peak_ghz", "Frequency of the S21 peak, 1 to 60 GHz", "GHz", 1),
     ("sparams", "s11_max_db", "S11, greatest in band", "dB", 1),
     ("sparams", "s22_max_db", "S22, greatest in band", "dB", 1),
     ("sparams", "k_min", "Rollett K, least in 1 to 60 GHz", "", 2),

@@ -24,7 +24,8 @@ def test_sparams_on_the_rc_case():
     result = run_post("sparams", CASES / "rc_sparams")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["s21_min_db", "s11_max_db", "s22_max_db", "s21_28g_db", "k_min", "delta_max"]
+    assert list(values) == ["s21_min_db", "s11_max_db", "s22_max_db", "s21_28g_db", "k_min", "delta_max",
+                            "s21_peak_ghz"]
 
     band = np.arange(26.5e9, 29.51e9, 0.5e9)
     s = closed_form(band)
@@ -38,8 +39,9 @@ def test_sparams_on_the_rc_case():
     # a series-R, shunt-C section has K of exactly 1 at every frequency
     assert values["k_min"] == pytest.approx(1.0, abs=1e-5)
 
-    # S21 falls with frequency, so the band's least is at its top edge
+    # S21 falls with frequency, so the band's least is at its top edge and the peak at the sweep's start
     assert values["s21_min_db"] < values["s21_28g_db"]
+    assert values["s21_peak_ghz"] == pytest.approx(1.0)
 
 
 def copy_case(tmp_path, name):

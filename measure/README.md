@@ -27,7 +27,7 @@ Values may carry SPICE scale factors (28g, 6.32m). Lines starting with `#` or `*
 
 | Bench | Files in the run folder | Figures |
 |---|---|---|
-| sparams | `port1.txt` and `port2.txt`: scale `frequency`, complex `v(p1)` and `v(p2)`, the DUT's port voltages with port 1 driven (run 1) and with port 2 driven (run 2). The driven port has an EMF of 1 V (`ac 1`) behind 50 ohm and the other port is loaded by 50 ohm. The sweep must reach from 1 to 60 GHz and both runs must share it. | `s21_min_db`, `s11_max_db`, `s22_max_db` over 26.5 to 29.5 GHz, `s21_28g_db`, `k_min` and `delta_max` over 1 to 60 GHz |
+| sparams | `port1.txt` and `port2.txt`: scale `frequency`, complex `v(p1)` and `v(p2)`, the DUT's port voltages with port 1 driven (run 1) and with port 2 driven (run 2). The driven port has an EMF of 1 V (`ac 1`) behind 50 ohm and the other port is loaded by 50 ohm. The sweep must reach from 1 to 60 GHz and both runs must share it. | `s21_min_db`, `s11_max_db`, `s22_max_db` over 26.5 to 29.5 GHz, `s21_28g_db`, `k_min` and `delta_max` over 1 to 60 GHz, and `s21_peak_ghz`, the sweep point of greatest S21 over 1 to 60 GHz |
 | noise | `noise.txt`: scale `frequency`, `inoise_spectrum` in V^2/Hz referred to a 1 V EMF behind a noiseless 50 ohm resistor (`noisy=0`), covering 26.5 to 29.5 GHz | `nf_28g_db`, `nf_min_band_db`, `nf_max_band_db` |
 | wakeup | `wakeup.txt`: scale `time`, `v(rfout)` and `v(en)`. `final.txt`: scale `frequency`, complex `v(rfout)` from AC at the en-high operating point with a 1 V EMF behind 50 ohm. `wakeup.par`: `amplitude` (carrier EMF, V), `frequency` (Hz) and `edge` (midpoint of the en edge, s). | `wakeup_ns`, `gain_before_db`, `gain_final_db`, `gain_end_db`, `overshoot_db`, `gain_error_30ns_db`; with the stage currents `ic1` and `ic2` in `wakeup.txt`, also `ic1_overshoot_pct` and `ic2_overshoot_pct` |
 | function | `function.txt`: scale `time`, `v(rfout)`, and optionally the stage currents `ic1` and `ic2`. `function.par`: `amplitude` (carrier EMF, V), `frequency` (Hz) and `start` (s), and with the currents `settled` (s, a time before the carrier). | `gain_db`; with the currents, `powerup_us` |
