@@ -31,6 +31,7 @@ Values may carry SPICE scale factors (28g, 6.32m). Lines starting with `#` or `*
 | noise | `noise.txt`: scale `frequency`, `inoise_spectrum` in V^2/Hz referred to a 1 V EMF behind a noiseless 50 ohm resistor (`noisy=0`), covering 26.5 to 29.5 GHz | `nf_28g_db`, `nf_min_band_db`, `nf_max_band_db` |
 | wakeup | `wakeup.txt`: scale `time`, `v(rfout)` and `v(en)`. `final.txt`: scale `frequency`, complex `v(rfout)` from AC at the en-high operating point with a 1 V EMF behind 50 ohm. `wakeup.par`: `amplitude` (carrier EMF, V), `frequency` (Hz) and `edge` (midpoint of the en edge, s). | `wakeup_ns`, `gain_before_db`, `gain_final_db`, `gain_end_db`, `overshoot_db`, `gain_error_30ns_db`; with the stage currents `ic1` and `ic2` in `wakeup.txt`, also `ic1_overshoot_pct` and `ic2_overshoot_pct` |
 | function | `function.txt`: scale `time`, `v(rfout)`, and optionally the stage currents `ic1` and `ic2`. `function.par`: `amplitude` (carrier EMF, V), `frequency` (Hz) and `start` (s), and with the currents `settled` (s, a time before the carrier). | `gain_db`; with the currents, `powerup_us` |
+| p1db | `p1db.par`: `frequency` (Hz) and one `emf_N` (V) for each point N dB below 0 dBm available. `p1db_N.txt`: scale `time`, `v(rfout)`, the end of the run at that point. | `ip1db_dbm`, the available input power where the gain has fallen 1 dB below that of the weakest point, interpolated between points, and no figure if the sweep never compresses by 1 dB; `gain_small_db` at the weakest point; `compression_20dbm_db` where a point at -20 dBm exists; and `gain_mNdbm_db` at every point |
 
 ## How the figures are taken
 
