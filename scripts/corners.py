@@ -4,6 +4,7 @@
 import argparse
 import json
 import sys
+import time
 import tomllib
 
 import kit
@@ -49,6 +50,7 @@ def least_reference(logs):
 
 
 def run():
+    started = time.monotonic()
     FOLDER.mkdir(parents=True, exist_ok=True)
     write_config()
     locked = [corner["name"] for corner in kit.corners()]
@@ -67,11 +69,12 @@ def run():
     record["unranked"] = unranked
     print(f"wake-up at {', '.join(wakeup)} (least startup.iref_ua) and at the locked corners")
 
-    for name in names:
-        benches = [bench for bench in BENCHES if bench != "startup"
-                   and (bench != "wakeup" or name in wakeup or name in locked)]
-        record["runs"].append(simrun.sim(CONFIG, benches, name, FOLDER, "benches"))
-        RECORD.write_text(json.dumps(record, indent=1))
+    # the benches at every corner side by side, since the wake-up runs take a core each for long
+    runs = [([bench for bench in BENCHES if bench != "startup"
+              and (bench != "wakeup" or name in wakeup or name in locked)], name, 0) for name in names]
+    record["runs"] += simrun.sims(CONFIG, runs, FOLDER, "benches")
+    record["side_by_side"] = "benches"
+    record["elapsed_s"] = time.monotonic() - started
     RECORD.write_text(json.dumps(record, indent=1))
 
 
@@ -179,10 +182,13 @@ def render(record, folder=kit.ROOT):
         netlists = logs[(entry["tag"], entry["corner"])][1].netlists
         lines.append(f"| {entry['corner']} | `{' '.join(entry['argv'])}` | {netlists} | {entry['wall_s']:.0f} | "
                      f"{entry['cpu_s']:.0f} |")
-    wall = sum(entry["wall_s"] for entry in record["runs"])
+    # side by side, the whole script's elapsed time is the wall time; one at a time, the sum
+    wall = record.get("elapsed_s") or sum(entry["wall_s"] for entry in record["runs"])
     cpu = sum(entry["cpu_s"] for entry in record["runs"])
     lines += ["", f"The {len(record['runs'])} runs took {wall / 60:.1f} min of wall time and {cpu / 60:.1f} min of "
-              f"CPU, one signoff command at a time with {record['cores']} cores."]
+              f"CPU, with {record['cores']} cores for each signoff command"
+              + (f", the {record['side_by_side']} runs side by side." if record.get("side_by_side")
+                 else ", one command at a time.")]
     if record.get("unranked"):
         lines += ["", "Startup printed no reference current at " + ", ".join(record["unranked"])
                   + ", so those crossings were not ranked for the wake-up runs."]

@@ -5,6 +5,7 @@ import argparse
 import json
 import re
 import sys
+import time
 
 import corners
 import kit
@@ -68,15 +69,17 @@ def write_config(worst):
 
 
 def run():
+    started = time.monotonic()
     FOLDER.mkdir(parents=True, exist_ok=True)
     worst = worst_wakeup()
     print(f"wake-up samples at {worst['name']}, the longest wake-up in make corners")
     write_config(worst)
     record = {"config": simrun.relative(CONFIG), "cores": simrun.CORES, "worst": worst, "runs": []}
-    for benches, corner, samples in RUNS:
-        name = worst["name"] if corner == "worst" else corner
-        record["runs"].append(simrun.sim(CONFIG, benches, name, FOLDER, "mismatch", samples))
-        RECORD.write_text(json.dumps(record, indent=1))
+    runs = [(benches, worst["name"] if corner == "worst" else corner, samples) for benches, corner, samples in RUNS]
+    record["runs"] = simrun.sims(CONFIG, runs, FOLDER, "mismatch")
+    record["side_by_side"] = "mismatch"
+    record["elapsed_s"] = time.monotonic() - started
+    RECORD.write_text(json.dumps(record, indent=1))
 
 
 def render(record, folder=kit.ROOT):
@@ -146,10 +149,13 @@ def render(record, folder=kit.ROOT):
         netlists = logs[entry["corner"]][1].netlists
         lines.append(f"| {entry['corner']} | `{' '.join(entry['argv'])}` | {netlists} | {entry['wall_s']:.0f} | "
                      f"{entry['cpu_s']:.0f} |")
-    wall = sum(entry["wall_s"] for entry in record["runs"])
+    # side by side, the whole script's elapsed time is the wall time; one at a time, the sum
+    wall = record.get("elapsed_s") or sum(entry["wall_s"] for entry in record["runs"])
     cpu = sum(entry["cpu_s"] for entry in record["runs"])
     lines += ["", f"The {len(record['runs'])} runs took {wall / 60:.1f} min of wall time and {cpu / 60:.1f} min of "
-              f"CPU, one signoff command at a time with {record['cores']} cores."]
+              f"CPU, with {record['cores']} cores for each signoff command"
+              + (f", the {record['side_by_side']} runs side by side." if record.get("side_by_side")
+                 else ", one command at a time.")]
     return "\n".join(lines) + "\n"
 
 

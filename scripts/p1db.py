@@ -28,7 +28,7 @@ def run():
     write_config()
     record = {"config": simrun.relative(CONFIG), "runs": []}
     # both corners side by side: on the extracted core each takes about an hour of one core
-    record["runs"] = simrun.sims(CONFIG, ["p1db"], CORNERS, FOLDER, "p1db")
+    record["runs"] = simrun.sims(CONFIG, [(["p1db"], corner, 0) for corner in CORNERS], FOLDER, "p1db")
     RECORD.write_text(json.dumps(record, indent=1))
 
 

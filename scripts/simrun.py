@@ -1,4 +1,4 @@
-"""Run `signoff sim` one command at a time, keeping its output, exit code and time."""
+"""Run `signoff sim`, one command at a time or side by side, keeping its output, exit code and time."""
 
 import json
 import os
@@ -67,10 +67,11 @@ def sim(config, benches, corner, folder, tag, samples=0):
                   result.returncode, wall, cpu)
 
 
-def sims(config, benches, corners, folder, tag, samples=0):
-    """`signoff sim` at several corners side by side, each with its own CPU time from wait4."""
-    jobs = []
-    for corner in corners:
+def sims(config, runs, folder, tag):
+    """`signoff sim` runs side by side, each (benches, corner, samples), each with its own CPU time
+    from wait4; returns their entries in the order given."""
+    jobs = {}
+    for benches, corner, samples in runs:
         argv = _argv(config, benches, corner, folder, tag, samples)
         print("running: " + " ".join(argv), flush=True)
         out = Path(folder) / "logs" / f"{tag}_{corner}.out"
@@ -78,29 +79,27 @@ def sims(config, benches, corners, folder, tag, samples=0):
         out.parent.mkdir(parents=True, exist_ok=True)
         with open(out, "w") as stdout, open(err, "w") as stderr:
             process = subprocess.Popen(argv, cwd=kit.ROOT, stdout=stdout, stderr=stderr, text=True)
-        jobs.append((corner, argv, process, out, err, time.monotonic()))
+        jobs[process.pid] = (benches, corner, samples, argv, out, err, time.monotonic())
     entries = {}
     deadline = time.monotonic() + TIMEOUT_S
-    pending = {job[2].pid: job for job in jobs}
-    while pending:
+    while jobs:
         if time.monotonic() > deadline:
-            for job in pending.values():
-                job[2].kill()
+            for pid in jobs:
+                os.kill(pid, 9)
             raise kit.KitError(f"{tag} runs went past {TIMEOUT_S} s")
         pid, status, usage = os.wait4(-1, os.WNOHANG)
         if pid == 0:
             time.sleep(5)
             continue
-        if pid not in pending:
+        if pid not in jobs:
             continue
-        corner, argv, process, out, err, start = pending.pop(pid)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        wall = time.monotonic() - start
+        benches, corner, samples, argv, out, err, start = jobs.pop(pid)
         entries[corner] = _entry(argv, benches, corner, folder, tag, samples, out.read_text(), err.read_text(),
-                                 process.returncode, wall, usage.ru_utime + usage.ru_stime)
+                                 os.waitstatus_to_exitcode(status), time.monotonic() - start,
+                                 usage.ru_utime + usage.ru_stime)
         out.unlink()
         err.unlink()
-    return [entries[corner] for corner in corners]
+    return [entries[corner] for _, corner, _ in runs]
 
 
 def check_stderr(root, entry):
