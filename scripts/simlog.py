@@ -7,7 +7,8 @@ from pathlib import Path
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = re.compile(rf"^\w+={NUMBER}(?:, \w+={NUMBER})*$")
 SPREADS = re.compile(rf"^\w+={NUMBER}\.\.{NUMBER}\(sigma {NUMBER}\)(?:, \w+={NUMBER}\.\.{NUMBER}\(sigma {NUMBER}\))*$")
-BENCH_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<mismatch> mismatch)?: (?P<rest>.+)$")
+# a bench's line names its corner, and any condition a row adds to it ("temp=85")
+BENCH_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+(?: \w+=[-+\w.]+)*)(?P<mismatch> mismatch)?: (?P<rest>.+)$")
 ROW_LINE = re.compile(r"^row (?P<name>\w+), (?P<status>[^:]+): (?P<rest>.*)$")
 TRAILER = re.compile(r"^Not a sign-off\. (?P<netlists>.+); runs in (?P<folder>\S+)$")
 

@@ -59,6 +59,16 @@ def test_corners_table_fails_on_a_garbled_line(tmp_path):
         corners.render(record, folder)
 
 
+def test_a_bench_line_with_a_row_condition_is_its_own_key(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise slow: nf_28g_db=2.81\n"
+                   "noise slow temp=85: nf_28g_db=3.93\n"
+                   "Not a sign-off. Schematic of urbix_core, urbix_ref; runs in build/x/spec\n")
+    figures = simlog.read(log).figures
+    assert figures[("noise", "slow")] == {"nf_28g_db": "2.81"}
+    assert figures[("noise", "slow temp=85")] == {"nf_28g_db": "3.93"}
+
+
 def test_corners_table_fails_on_a_missing_log(tmp_path):
     folder, record = copy_case("corners", tmp_path)
     (folder / "logs" / "startup_tt.log").unlink()

@@ -22,64 +22,67 @@ Each bench ran once at every corner through `signoff sim` with the configuration
 
 | Figure | ss_1v6_cold | ff_1v4_hot | ss_1v4_hot | ff_1v6_cold | ss_bcs_passives | ff_wcs_passives | tt | slow | fast |
 |---|---|---|---|---|---|---|---|---|---|
-| sparams.ic1_ma | 2.7797 | 4.7219 | 4.0184 | 3.3008 | 3.2668 | 4.0477 | 3.7409 | 2.6895 | 4.8817 |
-| sparams.ic2_ma | 2.7946 | 4.7407 | 3.897 | 3.4386 | 3.2932 | 4.0838 | 3.763 | 2.6721 | 5.0104 |
-| sparams.idd_ma | 7.257 | 12.38 | 10.208 | 8.8719 | 8.6205 | 10.588 | 9.8159 | 6.9923 | 12.98 |
-| sparams.s21_min_db | 22.511 | 25.045 | 20.279 | 26.877 | 22.014 | 25.556 | 23.776 | 21.964 | 25.569 |
-| sparams.s11_max_db | -16.507 | -19.061 | -14.897 | -15.163 | -18.32 | -18.224 | -18.899 | -16 | -18.286 |
-| sparams.s22_max_db | -11.01 | -15.154 | -11.153 | -14.847 | -15.554 | -10.644 | -12.705 | -11.077 | -15.008 |
-| sparams.s21_28g_db | 23.097 | 25.461 | 21.138 | 27.103 | 22.635 | 25.824 | 24.277 | 22.592 | 25.96 |
-| sparams.k_min | 12.867 | 7.0631 | 14.795 | 5.9937 | 9.9691 | 9.3866 | 9.3859 | 13.699 | 6.4895 |
-| sparams.delta_max | 0.86032 | 0.85272 | 0.85068 | 0.85517 | 0.85464 | 0.85957 | 0.85567 | 0.86082 | 0.85234 |
-| noise.nf_28g_db | 2.6539 | 2.8699 | 3.9633 | 1.8851 | 2.6963 | 2.8159 | 2.8225 | 2.7229 | 2.8171 |
-| noise.nf_min_band_db | 2.5642 | 2.7854 | 3.8131 | 1.8383 | 2.5958 | 2.7421 | 2.7306 | 2.6273 | 2.7373 |
-| noise.nf_max_band_db | 2.7664 | 2.9737 | 4.1441 | 1.9444 | 2.8167 | 2.9114 | 2.9359 | 2.8418 | 2.9156 |
-| powerdown.idd | -2.7126e-06 | -4.4055e-06 | -3.3497e-06 | -3.4256e-06 | -3.0448e-06 | -3.9051e-06 | -3.389e-06 | -2.5429e-06 | -4.6331e-06 |
-| powerdown.ramp_iref | 6.8469e-07 | 1.2452e-06 | 1.0003e-06 | 8.5667e-07 | 8.4187e-07 | 1.0125e-06 | 9.491e-07 | 6.7458e-07 | 1.2569e-06 |
-| powerdown.held_iref | 6.8471e-07 | 1.2452e-06 | 1.0004e-06 | 8.5669e-07 | 8.4188e-07 | 1.0126e-06 | 9.4913e-07 | 6.746e-07 | 1.2569e-06 |
-| powerdown.iref_ratio | 0.99998 | 0.99997 | 0.99993 | 0.99999 | 0.99999 | 0.99994 | 0.99997 | 0.99997 | 0.99998 |
-| powerdown.iref_ua | 0.68469 | 1.2452 | 1.0003 | 0.85667 | 0.84187 | 1.0125 | 0.9491 | 0.67458 | 1.2569 |
-| powerdown.idd_ua | 2.7126 | 4.4055 | 3.3497 | 3.4256 | 3.0448 | 3.9051 | 3.389 | 2.5429 | 4.6331 |
-| startup.ramp_iref | 6.809e-07 | 1.2367e-06 | 9.9358e-07 | 8.5106e-07 | 8.3561e-07 | 1.0068e-06 | 9.4313e-07 | 6.7046e-07 | 1.2486e-06 |
-| startup.ramp_supply | 1.3633e-06 | 2.4747e-06 | 1.9869e-06 | 1.7046e-06 | 1.6739e-06 | 2.0275e-06 | 1.8871e-06 | 1.3436e-06 | 2.5069e-06 |
-| startup.ramp_startup | 2.2883e-11 | 1.2468e-09 | 6.5909e-11 | 2.1885e-09 | 4.0613e-15 | 1.6682e-08 | 2.9942e-10 | 1.4722e-14 | 1.1308e-08 |
-| startup.held_iref | 6.811e-07 | 1.237e-06 | 9.9413e-07 | 8.5117e-07 | 8.3574e-07 | 1.0076e-06 | 9.4349e-07 | 6.7071e-07 | 1.249e-06 |
-| startup.iref_ratio | 0.9997 | 0.99975 | 0.99944 | 0.99987 | 0.99984 | 0.99925 | 0.99961 | 0.99963 | 0.9997 |
-| startup.iref_ua | 0.6809 | 1.2367 | 0.99357 | 0.85106 | 0.83561 | 1.0069 | 0.94313 | 0.67046 | 1.2486 |
-| startup.iref_ic_ua | 0.6811 | 1.237 | 0.99413 | 0.85117 | 0.83574 | 1.0076 | 0.94349 | 0.67071 | 1.249 |
-| startup.startup_ua | 2.2883e-05 | 0.0012468 | 6.5909e-05 | 0.0021885 | 4.0613e-09 | 0.016682 | 0.00029942 | 1.4722e-08 | 0.011308 |
-| startup.ref_supply_ua | 1.3633 | 2.4747 | 1.9869 | 1.7046 | 1.6739 | 2.0275 | 1.8871 | 1.3436 | 2.5069 |
-| bias_loop.ratio1 | 7.281 | 6.9522 | 7.6262 | 6.6968 | 7.1184 | 7.161 | 7.1659 | 7.3213 | 6.9181 |
+| sparams.ic1_ma | 2.9314 | 4.8555 | 4.0972 | 3.4879 | 3.4478 | 4.1217 | 3.8756 | 2.8326 | 5.0164 |
+| sparams.ic2_ma | 2.2226 | 3.6748 | 3.0416 | 2.6853 | 2.6067 | 3.1327 | 2.933 | 2.1323 | 3.8358 |
+| sparams.idd_ma | 6.6243 | 10.985 | 9.0947 | 8.0206 | 7.8484 | 9.298 | 8.7662 | 6.3827 | 11.419 |
+| sparams.s21_min_db | 16.823 | 19.602 | 17.235 | 18.604 | 15.998 | 19.448 | 18.358 | 16.499 | 19.853 |
+| sparams.s11_max_db | -14.699 | -11.838 | -13.467 | -10.126 | -13.991 | -12.804 | -13.659 | -14.636 | -11.438 |
+| sparams.s22_max_db | -9.2148 | -7.9475 | -6.8127 | -10.394 | -11.816 | -5.8985 | -8.2959 | -9.2974 | -7.8865 |
+| sparams.s21_28g_db | 17.103 | 20.045 | 17.506 | 18.899 | 16.269 | 20.122 | 18.741 | 16.748 | 20.309 |
+| sparams.k_min | 7.2534 | 3.3566 | 6.7002 | 4.0055 | 6.8515 | 3.9977 | 4.9163 | 7.6558 | 3.1133 |
+| sparams.delta_max | 0.85923 | 0.86811 | 0.86665 | 0.85057 | 0.85023 | 0.87657 | 0.86467 | 0.85978 | 0.86762 |
+| sparams.s21_peak_ghz | 28.4 | 29.4 | 28.1 | 29.3 | 27.5 | 30.1 | 28.9 | 28.2 | 29.5 |
+| noise.nf_28g_db | 2.7433 | 2.8802 | 3.9333 | 2.0346 | 2.7962 | 2.8696 | 2.8702 | 2.8123 | 2.8305 |
+| noise.nf_min_band_db | 2.675 | 2.8106 | 3.8201 | 1.9925 | 2.7145 | 2.811 | 2.7971 | 2.7396 | 2.764 |
+| noise.nf_max_band_db | 2.8484 | 2.9804 | 4.0974 | 2.0973 | 2.9117 | 2.9617 | 2.9774 | 2.9231 | 2.9266 |
+| powerdown.idd | -3.1856e-06 | -4.6833e-06 | -3.5568e-06 | -3.9578e-06 | -3.4089e-06 | -4.2798e-06 | -3.7158e-06 | -2.9071e-06 | -5.0078e-06 |
+| powerdown.ramp_iref | 6.8469e-07 | 1.2451e-06 | 1.0003e-06 | 8.5665e-07 | 8.4185e-07 | 1.0125e-06 | 9.4908e-07 | 6.7457e-07 | 1.2569e-06 |
+| powerdown.held_iref | 6.8471e-07 | 1.2452e-06 | 1.0004e-06 | 8.5667e-07 | 8.4186e-07 | 1.0126e-06 | 9.4912e-07 | 6.746e-07 | 1.2569e-06 |
+| powerdown.iref_ratio | 0.99997 | 0.99996 | 0.99992 | 0.99998 | 0.99999 | 0.99992 | 0.99996 | 0.99997 | 0.99997 |
+| powerdown.iref_ua | 0.68469 | 1.2451 | 1.0003 | 0.85665 | 0.84185 | 1.0125 | 0.94908 | 0.67457 | 1.2569 |
+| powerdown.idd_ua | 3.1856 | 4.6833 | 3.5568 | 3.9578 | 3.4089 | 4.2798 | 3.7158 | 2.9071 | 5.0078 |
+| startup.ramp_iref | 6.8122e-07 | 1.2374e-06 | 9.9424e-07 | 8.5154e-07 | 8.3614e-07 | 1.0073e-06 | 9.4367e-07 | 6.708e-07 | 1.2494e-06 |
+| startup.ramp_supply | 1.364e-06 | 2.4752e-06 | 1.9873e-06 | 1.7057e-06 | 1.6747e-06 | 2.0288e-06 | 1.8876e-06 | 1.3441e-06 | 2.5089e-06 |
+| startup.ramp_startup | 2.882e-11 | 1.5172e-09 | 8.3956e-11 | 2.5294e-09 | 5.4138e-15 | 1.8344e-08 | 3.8747e-10 | 1.8504e-14 | 1.283e-08 |
+| startup.held_iref | 6.8145e-07 | 1.2378e-06 | 9.9487e-07 | 8.5171e-07 | 8.3629e-07 | 1.0082e-06 | 9.4409e-07 | 6.7106e-07 | 1.2499e-06 |
+| startup.iref_ratio | 0.99966 | 0.99965 | 0.99937 | 0.9998 | 0.99982 | 0.99915 | 0.99956 | 0.99962 | 0.99961 |
+| startup.iref_ua | 0.68122 | 1.2374 | 0.99424 | 0.85154 | 0.83614 | 1.0073 | 0.94367 | 0.6708 | 1.2494 |
+| startup.iref_ic_ua | 0.68145 | 1.2378 | 0.99487 | 0.85171 | 0.83629 | 1.0082 | 0.94409 | 0.67106 | 1.2499 |
+| startup.startup_ua | 2.882e-05 | 0.0015172 | 8.3956e-05 | 0.0025294 | 5.4138e-09 | 0.018344 | 0.00038747 | 1.8504e-08 | 0.01283 |
+| startup.ref_supply_ua | 1.364 | 2.4752 | 1.9873 | 1.7057 | 1.6747 | 2.0288 | 1.8876 | 1.3441 | 2.5089 |
+| bias_loop.ratio1 | 7.5627 | 7.414 | 7.976 | 7.0752 | 7.4301 | 7.5787 | 7.5367 | 7.6041 | 7.3755 |
 | bias_loop.peaking1_db | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| bias_loop.ratio2 | 3.7332 | 3.6742 | 3.7463 | 3.6674 | 3.7389 | 3.7061 | 3.7194 | 3.7605 | 3.6716 |
-| bias_loop.peaking2_db | 0 | 0 | 0 | 0 | 0 | 0.0093869 | 0 | 0 | 0 |
-| bias_loop.ic1_dc | 0.0027797 | 0.0047219 | 0.0040184 | 0.0033008 | 0.0032668 | 0.0040477 | 0.0037409 | 0.0026895 | 0.0048817 |
-| bias_loop.ic2_dc | 0.0027946 | 0.0047407 | 0.003897 | 0.0034386 | 0.0032932 | 0.0040838 | 0.003763 | 0.0026721 | 0.0050104 |
-| bias_loop.dev1_peak | 0.00011842 | 0.00013173 | 0.00010254 | 0.00013848 | 0.00013671 | 0.0001174 | 0.00012612 | 0.00011731 | 0.00013571 |
-| bias_loop.dev1_late | 1.1399e-07 | 2.0279e-08 | 2.8905e-07 | 5.2912e-09 | 1.8306e-08 | 1.1189e-07 | 6.7338e-08 | 9.9785e-08 | 2.9619e-08 |
-| bias_loop.dev2_peak | 0.00019171 | 0.00018116 | 0.00018271 | 0.0001882 | 0.00018713 | 0.00019124 | 0.00018909 | 0.00018944 | 0.00018855 |
-| bias_loop.dev2_late | 5.5218e-09 | 1.5422e-08 | 1.1865e-08 | 2.8238e-09 | 1.3956e-08 | 7.1487e-09 | 5.6118e-09 | 1.3266e-08 | 6.0122e-09 |
-| bias_loop.ring1 | 0.00096254 | 0.00015394 | 0.0028189 | 3.8208e-05 | 0.0001339 | 0.00095306 | 0.0005339 | 0.00085063 | 0.00021825 |
-| bias_loop.ring2 | 2.8803e-05 | 8.5126e-05 | 6.4943e-05 | 1.5004e-05 | 7.4582e-05 | 3.7381e-05 | 2.9677e-05 | 7.0026e-05 | 3.1887e-05 |
-| bias_loop.peaking_db | 0 | 0 | 0 | 0 | 0 | 0.0093869 | 0 | 0 | 0 |
-| supply.ic1_ma | 2.7797 | 4.7219 | 4.0184 | 3.3008 | 3.2668 | 4.0476 | 3.7409 | 2.6894 | 4.8817 |
-| supply.ic2_ma | 2.7946 | 4.7407 | 3.897 | 3.4386 | 3.2932 | 4.0838 | 3.763 | 2.6721 | 5.0104 |
-| supply.ic1_ripple_pct | 0.56028 | 0.86013 | 0.67751 | 0.77816 | 0.82998 | 0.31696 | 0.47926 | 0.61557 | 0.42729 |
-| supply.ic2_ripple_pct | 0.095 | 0.68869 | 0.38483 | 0.41198 | 0.4646 | 0.077285 | 0.1627 | 0.12013 | 0.22399 |
-| supply.s21_28g_db | 23.097 | 25.461 | 21.138 | 27.103 | 22.635 | 25.824 | 24.277 | 22.592 | 25.96 |
-| supply.s21_ripple_db | 0.020999 | 0.055935 | 0.034437 | 0.040982 | 0.039764 | 0.0091958 | 0.020516 | 0.024595 | 0.020659 |
-| supply.sideband_dbc | -57.567 | -48.95 | -53.526 | -51.688 | -52.098 | -63.589 | -57.507 | -56.292 | -57.025 |
-| wakeup.ic1_off_ua | 0.00017309 | not run (1) | not run (1) | not run (1) | 0.00014252 | not run (1) | 0.00017894 | 0.00014322 | 0.00026064 |
-| wakeup.ic2_off_ua | 8.0053e-05 | not run (1) | not run (1) | not run (1) | 6.6022e-05 | not run (1) | 8.2515e-05 | 6.6357e-05 | 0.00011912 |
-| wakeup.ic1_final_ma | 2.7797 | not run (1) | not run (1) | not run (1) | 3.2667 | not run (1) | 3.7409 | 2.6894 | 4.8817 |
-| wakeup.ic2_final_ma | 2.7946 | not run (1) | not run (1) | not run (1) | 3.2932 | not run (1) | 3.763 | 2.6721 | 5.0104 |
-| wakeup.wakeup_ns | 14.425 | not run (1) | not run (1) | not run (1) | 8.4295 | not run (1) | 11.11 | 12.859 | 9.9262 |
-| wakeup.gain_before_db | -47.886 | not run (1) | not run (1) | not run (1) | -47.93 | not run (1) | -47.847 | -49.272 | -46.228 |
-| wakeup.gain_final_db | 23.097 | not run (1) | not run (1) | not run (1) | 22.635 | not run (1) | 24.277 | 22.592 | 25.96 |
-| wakeup.gain_end_db | 22.693 | not run (1) | not run (1) | not run (1) | 22.844 | not run (1) | 24.271 | 22.47 | 25.939 |
-| wakeup.overshoot_db | -0.27839 | not run (1) | not run (1) | not run (1) | 0.78861 | not run (1) | 0.10457 | 0.1071 | 0.074233 |
-| wakeup.ic1_overshoot_pct | 2.296 | not run (1) | not run (1) | not run (1) | 17.834 | not run (1) | 0.42492 | 4.0527 | 0.27601 |
-| wakeup.ic2_overshoot_pct | 3.5147 | not run (1) | not run (1) | not run (1) | 9.7995 | not run (1) | 1.2176 | 3.6453 | 0.58795 |
+| bias_loop.ratio2 | 3.5955 | 3.5522 | 3.6428 | 3.4822 | 3.5737 | 3.5879 | 3.5799 | 3.6204 | 3.5289 |
+| bias_loop.peaking2_db | 0 | 0 | 0 | 0 | 0 | 0.003449 | 0 | 0 | 0.014616 |
+| bias_loop.ic1_dc | 0.0029314 | 0.0048555 | 0.0040972 | 0.0034879 | 0.0034478 | 0.0041217 | 0.0038756 | 0.0028325 | 0.0050164 |
+| bias_loop.ic2_dc | 0.0022226 | 0.0036748 | 0.0030416 | 0.0026853 | 0.0026067 | 0.0031327 | 0.002933 | 0.0021323 | 0.0038358 |
+| bias_loop.dev1_peak | 0.00014138 | 0.00014516 | 0.00010564 | 0.00016794 | 0.00016768 | 0.00011722 | 0.00014062 | 0.00014 | 0.0001474 |
+| bias_loop.dev1_late | 4.9501e-09 | 1.4149e-09 | 1.476e-08 | 2.6659e-09 | 1.5573e-09 | 9.5509e-09 | 2.5577e-09 | 1.1054e-09 | 5.6394e-09 |
+| bias_loop.dev2_peak | 0.00017191 | 0.0001746 | 0.00016209 | 0.00017562 | 0.00017488 | 0.00017436 | 0.00017536 | 0.00016961 | 0.0001783 |
+| bias_loop.dev2_late | 5.8444e-09 | 6.6895e-09 | 4.9072e-09 | 5.5619e-09 | 5.1665e-09 | 8.1869e-09 | 1.223e-09 | 5.2526e-09 | 7.2229e-09 |
+| bias_loop.ring1 | 3.5013e-05 | 9.7476e-06 | 0.00013972 | 1.5875e-05 | 9.2874e-06 | 8.1476e-05 | 1.8189e-05 | 7.8961e-06 | 3.8259e-05 |
+| bias_loop.ring2 | 3.3997e-05 | 3.8313e-05 | 3.0274e-05 | 3.1671e-05 | 2.9544e-05 | 4.6954e-05 | 6.9742e-06 | 3.0969e-05 | 4.0511e-05 |
+| bias_loop.peaking_db | 0 | 0 | 0 | 0 | 0 | 0.003449 | 0 | 0 | 0.014616 |
+| supply.ic1_ma | 2.9314 | 4.8555 | 4.0972 | 3.4879 | 3.4478 | 4.1217 | 3.8756 | 2.8325 | 5.0164 |
+| supply.ic2_ma | 2.2226 | 3.6748 | 3.0416 | 2.6853 | 2.6067 | 3.1327 | 2.933 | 2.1324 | 3.8358 |
+| supply.ic1_ripple_pct | 0.48475 | 0.46853 | 0.42766 | 0.41826 | 0.61287 | 0.2972 | 0.39804 | 0.55961 | 0.31096 |
+| supply.ic2_ripple_pct | 0.23342 | 0.38472 | 0.23998 | 0.21804 | 0.3229 | 0.19656 | 0.033065 | 0.16209 | 0.10772 |
+| supply.q3_vbe_ripple_mv | 0.066758 | 0.20112 | 0.13184 | 0.091557 | 0.14594 | 0.064605 | 0.045678 | 0.046921 | 0.079875 |
+| supply.s21_28g_db | 17.102 | 20.048 | 17.504 | 18.901 | 16.268 | 20.124 | 18.741 | 16.747 | 20.311 |
+| supply.s21_ripple_db | 0.015042 | 0.022628 | 0.021091 | 0.014347 | 0.024705 | 0.0074484 | 0.01256 | 0.016908 | 0.010365 |
+| supply.sideband_dbc | -60.446 | -56.834 | -57.897 | -59.911 | -56.177 | -63.592 | -62.782 | -59.051 | -63.063 |
+| wakeup.ic1_off_ua | 0.00023403 | not run (1) | not run (1) | not run (1) | 0.00019429 | not run (1) | 0.00024097 | 0.00019509 | 0.00034831 |
+| wakeup.ic2_off_ua | 8.0281e-05 | not run (1) | not run (1) | not run (1) | 6.6071e-05 | not run (1) | 8.3124e-05 | 6.6529e-05 | 0.00012033 |
+| wakeup.ic1_final_ma | 2.9319 | not run (1) | not run (1) | not run (1) | 3.4481 | not run (1) | 3.876 | 2.8329 | 5.0168 |
+| wakeup.ic2_final_ma | 2.2229 | not run (1) | not run (1) | not run (1) | 2.6069 | not run (1) | 2.9333 | 2.1326 | 3.8361 |
+| wakeup.wakeup_ns | 14.214 | not run (1) | not run (1) | not run (1) | 9.2509 | not run (1) | 12.019 | 14.45 | 10.248 |
+| wakeup.gain_before_db | -36.872 | not run (1) | not run (1) | not run (1) | -38.292 | not run (1) | -37.054 | -37.703 | -36.531 |
+| wakeup.gain_final_db | 17.104 | not run (1) | not run (1) | not run (1) | 16.269 | not run (1) | 18.741 | 16.749 | 20.309 |
+| wakeup.gain_end_db | 16.906 | not run (1) | not run (1) | not run (1) | 16.222 | not run (1) | 18.583 | 16.579 | 20.129 |
+| wakeup.overshoot_db | 0.16265 | not run (1) | not run (1) | not run (1) | 0.43673 | not run (1) | 0.19754 | 0.25316 | 0.11115 |
+| wakeup.gain_error_30ns_db | -0.18754 | not run (1) | not run (1) | not run (1) | -0.044004 | not run (1) | -0.1436 | -0.1465 | -0.17841 |
+| wakeup.ic1_overshoot_pct | 12.24 | not run (1) | not run (1) | not run (1) | 18.67 | not run (1) | 9.6897 | 13.172 | 8.9449 |
+| wakeup.ic2_overshoot_pct | 0.011396 | not run (1) | not run (1) | not run (1) | 0.65499 | not run (1) | 0.71851 | 0.75474 | 0.17328 |
 
 Notes:
 
@@ -89,23 +92,23 @@ Notes:
 
 | Corner | Command | Netlists | Wall (s) | CPU (s) |
 |---|---|---|---|---|
-| ss_1v6_cold | `signoff sim build/corners/corners.toml startup --corner ss_1v6_cold --samples 0 -j 2 --out build/corners/runs/startup_ss_1v6_cold` | Schematic of urbix_core, urbix_ref | 7 | 7 |
-| ff_1v4_hot | `signoff sim build/corners/corners.toml startup --corner ff_1v4_hot --samples 0 -j 2 --out build/corners/runs/startup_ff_1v4_hot` | Schematic of urbix_core, urbix_ref | 7 | 8 |
-| ss_1v4_hot | `signoff sim build/corners/corners.toml startup --corner ss_1v4_hot --samples 0 -j 2 --out build/corners/runs/startup_ss_1v4_hot` | Schematic of urbix_core, urbix_ref | 8 | 8 |
-| ff_1v6_cold | `signoff sim build/corners/corners.toml startup --corner ff_1v6_cold --samples 0 -j 2 --out build/corners/runs/startup_ff_1v6_cold` | Schematic of urbix_core, urbix_ref | 9 | 9 |
-| ss_bcs_passives | `signoff sim build/corners/corners.toml startup --corner ss_bcs_passives --samples 0 -j 2 --out build/corners/runs/startup_ss_bcs_passives` | Schematic of urbix_core, urbix_ref | 8 | 8 |
-| ff_wcs_passives | `signoff sim build/corners/corners.toml startup --corner ff_wcs_passives --samples 0 -j 2 --out build/corners/runs/startup_ff_wcs_passives` | Schematic of urbix_core, urbix_ref | 9 | 10 |
-| tt | `signoff sim build/corners/corners.toml startup --corner tt --samples 0 -j 2 --out build/corners/runs/startup_tt` | Schematic of urbix_core, urbix_ref | 8 | 8 |
-| slow | `signoff sim build/corners/corners.toml startup --corner slow --samples 0 -j 2 --out build/corners/runs/startup_slow` | Schematic of urbix_core, urbix_ref | 7 | 7 |
-| fast | `signoff sim build/corners/corners.toml startup --corner fast --samples 0 -j 2 --out build/corners/runs/startup_fast` | Schematic of urbix_core, urbix_ref | 7 | 7 |
-| ss_1v6_cold | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner ss_1v6_cold --samples 0 -j 2 --out build/corners/runs/benches_ss_1v6_cold` | Schematic of urbix_core, urbix_ref | 105 | 147 |
-| ff_1v4_hot | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_1v4_hot --samples 0 -j 2 --out build/corners/runs/benches_ff_1v4_hot` | Schematic of urbix_core, urbix_ref | 27 | 38 |
-| ss_1v4_hot | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ss_1v4_hot --samples 0 -j 2 --out build/corners/runs/benches_ss_1v4_hot` | Schematic of urbix_core, urbix_ref | 42 | 52 |
-| ff_1v6_cold | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_1v6_cold --samples 0 -j 2 --out build/corners/runs/benches_ff_1v6_cold` | Schematic of urbix_core, urbix_ref | 28 | 38 |
-| ss_bcs_passives | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner ss_bcs_passives --samples 0 -j 2 --out build/corners/runs/benches_ss_bcs_passives` | Schematic of urbix_core, urbix_ref | 126 | 174 |
-| ff_wcs_passives | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_wcs_passives --samples 0 -j 2 --out build/corners/runs/benches_ff_wcs_passives` | Schematic of urbix_core, urbix_ref | 45 | 59 |
-| tt | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner tt --samples 0 -j 2 --out build/corners/runs/benches_tt` | Schematic of urbix_core, urbix_ref | 141 | 196 |
-| slow | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner slow --samples 0 -j 2 --out build/corners/runs/benches_slow` | Schematic of urbix_core, urbix_ref | 122 | 167 |
-| fast | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner fast --samples 0 -j 2 --out build/corners/runs/benches_fast` | Schematic of urbix_core, urbix_ref | 142 | 209 |
+| ss_1v6_cold | `signoff sim build/corners/corners.toml startup --corner ss_1v6_cold --samples 0 -j 1 --out build/corners/runs/startup_ss_1v6_cold` | Schematic of urbix_ref | 41 | 42 |
+| ff_1v4_hot | `signoff sim build/corners/corners.toml startup --corner ff_1v4_hot --samples 0 -j 1 --out build/corners/runs/startup_ff_1v4_hot` | Schematic of urbix_ref | 40 | 40 |
+| ss_1v4_hot | `signoff sim build/corners/corners.toml startup --corner ss_1v4_hot --samples 0 -j 1 --out build/corners/runs/startup_ss_1v4_hot` | Schematic of urbix_ref | 42 | 42 |
+| ff_1v6_cold | `signoff sim build/corners/corners.toml startup --corner ff_1v6_cold --samples 0 -j 1 --out build/corners/runs/startup_ff_1v6_cold` | Schematic of urbix_ref | 40 | 40 |
+| ss_bcs_passives | `signoff sim build/corners/corners.toml startup --corner ss_bcs_passives --samples 0 -j 1 --out build/corners/runs/startup_ss_bcs_passives` | Schematic of urbix_ref | 41 | 42 |
+| ff_wcs_passives | `signoff sim build/corners/corners.toml startup --corner ff_wcs_passives --samples 0 -j 1 --out build/corners/runs/startup_ff_wcs_passives` | Schematic of urbix_ref | 41 | 41 |
+| tt | `signoff sim build/corners/corners.toml startup --corner tt --samples 0 -j 1 --out build/corners/runs/startup_tt` | Schematic of urbix_ref | 45 | 45 |
+| slow | `signoff sim build/corners/corners.toml startup --corner slow --samples 0 -j 1 --out build/corners/runs/startup_slow` | Schematic of urbix_ref | 37 | 37 |
+| fast | `signoff sim build/corners/corners.toml startup --corner fast --samples 0 -j 1 --out build/corners/runs/startup_fast` | Schematic of urbix_ref | 37 | 37 |
+| ss_1v6_cold | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner ss_1v6_cold --samples 0 -j 1 --out build/corners/runs/benches_ss_1v6_cold` | Schematic of urbix_ref | 1265 | 1035 |
+| ff_1v4_hot | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_1v4_hot --samples 0 -j 1 --out build/corners/runs/benches_ff_1v4_hot` | Schematic of urbix_ref | 645 | 443 |
+| ss_1v4_hot | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ss_1v4_hot --samples 0 -j 1 --out build/corners/runs/benches_ss_1v4_hot` | Schematic of urbix_ref | 950 | 728 |
+| ff_1v6_cold | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_1v6_cold --samples 0 -j 1 --out build/corners/runs/benches_ff_1v6_cold` | Schematic of urbix_ref | 680 | 475 |
+| ss_bcs_passives | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner ss_bcs_passives --samples 0 -j 1 --out build/corners/runs/benches_ss_bcs_passives` | Schematic of urbix_ref | 1270 | 1057 |
+| ff_wcs_passives | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_wcs_passives --samples 0 -j 1 --out build/corners/runs/benches_ff_wcs_passives` | Schematic of urbix_ref | 675 | 449 |
+| tt | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner tt --samples 0 -j 1 --out build/corners/runs/benches_tt` | Schematic of urbix_ref | 1235 | 1033 |
+| slow | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner slow --samples 0 -j 1 --out build/corners/runs/benches_slow` | Schematic of urbix_ref | 1245 | 1039 |
+| fast | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner fast --samples 0 -j 1 --out build/corners/runs/benches_fast` | Schematic of urbix_ref | 1395 | 1187 |
 
-The 18 runs took 14.1 min of wall time and 19.2 min of CPU, one signoff command at a time with two cores.
+The 18 runs took 29.3 min of wall time and 130.2 min of CPU, with 1 cores for each signoff command, the benches runs side by side.
