@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification, the plan, the locked limits and the notes on the tools. They worked by hand from the kit's model cards and ran no simulation, so their numbers were estimates. Each finding below names the fix as it was built and the bench or run that covers it. The figures quoted for the fixes are from the benches named, on the schematic, at the corners named in the README's results table.
+The plan was reviewed before any design work by reviewers who had only the specification, the plan, the locked limits and the notes on the tools. They worked by hand from the kit's model cards and ran no simulation, so their numbers were estimates. Each finding below names the fix as it was built and the bench or run that covers it. In the first round (findings 1 to 10) the figures quoted for the fixes are from the benches named, run on the schematic of the first cut at the three corners, before the second round's changes.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,83 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - moderate
      - Each Qref is two separate cells, and the diode is a stack of 22 units whose area keeps each mirror ratio within 0.3% (one sigma). The least in-band S21 over the 20 samples at tt was 20.8 dB.
      - sparams bench, 20 mismatch samples at tt (s21_band_mismatch)
+
+Second round
+------------
+
+The first cut was then measured by an independent reviewer with code that is not the project's, outside the three corners and under wider mismatch, and a second reviewer read the revised plan and floorplan against the netlists. Findings 11 to 20 are theirs. Findings 21 to 23 were met while the fixes were built. The figures quoted for the fixes are from `signoff run signoff/urbix.toml` on the extracted core at the three corners unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 38 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 11
+     - The stages and mirrors used rppd, while the drawn core is specified in rsil and cap_cmim. rsil moves +3100 ppm/K against rppd's +170, so every bias, delay, pole and damping that a resistor sets moves with temperature.
+     - serious
+     - Every resistor of the core is rsil: R_B and both R_cas of 1 kohm (1 by 141 um), Rd1 of 200 ohm and Rd2, and in each mirror R_C, R_S and the release delay. The 62 kohm of XRq became 5 kohm of rsil with 1.2 pF and two inverters. R_C of stage 1 (634 um) lies over an n-well tied to the bias node, its third terminal, because over the substrate its body capacitance held the Qref base back at wake-up (61% current overshoot on the extracted core). Every row holds on the extracted core at the three corners, and the crossings are in Crossed corners.
+     - LVS of the drawn core (signoff/urbix_core.toml); every bench at tt, slow and fast on the extracted core
+   * - 12
+     - Power exceeded 16 mW at tt in 3 of 20 mismatch samples (up to 17.3 mW), from the spread of the two-cell Qref and the one diode that every output copies.
+     - serious
+     - Stage 2 runs at 3.0 mA, so the nominal power at tt is 13.19 mW on the extracted core. Over 20 fixed-seed samples at tt it lay from 11.94 to 14.22 mW.
+     - project row power_mismatch (function.power_mw at most 16 mW in 20 samples at tt)
+   * - 13
+     - At slow process, 1.4 V and 85 C the noise figure was 3.96 dB, the weakest case found and not a signed-off corner.
+     - serious
+     - The stage-1 cascode has 18 cells instead of 9, and `make size` picks Lb for the least transistor noise among the values that keep S11 under -15 dB at 28 GHz. On the extracted core the noise figure at that crossing is 3.93 dB, and 2.81 to 2.87 dB at the three corners.
+     - project row nf_28g_slow_hot (noise bench, corner slow at 85 C)
+   * - 14
+     - Cascode-base and decoupling routes add inductance that extraction drops, and K cannot see it.
+     - serious
+     - Both stages' cascode-base cmims lie above their rows, reached by TopMetal1 rises of 19 um, and each stage's decoupling cmim sits over its own load drop. With the estimated route inductances in series with those cmims and with stage 2's base strap, K stays at 4.06 or more and the least in-band S21 moves by 0.02 to 0.22 dB.
+     - `make routes` (Route inductance of the drawn core)
+   * - 15
+     - The gate-line kick was cancelled at the three corners only; at ss, 1.6 V and -40 C the gain ended 0.40 dB under its final value.
+     - moderate
+     - A third cancelling part, a PMOS dummy whose source and drain swing with the inverter while its well stays on the filtered node, follows Vov as the outputs' channel charge does. The three parts were fitted over the corners and the crossings. On the extracted core the gain 30 ns after en is within 0.19 dB of its final value at the three corners and at the two crossings where `make corners` runs wakeup (-0.188 dB at ss, 1.6 V and -40 C).
+     - wakeup.gain_error_30ns_db at every corner, and at the crossings in `make corners`
+   * - 16
+     - Both loads were centred below the band, and extraction only adds capacitance.
+     - moderate
+     - Ld1 is 0.2 nH and Ld2 0.26 nH, centred on the extracted core. S21 peaks at 28.9 GHz at tt, 28.2 GHz at slow and 29.6 GHz at fast (sparams.s21_peak_ghz), and the least in-band value lies at 26.5 GHz at every corner.
+     - sparams bench on the extracted core
+   * - 17
+     - The transistors compressed by 2.2 dB at -20 dBm at tt, so input P1dB was below -20 dBm.
+     - moderate
+     - Stage 2 has 65 pH of emitter degeneration (Le2). On the extracted core input P1dB is -17.2 dBm at tt and -18.8 dBm at slow, with 0.73 and 0.90 dB of compression at -20 dBm. The model's row comes with the model.
+     - `make p1db` (Input P1dB)
+   * - 18
+     - `make size` did not choose the Lb and Le that are built.
+     - moderate
+     - `make size` solves a nodal model of both stages at 28 GHz with the cells from the unit-cell tables and every other part from the netlists and the extracted core's wiring, including the pad, Cin, R_B, the capacitance at b1, the ground returns and the loss of Le. It prints Le = 59.1 pH and Lb = 400 pH, against 60 and 400 pH in the top level, each within the step it is drawn to (5 and 25 pH).
+     - `make size` output against spice/urbix_lna.spice
+   * - 19
+     - The first floorplan drew a diode in each mirror, while the netlist shares one.
+     - moderate
+     - One 22-unit diode stack and its 11-unit replica lie between the two mirrors' output arrays, with a shorted dummy unit at each end of each array.
+     - LVS of the drawn core
+   * - 20
+     - Every bench log reported a NaN in a temperature limiting function, and about 180 vmax warnings.
+     - moderate
+     - The NaN comes from the self-heating node of the VBIC model behind npn13G2, in the first Newton steps of the operating point, and the vmax warnings from r3_cmc's check on the rppd instances that the core no longer uses. sparams and noise started again from their own converged operating point printed no NaN and agreed within 2e-6 dB (note: NaN from the HBT's thermal node).
+     - the note, and the sparams and noise runs it names
+   * - 21
+     - ngspice renames every node called gnd to node 0, subcircuit ports included, so the core's ground port was the bench's ground and the ground return carried only the emitter inductors' current.
+     - serious
+     - The ground port of every subcircuit is vss. The core returns through eight bumps of 32 pH in parallel, and stage 1's emitter inductor through a bump of its own, because with one shared return K fell to 1.4 at fast.
+     - sparams bench (k_min at every corner)
+   * - 22
+     - With both passives at bcs (ss, 1.4 V, -40 C) the first clamp-release delay let qc go before the bias node had risen, and stage 1's current overshot by 17.8% at wake-up.
+     - moderate
+     - The release delay is 5 kohm of rsil and 1.2 pF with two inverters, set so that its shortest value still outlasts the bias node's rise. At that crossing on the extracted core (`make corners`) the wake-up takes 9.3 ns and the gain overshoots by 0.44 dB, while stage 1's current still overshoots by 18.7%, for the reason in finding 23.
+     - wakeup at the crossings in `make corners`
+   * - 23
+     - On the extracted core stage 1's current overshot by 19 to 24% at wake-up against 10% planned, because the Qref base's wiring to ground (35 fF as first drawn) sits behind the 9 kohm R_C. Moving that capacitance onto vb1 in a test deck brought it to 0.9%, while a bypass cmim twice as large made it worse (22%).
+     - moderate
+     - Mirror 1's bypass cmim now sits over its Qref pair, with its bottom plate on vb1, which leaves 18 fF from the Qref base to other nets. The overshoot is now 9.7% at tt, 13.2% at slow, 8.9% at fast and 18.7% at ss with both passives at bcs (`make corners`), so it is still open at slow and at that crossing. Guards on vb1 under the old route moved only 2 fF in the extraction and were not kept (note: stage 1's wake-up overshoot from the Qref base's wiring).
+     - wakeup.ic1_overshoot_pct at every corner; budget_wake_overshoot in signoff/pending

@@ -127,6 +127,10 @@ def render(record, folder=kit.ROOT):
         "current (startup.iref_ua) and at the locked corners. Figures are as the benches printed them. A cell "
         "that names a row of signoff/urbix.limits.toml is a figure that misses that row at that corner.",
         "",
+        "signoff/urbix.toml gives urbix_core its layout, so the core ran as drawn and extracted (capacitance "
+        "only) and urbix_ref from its schematic. signoff calls each verdict 'on the schematic' and each "
+        "run 'Schematic of urbix_ref' because the reference has no layout.",
+        "",
         "## Corners",
         "",
         "| Corner | Kind | MOS | HBT | Resistors | Capacitors | Supply (V) | Temperature (C) |",

@@ -101,6 +101,10 @@ def render(record, folder=kit.ROOT):
         f"{record['worst']['temp']} C). Least, greatest and sigma are as signoff printed them, and the verdict is "
         "signoff's own against the bar in the Row column.",
         "",
+        "signoff/urbix.toml gives urbix_core its layout, so the core ran as drawn and extracted (capacitance "
+        "only) and urbix_ref from its schematic. signoff calls each verdict 'on the schematic' and each "
+        "run 'Schematic of urbix_ref' because the reference has no layout.",
+        "",
         "| Figure | Corner | Samples | Nominal | Least | Greatest | Sigma | Row | Verdict |",
         "|---|---|---|---|---|---|---|---|---|",
     ]

@@ -8,9 +8,9 @@
 Xpadin rfin gnd pad_rf c=30f
 Xpadout rfout gnd pad_rf c=30f
 
-* matching and load inductors, Q = 15. Le2 degenerates stage 2 down to about 20 dB
-* of gain at tt, which puts the input P1dB near -20 dBm because stage 2's 3 mA limits the
-* output swing. Each value is the whole inductance that its stage needs from the core's port,
+* matching and load inductors, Q = 15. Le2 degenerates stage 2 for linearity, because stage
+* 2's 3 mA limits the output swing: the whole amplifier gives 18.7 dB at tt and an input P1dB
+* of -17.2 dBm on the extracted core (make p1db). Each value is the whole inductance that its stage needs from the core's port,
 * so the route inside the core is part of it: the inductor drawn outside is this less the
 * route's estimate in Route inductance of the drawn core (make routes), for example 51 of Le's 60 pH.
 Xlb in1 b1 ind_q15 l=0.4n
