@@ -3,83 +3,73 @@
 Urbix is a 28 GHz receive low-noise amplifier hard macro on IHP SG13G2, one for each element of a 5G millimetre-wave phased-array small cell. It gives at least 13 dB of gain and at most 4.5 dB of noise figure from 26.5 to 29.5 GHz, powers down in every transmit slot and is back at full gain within 30 ns of `en` rising. It shares a 1.5 V rail (1.4 to 1.6 V) with the beam-steering registers, so its gain must not follow noise on that rail.
 
 ```
-rfin-pad-Cin-in1-Lb-b1-[Q1 x18 / Q2 x9]-o1-Ld1-vcc             [Q3 x8 / Q4 x4]-o2-Ld2-vcc
-             |          |       e1-Le-gnd  |                     |      e2-Le2-gnd   |
-            R_B        ...                 Cc----b2-Lch2-vb2-----+                  Cout-pad-rfout
-             |                                        |
-            vb1 <- [mirror 1: Qref x2, beta helper]   +-- [mirror 2: Qref x2, beta helper]
-                         ^            shared head: RC filter, PMOS diode, gate line
+rfin-pad-Cin-in1-Lb-b1-[Q1 x18 / Q2 x18]-o1-Ld1-vcc            [Q3 x8 / Q4 x4]-o2-Ld2-vcc
+             |          |       e1-Le-bump  |                   |      e2-Le2-gnd   |
+            R_B        ...                  Cc----b2-Lch2-vb2---+                  Cout-pad-rfout
+             |                                         |
+            vb1 <- [mirror 1: Qref x2, beta helper]    +-- [mirror 2: Qref x2, beta helper]
+                         ^            shared head: RC filter, PMOS diode stack, gate line
 vcc -[urbix_ref: PTAT beta multiplier]- iref -^                                  en -> inverter -> enb
 |<---------------- urbix_core: both stages, both mirrors, Cin, Cc, Cout, inverter ---------------->|
 ```
 
-Stage 1 is an inductively emitter-degenerated npn13G2 cascode whose cell count and current were chosen so that its optimum noise source impedance and its input impedance are both near 50 ohm (`make size`). Stage 2 is a cascode with a damped tuned load and a series-C output match. Each stage is biased by a beta-helper mirror whose reference transistor Qref (two cells at the stage's current density) is held by an lv PMOS follower, and the whole bias follows a PTAT reference, so each stage's transconductance stays nearly flat from -40 to 85 C. In power-down the mirror's series switches cut the stage currents and clamps hold the Qref collector and the bias node at ground, while the reference, the gate line and every filter capacitor stay charged.
+Stage 1 is an inductively emitter-degenerated npn13G2 cascode whose cell count and current were chosen so that its optimum noise source impedance and its input impedance are both near 50 ohm (`make size`). Stage 2 is a cascode with a damped tuned load, 65 pH of emitter degeneration for linearity, and a series-C output match. Each stage is biased by a beta-helper mirror whose reference transistor Qref (two cells at the stage's current density, in the middle of the stage's row) is held by an lv PMOS follower, and the whole bias follows a PTAT reference, so each stage's transconductance stays nearly flat from -40 to 85 C. In power-down the mirror's series switches cut the stage currents and clamps hold the Qref collector and the bias node at ground, while the reference, the gate line and every filter capacitor stay charged. Every resistor of the core is rsil and every capacitor cap_cmim.
+
+Outside the core, the top level (spice/urbix_lna.spice) holds the pads, the lumped inductors and the ground and supply paths. The core's ground returns through eight bumps of 32 pH in parallel (4 pH), and stage 1's emitter inductor through a bump of its own, because the output's return current moves the core's ground against the source's.
 
 ## Results
 
-Every figure below is from `signoff run signoff/urbix.toml` on the schematic netlists (the core is drawn only in part, so nothing is extracted). The corners are tt (1.5 V, 27 C), slow (ss, 1.4 V, -40 C, passives and HBT at wcs) and fast (ff, 1.6 V, 85 C, bcs). The table is printed by `scripts/results.py` from that run's folders. Power is held to the specification at tt only.
+Every figure below is from `signoff run signoff/urbix.toml` with the core as drawn and extracted (capacitance only, by `signoff extract`) and the reference from its schematic. The corners are tt (1.5 V, 27 C), slow (ss, 1.4 V, -40 C, passives and HBT at wcs) and fast (ff, 1.6 V, 85 C, bcs). The table is printed by `scripts/results.py` from that run's folders. Power is held to the specification at tt only.
 
-| Figure | Unit | tt | slow | fast |
-|---|---|---|---|---|
-| Gain at 28 GHz after a supply ramp (function.gain_db) | dB | 22.56 | 19.91 | 24.64 |
-| Power, amplifying (function.power_mw) | mW | 13.16 | 8.95 | 18.27 |
-| Bias settled to 1% after a 1 us supply ramp (function.powerup_us) | us | 11.9 | 6.1 | 12.5 |
-| S21, least in 26.5 to 29.5 GHz (sparams.s21_min_db) | dB | 22.18 | 19.64 | 24.04 |
-| S21 at 28 GHz (sparams.s21_28g_db) | dB | 22.62 | 19.98 | 24.69 |
-| S11, greatest in band (sparams.s11_max_db) | dB | -17.4 | -21.4 | -13.3 |
-| S22, greatest in band (sparams.s22_max_db) | dB | -11.2 | -13.5 | -9.8 |
-| Rollett K, least in 1 to 60 GHz (sparams.k_min) |  | 13.15 | 23.93 | 7.49 |
-| Rollett delta, greatest in 1 to 60 GHz (sparams.delta_max) |  | 0.860 | 0.855 | 0.862 |
-| Stage 1 current (Ld1) (sparams.ic1_ma) | mA | 3.72 | 2.72 | 4.79 |
-| Stage 2 current (Ld2) (sparams.ic2_ma) | mA | 3.00 | 2.17 | 3.94 |
-| Noise figure at 28 GHz (noise.nf_28g_db) | dB | 2.79 | 2.72 | 2.77 |
-| Wake-up to within 1 dB (wakeup.wakeup_ns) | ns | 11.5 | 13.9 | 9.7 |
-| Gain before the en edge (wakeup.gain_before_db) | dB | -47.6 | -48.9 | -46.0 |
-| Stage 1 current overshoot at wake-up (wakeup.ic1_overshoot_pct) | % | 0.6 | 1.7 | 0.2 |
-| Stage 2 current overshoot at wake-up (wakeup.ic2_overshoot_pct) | % | 0.4 | 0.6 | 0.0 |
-| Supply current in power-down (powerdown.idd_ua) | uA | 3.72 | 2.91 | 5.01 |
-| S21 change under the supply tone (supply.s21_ripple_db) | dB | 0.012 | 0.017 | 0.013 |
-| Sidebands under the supply tone (supply.sideband_dbc) | dBc | -61.2 | -57.6 | -62.3 |
-| Stage 1 current ripple under the tone (supply.ic1_ripple_pct) | % | 0.45 | 0.59 | 0.39 |
-| Stage 2 current ripple under the tone (supply.ic2_ripple_pct) | % | 0.10 | 0.28 | 0.02 |
-| Reference after a ramp over .ic start (startup.iref_ratio) |  | 0.9996 | 0.9996 | 0.9996 |
-| Reference current (startup.iref_ua) | uA | 0.944 | 0.671 | 1.249 |
-| Bias-loop peaking (bias_loop.peaking_db) | dB | 0.00 | 0.00 | 0.04 |
+@@RESULTS@@
 
-In 20 fixed-seed mismatch samples at tt the least in-band S21 was 20.79 dB and the power at the sparams operating point lay between 11.4 and 14.3 mW, and in 20 samples at slow the reference ratio lay between 0.9996 and 0.9997. The stretch row on noise (3.5 dB at tt) is met at 2.79 dB. The gain 30 ns after en rises is within 0.07 dB of its final value at the three corners (wakeup.gain_error_30ns_db), and Q3's Vbe ripple under the supply tone is 0.018 to 0.059 mV (supply.q3_vbe_ripple_mv). The model rows are not measured because the model is not built yet.
+The project's own rows hold on the extracted core as well: power at tt in all 20 fixed-seed mismatch samples of the function bench lay from 11.95 to 14.22 mW (power_mismatch), and the noise figure at slow process, 1.4 V and 85 C is 3.93 dB (nf_28g_slow_hot). The least in-band S21 over 20 samples at tt was 17.66 dB (s21_band_mismatch), and the stretch row on noise (3.5 dB at tt) is met at 2.87 dB. The model rows are not measured, because the model is not built yet.
+
+Outside the three corners, `make corners` ran each block's shortest bench at six crossings on the extracted core (doc/corners.md): slow process at 1.6 V and -40 C and at 1.4 V and 85 C, fast process at 1.4 V and 85 C and at 1.6 V and -40 C, and MOS and HBT at ss with both passives at bcs, and at ff with both at wcs. Every row of the specification is met at every crossing. The weakest cases are the noise figure of 3.93 dB at ss, 1.4 V and 85 C, the least in-band S21 of 16.0 dB and a peak at 27.5 GHz with the passives at bcs, S11 of -10.1 dB at ff, 1.6 V and -40 C, and the gain 30 ns after en within 0.19 dB of its final value at ss, 1.6 V and -40 C. `make mismatch` (doc/mismatch.md) drew 20 fixed-seed samples at tt of function, noise and sparams (gain 18.06 to 19.24 dB, power 11.95 to 14.22 mW, noise figure 2.76 to 2.99 dB, stage currents 3.33 to 4.43 mA and 2.49 to 3.47 mA, a sigma of 7.1 and 9.4%), 20 of powerdown at fast (4.83 to 5.12 uA) and 6 of wakeup at ss, 1.6 V and -40 C (13.5 to 15.2 ns). `make p1db` (doc/p1db.md) gives an input P1dB of the transistors of -17.2 dBm at tt and -18.8 dBm at slow, with 0.73 and 0.90 dB of compression at -20 dBm.
+
+Four of the plan's budgets are missed and listed in signoff/pending: the bias settles to 1% 3.3 to 12.7 us after a supply ramp against 5 us, stage 1's current ripple under the supply tone reaches 0.56% at slow and 0.61% at one crossing against 0.5%, stage 1's current overshoots at wake-up by 13.2% at slow and 18.7% at one crossing against 10%, and Q3's Vbe ripple under the tone reaches 0.20 mV at one crossing against 0.1 mV. The cascode bases' ripple is printed by no bench.
 
 ## Running it
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: measurement tests, `signoff run` on every configuration in signoff/, then the open items |
+| `make test` | the test command: measurement tests, `signoff run` on every configuration in signoff/ (after `make layout`), then the open items |
 | `make bench` | the benches alone, through `signoff run signoff/urbix.toml --only spec` |
 | `signoff sim signoff/urbix.toml BENCH --corner tt` | one bench at one corner while designing |
-| `make tables` | npn13G2 unit-cell tables (fT, gm, NFmin, Rn, Zopt) over current at each corner, into tables/ |
-| `make size` | stage-1 sizing from the tables, then the sparams bench at slow |
+| `make tables` | npn13G2 unit-cell tables (fT, gm, NFmin, Rn, Zopt, collector-substrate admittance) over current at each corner, into tables/ |
+| `make size` | stage-1 sizing: a nodal model of both stages at 28 GHz from the tables, the netlists and the extracted core's wiring, which prints Le and Lb and compares them with spice/urbix_lna.spice |
 | `make layout` | draws the core into build/gds/urbix_core.gds |
-| `make extract` | the core's extracted netlist, into build/extracted/urbix_core.spice (fails until the mirrors are drawn) |
+| `make extract` | the core's extracted netlist, into build/extracted/urbix_core.spice |
+| `make corners` | outside CI: each block's shortest bench at six crossings of process, supply, temperature and passives, and at the three corners, into doc/corners.md |
+| `make mismatch` | outside CI: 20 fixed-seed mismatch samples of function, noise and sparams at tt and of powerdown at fast, and 6 of wakeup at the crossing with the longest wake-up, into doc/mismatch.md |
+| `make p1db` | outside CI: input P1dB of the transistors from a power sweep at tt and slow, into doc/p1db.md |
+| `make routes` | outside CI: the estimated inductance of the core's routes, and sparams on the extracted core with it, into doc/routes.md |
 
-The project needs the `signoff` command, ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt. Only a run whose last line reads SIGNOFF PASS is signed off. While parts are missing the run ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which `make test` prints. `.ci/run` installs the Python packages and runs `make test`.
+`make corners`, `make mismatch` and `make p1db` take `URBIX_CORES` (two unless set) as the cores for each `signoff sim`. The project needs the `signoff` command, ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, a Python with the klayout module (`$PYTHON_EXE`, or python3) for the layout, and Python 3 with the packages in requirements.txt. Only a run whose last line reads SIGNOFF PASS is signed off. While parts are missing the run ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which `make test` prints. `.ci/run` installs the Python packages (and klayout where the layout's Python lacks it) and runs `make test`.
 
 `make model` and `make datasheet` are not built yet and exit with an error.
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/, except `supply`, which is a Python command bench. Stage currents are always read as the currents of Ld1 and Ld2. The CPU times are for one corner on this machine, measured with `signoff sim` one bench at a time.
+Each bench is a plain ngspice deck in benches/, except `supply`, which is a Python command bench. Stage currents are always read as the currents of Ld1 and Ld2. p1db runs only from `make p1db`.
 
-| Bench | What it runs | Figures | CPU at one corner |
-|---|---|---|---|
-| sparams | two AC runs with 50 ohm ports, 1 to 60 GHz in 0.1 GHz steps | s21_min_db, s11_max_db, s22_max_db, s21_28g_db, k_min, delta_max | 4 s |
-| noise | `.noise` with a noiseless 50 ohm source, NF referred to 290 K | nf_28g_db | 3 s |
-| function | 1 us supply ramp with en high, a check that both stage currents moved less than 1% over the last 4 us, then a -40 dBm carrier at 20 us with the step held down only in its window | gain_db, power_mw | 30 s |
-| wakeup | en low at the operating point, en rising at 3 ns with a 50 ps edge through 1 kohm under a -40 dBm carrier, 53 ns; the final gain from AC at the en-high operating point of the same sample | wakeup_ns, gain_before_db, gain_error_30ns_db, ic1_overshoot_pct, ic2_overshoot_pct | 185 s |
-| powerdown | supply ramp with en low; no figure unless iref is within 5% of the same reference started by `.ic` | idd_ua | 7 s |
-| supply | transient with 50 mV at 50 MHz on vcc for both stage-current ripples and Q3's Vbe ripple, then AC at eight phases of those currents, set by test currents at each Qref collector | s21_ripple_db, sideband_dbc, ic1_ripple_pct, ic2_ripple_pct, q3_vbe_ripple_mv | 46 s |
-| startup | the whole amplifier powered up from a supply ramp, against the same sample started by `.ic` | iref_ratio | 9 s |
-| bias_loop | AC current into each Qref collector, stage current over its DC value; a 2 ns kick there must ring down to 1% within 40 ns, or no figure | peaking_db | 9 s |
+| Bench | What it runs | Figures |
+|---|---|---|
+| sparams | two AC runs with 50 ohm ports, 1 to 60 GHz in 0.1 GHz steps | s21_min_db, s11_max_db, s22_max_db, s21_28g_db, k_min, delta_max, s21_peak_ghz, and the stage currents at the operating point |
+| noise | `.noise` with a noiseless 50 ohm source, NF referred to 290 K | nf_28g_db, nf_min_band_db, nf_max_band_db |
+| function | 1 us supply ramp with en high, a check that both stage currents moved less than 1% over the last 4 us, then a -40 dBm carrier at 20 us with the step held down only in its window | gain_db, power_mw, powerup_us |
+| wakeup | en low at the operating point, en rising at 3 ns with a 50 ps edge through 1 kohm under a -40 dBm carrier, 53 ns; the final gain from AC at the en-high operating point of the same sample | wakeup_ns, gain_before_db, gain_error_30ns_db, ic1_overshoot_pct, ic2_overshoot_pct |
+| powerdown | supply ramp with en low; no figure unless iref is within 5% of the same reference started by `.ic` | idd_ua |
+| supply | transient with 50 mV at 50 MHz on vcc for both stage-current ripples and Q3's Vbe ripple, then AC at eight phases of those currents, set by test currents at each Qref collector | s21_ripple_db, sideband_dbc, ic1_ripple_pct, ic2_ripple_pct, q3_vbe_ripple_mv |
+| startup | the whole amplifier powered up from a supply ramp, against the same sample started by `.ic` | iref_ratio |
+| bias_loop | AC current into each Qref collector, stage current over its DC value; a 2 ns kick there must ring down to 1% within 40 ns, or no figure | peaking_db |
+| p1db | twelve transients of 20 ns from the operating point at 28 GHz, -40 to -14 dBm available, the gain from the fundamental of the last 2 ns of each | ip1db_dbm, gain_small_db, compression_20dbm_db |
 
-`.ci/run` on a clean clone, with the measurement tests, the whole `signoff run` and the planted fault, took 3.5 minutes of wall time and 17 minutes of CPU on 8 cores.
+@@CI_TIME@@
+
+## Route inductance
+
+Magic extracts capacitance only, so the benches see no inductance in the core's routes. Each lumped inductor of the top level (Lb, Le, Ld1, Le2, Ld2) is the whole inductance that its stage needs from the core's port, so the inductance of the route inside the core is counted in it, and the inductor to draw outside the core is the lumped value less the route's estimate. The estimates are worked by hand from the drawn sizes, with Grover's formula for a straight bar, taking a third of it for a strap that the cells tap evenly and that is fed at one end, and a sixth of each half's in parallel for one fed in the middle. Of Lb's 400 pH, 9 pH is the base strap b1; of Le's 60 pH, 9 pH is the emitter strap e1; of Ld1's 200 pH, 53 pH is the collector strap and drop o1; of Le2's 65 pH, 4 pH is e2; and of Ld2's 260 pH, 31 pH is o2. Stage 2's base strap (26 pH) lies between Cc and the bases, where no lumped part is. `make routes` puts it in series with the eight bases and puts the estimated top-plate routes (11 pH) in series with each cascode-base cmim and 7 pH with each decoupling cmim, then runs sparams on the extracted core with and without them (record: Route inductance of the drawn core). With them the least in-band S21 moves from 18.37 to 18.49 dB at tt, from 16.51 to 16.72 dB at slow and from 19.86 to 19.88 dB at fast, S11 stays under -11.3 dB, and the least K rises from 4.90 to 6.02, 7.64 to 8.89 and 3.11 to 4.06.
 
 ## Layout
 
@@ -89,16 +79,16 @@ The core is drawn by layout/urbix_core.py, a KLayout script run with the klayout
 
 The core is 360.5 by 314.6 um (0.1134 mm2). The RF path runs along the lower edge from left to right: rfin over Cin, in1, stage 1's rows, the o1 drop, vb2, Cc, stage 2's rows, the o2 drop, and Cout with rfout. Each input row lies 9.6 um from the edge with its cascode row 7.6 um behind it, and the cells sit at a pitch of 7.1 um. Stage 1's input row holds a dummy, nine input cells, mirror 1's Qref pair, nine input cells and a dummy, with a cascode above every input cell. Stage 2's holds a dummy, four input cells, mirror 2's Qref pair, four input cells and a dummy, with cascodes above its four inner input cells. The dummies are shorted to vss, and LVS drops them. b1 is labelled on its base strap beside e1, below the Qref pair, so that no base is more than 75 um from it.
 
-Above the rows, one row of six cmims lies on the ground sheet. From the left they are mirror 1's pole cmim (51.6 um), stage 1's two cascode-base cmims, stage 1's decoupling cmim over the o1 drop and Cc, stage 2's first cascode-base cmim, and stage 2's decoupling cmim over the o2 drop and Cout. Stage 2's second cascode-base cmim is stacked on its first, with the top plates joined. Every cascode base reaches a cmim through a TopMetal1 rise of 18 um, and no cascode is more than 18 um along its base bar from a rise.
+Above the rows, one row of six cmims lies on the ground sheet. From the left they are mirror 1's pole cmim (51.6 um), stage 1's two cascode-base cmims, stage 1's decoupling cmim over the o1 drop and Cc, stage 2's first cascode-base cmim, and stage 2's decoupling cmim over the o2 drop and Cout. Stage 2's second cascode-base cmim is stacked on its first, with the top plates joined. Every cascode base reaches a cmim through a TopMetal1 rise of 19 um, and no cascode is more than 18 um along its base bar from a rise. Rd1 lies along the load track with its vcc end under a finger of stage 1's decoupling cmim, and its o1 end drops on Metal1 onto the nearest cascode's collector pad.
 
-The head and both mirrors fill the rest. Their cmims form the upper part of the core: the ten 73 um filter cmims (two beside each other in the lowest row, four in each row above) and both gate-line cmims share one TopMetal1 plate at vf. The right column holds mirror 2's two pole cmims over its mirror, the second gate-line cmim and the release-delay cmim. Both mirrors' bypass and C_B cmims stand in a column beside stage 2's stacked cascode-base cmim, and Ck sits above the first gate-line cmim. The devices lie under the cmims and are wired on Metal1 to Metal4, because Metal5 is the ground sheet and the cmims' bottom plates. Gate-line islands are cut out of the sheet under the gate-line cmims and Ck, and smaller islands carry each top plate down through a TopMetal1 tab.
+The head and both mirrors fill the rest. Their cmims form the upper part of the core: the ten 73 um filter cmims (two beside each other in the lowest row, four in each row above) and both gate-line cmims share one TopMetal1 plate at vf. The right column holds mirror 2's two pole cmims over its mirror, the second gate-line cmim and the release-delay cmim. Mirror 2's bypass cmim and both C_B cmims stand in a column beside stage 2's stacked cascode-base cmim, and mirror 1's bypass cmim sits in the lower bank over its Qref pair, above stage 1's second cascode-base cmim, which is 40.4 um tall to leave it room, and Ck sits above the first gate-line cmim. The devices lie under the cmims and are wired on Metal1 to Metal4, because Metal5 is the ground sheet and the cmims' bottom plates. Gate-line islands are cut out of the sheet under the gate-line cmims and Ck, and smaller islands carry each top plate down through a TopMetal1 tab.
 
 | Block | Place (x, y in um) |
 |---|---|
 | output row: mirror 1's I_pu switch, I_pu and I_ref outputs, the 22-unit diode stack, the 11-unit replica and XMdumv, in one vf well | x 88 to 206, y 95.5 to 106.5 |
 | output row: mirror 2's I_ref and I_pu outputs and I_pu switch, in a second vf well | x 242 to 313, y 95.5 to 106.5 |
-| mirror 1: R_C (25 segments) beside R_B, R_S, the follower, the I_ref switch and both clamps | x 20 to 126, y 33 to 84 |
-| mirror 2: R_C, R_S, the follower, the I_ref switch and both clamps | x 248 to 297, y 36 to 84 |
+| mirror 1: R_C (25 segments, over an n-well tied to vb1) beside R_B, R_S, the follower, the I_ref switch and both clamps | x 20 to 126, y 33 to 84 |
+| mirror 2: R_C (over an n-well tied to vb2), R_S, the follower, the I_ref switch and both clamps | x 248 to 297, y 36 to 84 |
 | head: enable inverter, start-up sink and pull-down, charge cancellers, on tracks between an NMOS and a PMOS row, with XRf above | x 54 to 177, y 115 to 150 |
 | release delay: XRq and its two inverters | x 322 to 352, y 112 to 164 |
 
@@ -127,31 +117,31 @@ The blocks meet at these places.
 
 | Net | Where |
 |---|---|
-| xm1_qc, xm1_qb | Metal2 lines up from the Qref pair at x 119.05 and 122.05 um, to the follower's gate (y 74) and the pole cmim (Metal3 at y 76), and to R_C (Metal3 at y 33) and the bypass cmim (Metal3 at y 82) |
+| xm1_qc, xm1_qb | Metal2 lines up from the Qref pair at x 119.05 and 122.05 um, to the follower's gate (y 74) and the pole cmim (Metal3 at y 76), and to R_C (Metal3 at y 33) and the bypass cmim's top plate (a Metal3 stub at y 78 to a drop at x 137.5 um) |
 | xm2_qc, xm2_qb | the same at x 277.55 and 280.55 um, the pole cmims reached through a drop at x 300 um |
-| vb1 | R_B's upper end at x 36, y 53 um, joined to R_C and on in Metal2 at y 63.5 to the follower |
+| vb1 | R_B's upper end at x 36, y 53 um, joined to R_C and on in Metal2 at y 63.5 to the follower, and from the I_pu switch in Metal3 at y 83.2 to the bypass cmim's bottom plate |
 | vb2 | the Metal3 line from the lower edge, along y 39.5 um to mirror 2 |
 | vcc | a TopMetal1 tab on stage 1's decoupling cmim, dropped at x 199, y 90.7 um to Metal4 and a Metal3 track at y 144 |
 | vf | three drops from the filter plate at y 91.4 um (x 60, 130 and 175) onto a Metal3 bus along the output row at y 97 |
 | iref | a Metal2 and Metal3 bus along the output row at y 106.9, up to the gate-line islands at x 160 and 305 |
 | en, enb, enq | Metal3 tracks at y 111.2, 110.2 and 112.2 um over the output row, with Metal4 drops to each mirror's switches and clamps |
 
-The core passes the kit's DRC deck and matches spice/urbix_core.spice in LVS (108 devices after merging, 68 nets). The extracted netlist holds 256 MOS instances (one for each finger), 56 npn13g2, 30 cmim, 50 rsil segments and 751 wiring capacitors. On the extracted core inside the whole amplifier, S21 is at least 18.6 dB from 26.5 to 29.5 GHz at tt, 16.0 dB at slow and 20.8 dB at fast, and both stage currents at tt lie within 0.5% of the schematic's.
+The core passes the kit's DRC deck and matches spice/urbix_core.spice in LVS (109 devices after merging, 69 nets), both in `signoff run signoff/urbix_core.toml`. The extracted netlist holds 256 MOS instances (one for each finger), 56 npn13g2, 30 cmim, 50 rsil segments and 764 wiring capacitors. It also holds 50 nets that no device touches, one under each rsil segment, which signoff ties to ground through 1e15 ohm: the extraction keeps each resistor body's poly as a conductor of its own, and the kit's rsil model already carries the body's capacitance (note: rsil bodies as floating nets in the extracted core). Taking them out of the sparams deck at tt moved the least in-band S21 by 0.02 dB.
 
-Every bench takes about three times the CPU on the extracted core that it takes on the schematic. The times below are for one bench at tt, run alone with `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`, with a configuration that includes signoff/urbix.toml and gives urbix_core its layout, and with `--schematic` for the second column.
+Every bench takes two and a half to four times the CPU on the extracted core that it takes on the schematic. The times below are for one bench at tt, run with `signoff sim signoff/urbix.toml BENCH --corner tt --samples 0 -j 1` (and `--schematic` for the second column) under /usr/bin/time, one after another while other runs shared the machine, so they are user and system CPU and not wall time.
 
 | Bench | CPU, extracted core | CPU, schematic |
 |---|---|---|
-| sparams | 27 s | 9 s |
-| noise | 22 s | 6 s |
-| function | 156 s | 54 s |
-| wakeup | 577 s | 200 s |
-| powerdown | 32 s | 10 s |
-| supply | 262 s | 96 s |
-| startup | 40 s | 14 s |
-| bias_loop | 73 s | 19 s |
+| sparams | 26 s | 8 s |
+| noise | 21 s | 7 s |
+| function | 220 s | 56 s |
+| wakeup | 565 s | 225 s |
+| powerdown | 34 s | 11 s |
+| supply | 333 s | 104 s |
+| startup | 41 s | 13 s |
+| bias_loop | 58 s | 17 s |
 
-Magic extracts each MOS finger as an instance of its own, so the extracted core holds 256 MOS instances where the schematic holds 62. In a trial on the function deck, merging the parallel fingers back into one instance each cut the run from 193 s to 74 s. The 50 resistor bodies that the extraction leaves floating on 1e15 ohm, with their 268 capacitors, cost about a third of the run, and the other 483 wiring capacitors cost nothing measurable. The outputs and followers keep the schematic's finger widths all the same, because wider fingers move the mirror currents in the kit's PSP card (by 2% for followers of 36 um fingers).
+Magic extracts each MOS finger as an instance of its own, so the extracted core holds 256 MOS instances where the schematic holds 62. In a trial on the function deck, merging the parallel fingers back into one instance each cut the run from 193 s to 74 s. The 50 floating resistor-body nets, with their capacitors, cost about a third of the run, and the other wiring capacitors cost nothing measurable (the same trial). The outputs and followers keep the schematic's finger widths all the same, because wider fingers move the mirror currents in the kit's PSP card (by 2% for followers of 36 um fingers).
 
 ## Files
 
@@ -163,12 +153,13 @@ Magic extracts each MOS finger as an instance of its own, so the extracted core 
 | spice/urbix_ref.spice | the PTAT reference |
 | spice/urbix_lna.spice | the top level: pads, lumped inductors, ground return and supply path around the core |
 | spice/passives.spice | lumped inductor and pad models, Q = 15 at 28 GHz |
-| benches/ | the benches named above, and core_sparams.sp, the sparams deck of the drawn core |
-| layout/urbix_core.py | the script that draws the core |
+| benches/ | the benches named above, p1db.sp for `make p1db`, and core_sparams.sp, the sparams deck of the drawn core |
+| layout/urbix_core.py | the script that draws the core; with `--png` it writes doc/urbix_core.png, and with `--check` it probes the drawn nets |
 | measure/ | measurement code for the benches' post commands, tested in tests/ |
-| scripts/ | `make tables`, `make size` and the results table |
+| scripts/ | `make tables`, `make size`, `make corners`, `make mismatch`, `make p1db`, `make routes`, and results.py, the results table |
 | tables/ | generated by `make tables` (scripts/tables.py) |
 | signoff/ | urbix.toml and urbix_core.toml, the locked limits of each (copies) and the open items (pending) |
 | tests/faults/ | planted faults, each a deliberate bug applied to a copy by signoff |
 | doc/design_review.rst | the design review's findings and how each is covered |
+| doc/corners.md, mismatch.md, p1db.md, routes.md | generated by `make corners`, `make mismatch`, `make p1db` and `make routes`, each naming its runs |
 | doc/notes/ | one note for each design failure met, with its cause and fix |
