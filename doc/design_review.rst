@@ -85,7 +85,7 @@ The first cut was then measured by an independent reviewer with code that is not
    * - 12
      - Power exceeded 16 mW at tt in 3 of 20 mismatch samples (up to 17.3 mW), from the spread of the two-cell Qref and the one diode that every output copies.
      - serious
-     - Stage 2 runs at 3.0 mA, so the nominal power at tt is 13.19 mW on the extracted core. Over 20 fixed-seed samples at tt it lay from 11.94 to 14.22 mW.
+     - Stage 2 runs at 3.0 mA, so the nominal power at tt is 13.19 mW on the extracted core. Over 20 fixed-seed samples at tt it lay from 11.95 to 14.22 mW.
      - project row power_mismatch (function.power_mw at most 16 mW in 20 samples at tt)
    * - 13
      - At slow process, 1.4 V and 85 C the noise figure was 3.96 dB, the weakest case found and not a signed-off corner.
@@ -95,7 +95,7 @@ The first cut was then measured by an independent reviewer with code that is not
    * - 14
      - Cascode-base and decoupling routes add inductance that extraction drops, and K cannot see it.
      - serious
-     - Both stages' cascode-base cmims lie above their rows, reached by TopMetal1 rises of 19 um, and each stage's decoupling cmim sits over its own load drop. With the estimated route inductances in series with those cmims and with stage 2's base strap, K stays at 4.06 or more and the least in-band S21 moves by 0.02 to 0.22 dB.
+     - Both stages' cascode-base cmims lie above their rows, reached by TopMetal1 rises of 19 um, and each stage's decoupling cmim sits over its own load drop. With the estimated route inductances in series with those cmims and with stage 2's base strap, K stays at 4.07 or more and the least in-band S21 moves by 0.01 to 0.21 dB.
      - `make routes` (Route inductance of the drawn core)
    * - 15
      - The gate-line kick was cancelled at the three corners only; at ss, 1.6 V and -40 C the gain ended 0.40 dB under its final value.
@@ -105,7 +105,7 @@ The first cut was then measured by an independent reviewer with code that is not
    * - 16
      - Both loads were centred below the band, and extraction only adds capacitance.
      - moderate
-     - Ld1 is 0.2 nH and Ld2 0.26 nH, centred on the extracted core. S21 peaks at 28.9 GHz at tt, 28.2 GHz at slow and 29.6 GHz at fast (sparams.s21_peak_ghz), and the least in-band value lies at 26.5 GHz at every corner.
+     - Ld1 is 0.2 nH and Ld2 0.26 nH, centred on the extracted core. S21 peaks at 28.9 GHz at tt, 28.2 GHz at slow and 29.5 GHz at fast (sparams.s21_peak_ghz), and the least in-band value lies at 26.5 GHz at every corner.
      - sparams bench on the extracted core
    * - 17
      - The transistors compressed by 2.2 dB at -20 dBm at tt, so input P1dB was below -20 dBm.

@@ -21,13 +21,41 @@ Outside the core, the top level (spice/urbix_lna.spice) holds the pads, the lump
 
 Every figure below is from `signoff run signoff/urbix.toml` with the core as drawn and extracted (capacitance only, by `signoff extract`) and the reference from its schematic. The corners are tt (1.5 V, 27 C), slow (ss, 1.4 V, -40 C, passives and HBT at wcs) and fast (ff, 1.6 V, 85 C, bcs). The table is printed by `scripts/results.py` from that run's folders. Power is held to the specification at tt only.
 
-@@RESULTS@@
+| Figure | Unit | tt | slow | fast |
+|---|---|---|---|---|
+| Gain at 28 GHz after a supply ramp (function.gain_db) | dB | 18.70 | 16.71 | 20.28 |
+| Power, amplifying (function.power_mw) | mW | 13.19 | 8.97 | 18.31 |
+| Bias settled to 1% after a 1 us supply ramp (function.powerup_us) | us | 11.7 | 3.4 | 12.7 |
+| S21, least in 26.5 to 29.5 GHz (sparams.s21_min_db) | dB | 18.36 | 16.50 | 19.85 |
+| S21 at 28 GHz (sparams.s21_28g_db) | dB | 18.74 | 16.75 | 20.31 |
+| Frequency of the S21 peak, 1 to 60 GHz (sparams.s21_peak_ghz) | GHz | 28.9 | 28.2 | 29.5 |
+| S11, greatest in band (sparams.s11_max_db) | dB | -13.7 | -14.6 | -11.4 |
+| S22, greatest in band (sparams.s22_max_db) | dB | -8.3 | -9.3 | -7.9 |
+| Rollett K, least in 1 to 60 GHz (sparams.k_min) |  | 4.92 | 7.66 | 3.11 |
+| Rollett delta, greatest in 1 to 60 GHz (sparams.delta_max) |  | 0.865 | 0.860 | 0.868 |
+| Stage 1 current (Ld1) (sparams.ic1_ma) | mA | 3.88 | 2.83 | 5.02 |
+| Stage 2 current (Ld2) (sparams.ic2_ma) | mA | 2.93 | 2.13 | 3.84 |
+| Noise figure at 28 GHz (noise.nf_28g_db) | dB | 2.87 | 2.81 | 2.83 |
+| Wake-up to within 1 dB (wakeup.wakeup_ns) | ns | 12.0 | 14.5 | 10.2 |
+| Gain before the en edge (wakeup.gain_before_db) | dB | -37.1 | -37.7 | -36.5 |
+| Gain 30 ns after en rises, less its final value (wakeup.gain_error_30ns_db) | dB | -0.14 | -0.15 | -0.18 |
+| Stage 1 current overshoot at wake-up (wakeup.ic1_overshoot_pct) | % | 9.7 | 13.2 | 8.9 |
+| Stage 2 current overshoot at wake-up (wakeup.ic2_overshoot_pct) | % | 0.7 | 0.8 | 0.2 |
+| Supply current in power-down (powerdown.idd_ua) | uA | 3.72 | 2.91 | 5.01 |
+| S21 change under the supply tone (supply.s21_ripple_db) | dB | 0.013 | 0.017 | 0.010 |
+| Sidebands under the supply tone (supply.sideband_dbc) | dBc | -62.8 | -59.1 | -63.1 |
+| Stage 1 current ripple under the tone (supply.ic1_ripple_pct) | % | 0.40 | 0.56 | 0.31 |
+| Stage 2 current ripple under the tone (supply.ic2_ripple_pct) | % | 0.03 | 0.16 | 0.11 |
+| Q3's Vbe ripple under the tone (supply.q3_vbe_ripple_mv) | mV | 0.046 | 0.047 | 0.080 |
+| Reference after a ramp over .ic start (startup.iref_ratio) |  | 0.9996 | 0.9996 | 0.9996 |
+| Reference current (startup.iref_ua) | uA | 0.944 | 0.671 | 1.249 |
+| Bias-loop peaking (bias_loop.peaking_db) | dB | 0.00 | 0.00 | 0.01 |
 
 The project's own rows hold on the extracted core as well: power at tt in all 20 fixed-seed mismatch samples of the function bench lay from 11.95 to 14.22 mW (power_mismatch), and the noise figure at slow process, 1.4 V and 85 C is 3.93 dB (nf_28g_slow_hot). The least in-band S21 over 20 samples at tt was 17.66 dB (s21_band_mismatch), and the stretch row on noise (3.5 dB at tt) is met at 2.87 dB. The model rows are not measured, because the model is not built yet.
 
 Outside the three corners, `make corners` ran each block's shortest bench at six crossings on the extracted core (doc/corners.md): slow process at 1.6 V and -40 C and at 1.4 V and 85 C, fast process at 1.4 V and 85 C and at 1.6 V and -40 C, and MOS and HBT at ss with both passives at bcs, and at ff with both at wcs. Every row of the specification is met at every crossing. The weakest cases are the noise figure of 3.93 dB at ss, 1.4 V and 85 C, the least in-band S21 of 16.0 dB and a peak at 27.5 GHz with the passives at bcs, S11 of -10.1 dB at ff, 1.6 V and -40 C, and the gain 30 ns after en within 0.19 dB of its final value at ss, 1.6 V and -40 C. `make mismatch` (doc/mismatch.md) drew 20 fixed-seed samples at tt of function, noise and sparams (gain 18.06 to 19.24 dB, power 11.95 to 14.22 mW, noise figure 2.76 to 2.99 dB, stage currents 3.33 to 4.43 mA and 2.49 to 3.47 mA, a sigma of 7.1 and 9.4%), 20 of powerdown at fast (4.83 to 5.12 uA) and 6 of wakeup at ss, 1.6 V and -40 C (13.5 to 15.2 ns). `make p1db` (doc/p1db.md) gives an input P1dB of the transistors of -17.2 dBm at tt and -18.8 dBm at slow, with 0.73 and 0.90 dB of compression at -20 dBm.
 
-Four of the plan's budgets are missed and listed in signoff/pending: the bias settles to 1% 3.3 to 12.7 us after a supply ramp against 5 us, stage 1's current ripple under the supply tone reaches 0.56% at slow and 0.61% at one crossing against 0.5%, stage 1's current overshoots at wake-up by 13.2% at slow and 18.7% at one crossing against 10%, and Q3's Vbe ripple under the tone reaches 0.20 mV at one crossing against 0.1 mV. The cascode bases' ripple is printed by no bench.
+Four of the plan's budgets are missed and listed in signoff/pending: the bias settles to 1% 3.4 to 12.7 us after a supply ramp against 5 us, stage 1's current ripple under the supply tone reaches 0.56% at slow and 0.61% at one crossing against 0.5%, stage 1's current overshoots at wake-up by 13.2% at slow and 18.7% at one crossing against 10%, and Q3's Vbe ripple under the tone reaches 0.20 mV at one crossing against 0.1 mV. The cascode bases' ripple is printed by no bench.
 
 ## Running it
 
@@ -65,11 +93,11 @@ Each bench is a plain ngspice deck in benches/, except `supply`, which is a Pyth
 | bias_loop | AC current into each Qref collector, stage current over its DC value; a 2 ns kick there must ring down to 1% within 40 ns, or no figure | peaking_db |
 | p1db | twelve transients of 20 ns from the operating point at 28 GHz, -40 to -14 dBm available, the gain from the fundamental of the last 2 ns of each | ip1db_dbm, gain_small_db, compression_20dbm_db |
 
-@@CI_TIME@@
+`.ci/run` on a clean clone with an empty HOME, with the measurement tests, the whole `signoff run` of both configurations and both planted faults, took 20.6 minutes of wall time and 150 minutes of CPU on 8 cores; the spec check of signoff/urbix.toml took 1139 s of it. The tree it ran differed from this one only in this README.
 
 ## Route inductance
 
-Magic extracts capacitance only, so the benches see no inductance in the core's routes. Each lumped inductor of the top level (Lb, Le, Ld1, Le2, Ld2) is the whole inductance that its stage needs from the core's port, so the inductance of the route inside the core is counted in it, and the inductor to draw outside the core is the lumped value less the route's estimate. The estimates are worked by hand from the drawn sizes, with Grover's formula for a straight bar, taking a third of it for a strap that the cells tap evenly and that is fed at one end, and a sixth of each half's in parallel for one fed in the middle. Of Lb's 400 pH, 9 pH is the base strap b1; of Le's 60 pH, 9 pH is the emitter strap e1; of Ld1's 200 pH, 53 pH is the collector strap and drop o1; of Le2's 65 pH, 4 pH is e2; and of Ld2's 260 pH, 31 pH is o2. Stage 2's base strap (26 pH) lies between Cc and the bases, where no lumped part is. `make routes` puts it in series with the eight bases and puts the estimated top-plate routes (11 pH) in series with each cascode-base cmim and 7 pH with each decoupling cmim, then runs sparams on the extracted core with and without them (record: Route inductance of the drawn core). With them the least in-band S21 moves from 18.37 to 18.49 dB at tt, from 16.51 to 16.72 dB at slow and from 19.86 to 19.88 dB at fast, S11 stays under -11.3 dB, and the least K rises from 4.90 to 6.02, 7.64 to 8.89 and 3.11 to 4.06.
+Magic extracts capacitance only, so the benches see no inductance in the core's routes. Each lumped inductor of the top level (Lb, Le, Ld1, Le2, Ld2) is the whole inductance that its stage needs from the core's port, so the inductance of the route inside the core is counted in it, and the inductor to draw outside the core is the lumped value less the route's estimate. The estimates are worked by hand from the drawn sizes, with Grover's formula for a straight bar, taking a third of it for a strap that the cells tap evenly and that is fed at one end, and a sixth of each half's in parallel for one fed in the middle. Of Lb's 400 pH, 9 pH is the base strap b1; of Le's 60 pH, 9 pH is the emitter strap e1; of Ld1's 200 pH, 53 pH is the collector strap and drop o1; of Le2's 65 pH, 4 pH is e2; and of Ld2's 260 pH, 31 pH is o2. Stage 2's base strap (26 pH) lies between Cc and the bases, where no lumped part is. `make routes` puts it in series with the eight bases and puts the estimated top-plate routes (11 pH) in series with each cascode-base cmim and 7 pH with each decoupling cmim, then runs sparams on the extracted core with and without them (record: Route inductance of the drawn core). With them the least in-band S21 moves from 18.36 to 18.48 dB at tt, from 16.50 to 16.71 dB at slow and from 19.85 to 19.87 dB at fast, S11 stays under -11.4 dB, and the least K rises from 4.92 to 6.03, 7.66 to 8.91 and 3.11 to 4.07.
 
 ## Layout
 
