@@ -93,7 +93,7 @@ Each bench is a plain ngspice deck in benches/, except `supply`, which is a Pyth
 | bias_loop | AC current into each Qref collector, stage current over its DC value; a 2 ns kick there must ring down to 1% within 40 ns, or no figure | peaking_db |
 | p1db | twelve transients of 20 ns from the operating point at 28 GHz, -40 to -14 dBm available, the gain from the fundamental of the last 2 ns of each | ip1db_dbm, gain_small_db, compression_20dbm_db |
 
-`.ci/run` on a clean clone with an empty HOME, with the measurement tests, the whole `signoff run` of both configurations and both planted faults, took 20.6 minutes of wall time and 150 minutes of CPU on 8 cores; the spec check of signoff/urbix.toml took 1139 s of it. The tree it ran differed from this one only in this README.
+`.ci/run` on a clean clone with an empty HOME, with the measurement tests, the whole `signoff run` of both configurations and both planted faults, took 20.6 minutes of wall time and 150 minutes of CPU on 8 cores; the spec check of signoff/urbix.toml took 1139 s of it. That run was of the commit before the one that wrote this sentence, which changed only documents and the wording of signoff/pending.
 
 ## Route inductance
 
