@@ -127,9 +127,7 @@ def render(record, folder=kit.ROOT):
         "current (startup.iref_ua) and at the locked corners. Figures are as the benches printed them. A cell "
         "that names a row of signoff/urbix.limits.toml is a figure that misses that row at that corner.",
         "",
-        "signoff/urbix.toml gives urbix_core its layout, so the core ran as drawn and extracted (capacitance "
-        "only) and urbix_ref from its schematic. signoff calls each verdict 'on the schematic' and each "
-        "run 'Schematic of urbix_ref' because the reference has no layout.",
+        simrun.EXTRACTED_NOTE,
         "",
         "## Corners",
         "",
@@ -186,13 +184,7 @@ def render(record, folder=kit.ROOT):
         netlists = logs[(entry["tag"], entry["corner"])][1].netlists
         lines.append(f"| {entry['corner']} | `{' '.join(entry['argv'])}` | {netlists} | {entry['wall_s']:.0f} | "
                      f"{entry['cpu_s']:.0f} |")
-    # side by side, the whole script's elapsed time is the wall time; one at a time, the sum
-    wall = record.get("elapsed_s") or sum(entry["wall_s"] for entry in record["runs"])
-    cpu = sum(entry["cpu_s"] for entry in record["runs"])
-    lines += ["", f"The {len(record['runs'])} runs took {wall / 60:.1f} min of wall time and {cpu / 60:.1f} min of "
-              f"CPU, with {record['cores']} cores for each signoff command"
-              + (f", the {record['side_by_side']} runs side by side." if record.get("side_by_side")
-                 else ", one command at a time.")]
+    lines += ["", simrun.summary(record)]
     if record.get("unranked"):
         lines += ["", "Startup printed no reference current at " + ", ".join(record["unranked"])
                   + ", so those crossings were not ranked for the wake-up runs."]

@@ -101,9 +101,7 @@ def render(record, folder=kit.ROOT):
         f"{record['worst']['temp']} C). Least, greatest and sigma are as signoff printed them, and the verdict is "
         "signoff's own against the bar in the Row column.",
         "",
-        "signoff/urbix.toml gives urbix_core its layout, so the core ran as drawn and extracted (capacitance "
-        "only) and urbix_ref from its schematic. signoff calls each verdict 'on the schematic' and each "
-        "run 'Schematic of urbix_ref' because the reference has no layout.",
+        simrun.EXTRACTED_NOTE,
         "",
         "| Figure | Corner | Samples | Nominal | Least | Greatest | Sigma | Row | Verdict |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -153,13 +151,7 @@ def render(record, folder=kit.ROOT):
         netlists = logs[entry["corner"]][1].netlists
         lines.append(f"| {entry['corner']} | `{' '.join(entry['argv'])}` | {netlists} | {entry['wall_s']:.0f} | "
                      f"{entry['cpu_s']:.0f} |")
-    # side by side, the whole script's elapsed time is the wall time; one at a time, the sum
-    wall = record.get("elapsed_s") or sum(entry["wall_s"] for entry in record["runs"])
-    cpu = sum(entry["cpu_s"] for entry in record["runs"])
-    lines += ["", f"The {len(record['runs'])} runs took {wall / 60:.1f} min of wall time and {cpu / 60:.1f} min of "
-              f"CPU, with {record['cores']} cores for each signoff command"
-              + (f", the {record['side_by_side']} runs side by side." if record.get("side_by_side")
-                 else ", one command at a time.")]
+    lines += ["", simrun.summary(record)]
     return "\n".join(lines) + "\n"
 
 

@@ -71,9 +71,7 @@ def render(record, folder=kit.ROOT):
         "Input P1dB is where that gain first falls 1 dB below its value at -40 dBm. The stretch row of the "
         "specification holds the model to -20 dBm; these figures are the transistors' own.",
         "",
-        "signoff/urbix.toml gives urbix_core its layout, so the core ran as drawn and extracted (capacitance "
-        "only) and urbix_ref from its schematic. signoff calls each verdict 'on the schematic' and each "
-        "run 'Schematic of urbix_ref' because the reference has no layout.",
+        simrun.EXTRACTED_NOTE,
         "",
         "| Figure | " + " | ".join(corners) + " |",
         "|---|" + "---|" * len(corners),

@@ -71,6 +71,12 @@ def strap_inductance(layer, width, length, feed, lead):
     return spread + bar_inductance(lead_width, thickness, lead_length)
 
 
+def _before_ends(lines, added):
+    """The netlist with the added lines just before its last .ends."""
+    end = max(number for number, line in enumerate(lines) if line.lower().startswith(".ends"))
+    return "\n".join(lines[:end] + added + lines[end:]) + "\n"
+
+
 def with_routes(text, inductances):
     """The extracted core with an inductor between each listed net and every cap_cmim top plate on it."""
     lines, added, count = [], [], 0
@@ -88,8 +94,7 @@ def with_routes(text, inductances):
     missing = sorted(set(inductances) - found)
     if missing:
         raise kit.KitError(f"no cap_cmim from {', '.join(missing)} to vss in the extracted core")
-    end = max(number for number, line in enumerate(lines) if line.lower().startswith(".ends"))
-    return "\n".join(lines[:end] + added + lines[end:]) + "\n", count
+    return _before_ends(lines, added), count
 
 
 def with_base_strap(text, net, inductance):
@@ -106,9 +111,7 @@ def with_base_strap(text, net, inductance):
         lines.append(line)
     if not count:
         raise kit.KitError(f"no npn13g2 has its base on {net} in the extracted core")
-    end = max(number for number, line in enumerate(lines) if line.lower().startswith(".ends"))
-    lines.insert(end, f"Lstrap_{net} {net} {inner} {inductance:.4g}")
-    return "\n".join(lines) + "\n", count
+    return _before_ends(lines, [f"Lstrap_{net} {net} {inner} {inductance:.4g}"]), count
 
 
 def deck(corner, core):

@@ -22,6 +22,23 @@ def toml_line(key, value):
     return f"{key} = {json.dumps(value)}"
 
 
+# what every generated record says about the netlists its runs used
+EXTRACTED_NOTE = ("signoff/urbix.toml gives urbix_core its layout, so the core ran as drawn and extracted (capacitance "
+                  "only) and urbix_ref from its schematic. signoff calls each verdict 'on the schematic' and each "
+                  "run 'Schematic of urbix_ref' because the reference has no layout.")
+
+
+def summary(record):
+    """The closing sentence of a record: how many runs, their wall time and CPU, and how they ran."""
+    # side by side, the whole script's elapsed time is the wall time; one at a time, the sum
+    wall = record.get("elapsed_s") or sum(entry["wall_s"] for entry in record["runs"])
+    cpu = sum(entry["cpu_s"] for entry in record["runs"])
+    how = (f", the {record['side_by_side']} runs side by side." if record.get("side_by_side")
+           else ", one command at a time.")
+    return (f"The {len(record['runs'])} runs took {wall / 60:.1f} min of wall time and {cpu / 60:.1f} min of "
+            f"CPU, with {record['cores']} cores for each signoff command{how}")
+
+
 def write_config(path, text):
     """Write a configuration and have signoff read it before anything runs."""
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -71,7 +88,7 @@ def sims(config, runs, folder, tag):
     """`signoff sim` runs side by side, each (benches, corner, samples), each with its own CPU time
     from wait4; returns their entries in the order given."""
     jobs = {}
-    for benches, corner, samples in runs:
+    for place, (benches, corner, samples) in enumerate(runs):
         argv = _argv(config, benches, corner, folder, tag, samples)
         print("running: " + " ".join(argv), flush=True)
         out = Path(folder) / "logs" / f"{tag}_{corner}.out"
@@ -79,27 +96,29 @@ def sims(config, runs, folder, tag):
         out.parent.mkdir(parents=True, exist_ok=True)
         with open(out, "w") as stdout, open(err, "w") as stderr:
             process = subprocess.Popen(argv, cwd=kit.ROOT, stdout=stdout, stderr=stderr, text=True)
-        jobs[process.pid] = (benches, corner, samples, argv, out, err, time.monotonic())
+        jobs[process.pid] = (place, benches, corner, samples, argv, out, err, time.monotonic())
     entries = {}
     deadline = time.monotonic() + TIMEOUT_S
-    while jobs:
-        if time.monotonic() > deadline:
-            for pid in jobs:
-                os.kill(pid, 9)
-            raise kit.KitError(f"{tag} runs went past {TIMEOUT_S} s")
-        pid, status, usage = os.wait4(-1, os.WNOHANG)
-        if pid == 0:
-            time.sleep(5)
-            continue
-        if pid not in jobs:
-            continue
-        benches, corner, samples, argv, out, err, start = jobs.pop(pid)
-        entries[corner] = _entry(argv, benches, corner, folder, tag, samples, out.read_text(), err.read_text(),
-                                 os.waitstatus_to_exitcode(status), time.monotonic() - start,
-                                 usage.ru_utime + usage.ru_stime)
-        out.unlink()
-        err.unlink()
-    return [entries[corner] for _, corner, _ in runs]
+    try:
+        while jobs:
+            if time.monotonic() > deadline:
+                raise kit.KitError(f"{tag} runs went past {TIMEOUT_S} s")
+            pid, status, usage = os.wait4(-1, os.WNOHANG)
+            if pid == 0:
+                time.sleep(5)
+                continue
+            if pid not in jobs:
+                continue
+            place, benches, corner, samples, argv, out, err, start = jobs.pop(pid)
+            entries[place] = _entry(argv, benches, corner, folder, tag, samples, out.read_text(), err.read_text(),
+                                    os.waitstatus_to_exitcode(status), time.monotonic() - start,
+                                    usage.ru_utime + usage.ru_stime)
+            out.unlink()
+            err.unlink()
+    finally:
+        for pid in jobs:
+            os.kill(pid, 9)
+    return [entries[place] for place in range(len(runs))]
 
 
 def check_stderr(root, entry):
