@@ -4,7 +4,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: tables size corners mismatch p1db routes bench test unit signoff pending layout extract model datasheet clean
+.PHONY: tables size corners mismatch p1db routes bench test unit signoff pending layout extract model model-sweeps datasheet clean
 
 tables:
 	$(PYTHON) scripts/tables.py
@@ -31,7 +31,7 @@ bench:
 	signoff run signoff/urbix.toml --only spec
 
 # README's test command: measurement tests, every configuration, the open items
-test: unit signoff pending
+test: unit signoff datasheet pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -57,8 +57,19 @@ layout:
 extract: layout
 	signoff extract signoff/urbix_core.toml urbix_core
 
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# the Verilog-A model compiled on its own, then its bench (fit and agreement) at tt
+model: layout
+	@mkdir -p build/model
+	openvaf model/urbix_lna.va -o build/model/urbix_lna.osdi
+	signoff sim signoff/urbix.toml model --corner tt
+
+# outside CI: input P1dB against frequency and two tones on the model at each corner
+model-sweeps: layout
+	$(PYTHON) scripts/model_sweeps.py
+
+# from build/signoff/urbix, or RESULTS=FOLDER for another run
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(RESULTS)
 
 clean:
 	rm -rf build

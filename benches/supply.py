@@ -22,7 +22,7 @@ STOP = 1.2e-6
 PHASES = 8
 PROBE_A = 10e-6
 TOLERANCE = 0.02
-RIPPLE_VECTORS = ("ic1", "ic2", "vbe3")
+RIPPLE_VECTORS = ("ic1", "ic2", "vbe3", "vcb1", "vcb2")
 
 # Test currents at the Qref collectors set the stage currents in the AC runs and stay
 # at zero in the transient. The supply's sine only acts in the transient.
@@ -52,15 +52,18 @@ class BenchError(RuntimeError):
     pass
 
 
-def qref_collectors(netlist):
-    """Both Qref collectors by hierarchical name. signoff renames xcore.xm1.qc only in plain
-    decks, and the drawn core's extracted netlist is flat, with the labelled net xm1_qc."""
+def inner_nets(netlist):
+    """Both Qref collectors and both cascode bases by hierarchical name. signoff renames
+    xcore.xm1.qc only in plain decks, and the drawn core's extracted netlist is flat, with the
+    labelled nets xm1_qc and xs1_cb1."""
     text = Path(netlist).read_text().lower()
     core = re.search(r"^\.subckt urbix_core\b(.*?)^\.ends", text, re.S | re.M)
     if core is None:
         raise BenchError(f"{netlist}: no urbix_core")
     flat = re.search(r"\bxm1_qc\b", core.group(1)) is not None
-    return [f"xcore.xm{k}_qc" if flat else f"xcore.xm{k}.qc" for k in (1, 2)]
+    joint = "_" if flat else "."
+    return {"qc1": f"xcore.xm1{joint}qc", "qc2": f"xcore.xm2{joint}qc",
+            "cb1": f"xcore.xs1{joint}cb1", "cb2": f"xcore.xs2{joint}cb2"}
 
 
 def printed(log, name):
@@ -73,22 +76,25 @@ def printed(log, name):
 
 
 def ripples(path):
-    """Tone of each stage current and of Q3's base-emitter voltage in the transient's table."""
+    """Tone of each stage current, of Q3's base-emitter voltage and of both cascode bases in the
+    transient's table."""
     table = read_wrdata(path, scale="time", names=RIPPLE_VECTORS)
     return {name: tone(table.scale, table[name], TONE_HZ, start=SETTLE) for name in RIPPLE_VECTORS}
 
 
-def transient(folder, circuit):
+def transient(folder, circuit, nets):
     deck = f"""Urbix supply tone: stage-current ripple
 {circuit}
 .control
 set wr_singlescale
 set wr_vecnames
-save l.xshell.xld1.l1#branch l.xshell.xld2.l1#branch b2 e2
+save l.xshell.xld1.l1#branch l.xshell.xld2.l1#branch b2 e2 {nets['cb1']} {nets['cb2']}
 tran 0.2n {STOP} 0 0.2n
 {STAGE_CURRENTS}
 let vbe3 = v(b2) - v(e2)
-wrdata ripple.txt ic1 ic2 vbe3
+let vcb1 = v({nets['cb1']})
+let vcb2 = v({nets['cb2']})
+wrdata ripple.txt ic1 ic2 vbe3 vcb1 vcb2
 .endc
 .end
 """
@@ -116,13 +122,13 @@ def operating_points(folder, circuit, points, name):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    qc1, qc2 = qref_collectors(os.environ["SIGNOFF_NETLIST"])
+    nets = inner_nets(os.environ["SIGNOFF_NETLIST"])
     circuit = CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                             root=Path.cwd(), vdd=vdd, tone_v=TONE_V, tone_hz=TONE_HZ, qc1=qc1, qc2=qc2)
+                             root=Path.cwd(), vdd=vdd, tone_v=TONE_V, tone_hz=TONE_HZ, qc1=nets['qc1'], qc2=nets['qc2'])
 
     # Ripple of both stage currents, as cosines against the supply's sine. The AC runs
     # hold the supply at vdd, so that only the currents move the gain.
-    found = transient(folder, circuit)
+    found = transient(folder, circuit, nets)
     tones = [found["ic1"], found["ic2"]]
     phases = 2 * np.pi * np.arange(PHASES) / PHASES
     target = np.array([[current.mean + current.amplitude * np.cos(phase + current.phase) for current in tones]
@@ -152,6 +158,8 @@ def main():
     print(f"ic1_ripple_pct = {100 * tones[0].amplitude / tones[0].mean:.6g}")
     print(f"ic2_ripple_pct = {100 * tones[1].amplitude / tones[1].mean:.6g}")
     print(f"q3_vbe_ripple_mv = {1000 * found['vbe3'].amplitude:.6g}")
+    print(f"cb1_ripple_mv = {1000 * found['vcb1'].amplitude:.6g}")
+    print(f"cb2_ripple_mv = {1000 * found['vcb2'].amplitude:.6g}")
     print(f"s21_28g_db = {20 * np.log10(abs(s21_nominal)):.6g}")
     print(f"s21_ripple_db = {ripple_db:.6g}")
     print(f"sideband_dbc = {sideband_dbc:.6g}")

@@ -110,8 +110,8 @@ The first cut was then measured by an independent reviewer with code that is not
    * - 17
      - The transistors compressed by 2.2 dB at -20 dBm at tt, so input P1dB was below -20 dBm.
      - moderate
-     - Stage 2 has 65 pH of emitter degeneration (Le2). On the extracted core input P1dB is -17.2 dBm at tt and -18.8 dBm at slow, with 0.73 and 0.90 dB of compression at -20 dBm. The model's row comes with the model.
-     - `make p1db` (Input P1dB)
+     - Stage 2 has 65 pH of emitter degeneration (Le2). On the extracted core input P1dB is -17.2 dBm at tt and -18.8 dBm at slow, with 0.73 and 0.90 dB of compression at -20 dBm. The model bench's shorter power sweep on the transistors reads -17.3, -18.9 and -18.0 dBm at tt, slow and fast, and the model, whose tanh is set by that sweep, -17.2, -18.8 and -17.9 dBm (stretch row p1db_model).
+     - `make p1db` (Input P1dB); model bench at every corner (model.ip1db_transistors_dbm, model.ip1db_dbm)
    * - 18
      - `make size` did not choose the Lb and Le that are built.
      - moderate

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Short benches at the crossed corners, beside the locked corners, into doc/corners.md (make corners)."""
 
-import argparse
 import json
 import sys
 import time
@@ -73,7 +72,7 @@ def run():
     runs = [([bench for bench in BENCHES if bench != "startup"
               and (bench != "wakeup" or name in wakeup or name in locked)], name, 0) for name in names]
     record["runs"] += simrun.sims(CONFIG, runs, FOLDER, "benches")
-    record["side_by_side"] = "benches"
+    record["side_by_side"] = "bench"
     record["elapsed_s"] = time.monotonic() - started
     RECORD.write_text(json.dumps(record, indent=1))
 
@@ -192,17 +191,7 @@ def render(record, folder=kit.ROOT):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("step", nargs="?", choices=["run", "table"], default="run",
-                        help="run the benches and write the table (default), or only write it from the last runs")
-    arguments = parser.parse_args()
-    if arguments.step == "run":
-        run()
-    if not RECORD.is_file():
-        raise kit.KitError(f"{RECORD} is missing: run make corners first")
-    DOC.write_text(render(json.loads(RECORD.read_text())))
-    print(f"wrote {DOC.relative_to(kit.ROOT)}")
-    return 0
+    return simrun.record_steps(__doc__, run, render, RECORD, DOC, "corners", "the benches")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Fixed-seed mismatch spreads of the main figures, into doc/mismatch.md (make mismatch)."""
 
-import argparse
 import json
 import re
 import sys
@@ -156,17 +155,7 @@ def render(record, folder=kit.ROOT):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("step", nargs="?", choices=["run", "table"], default="run",
-                        help="run the benches and write the table (default), or only write it from the last runs")
-    arguments = parser.parse_args()
-    if arguments.step == "run":
-        run()
-    if not RECORD.is_file():
-        raise kit.KitError(f"{RECORD} is missing: run make mismatch first")
-    DOC.write_text(render(json.loads(RECORD.read_text())))
-    print(f"wrote {DOC.relative_to(kit.ROOT)}")
-    return 0
+    return simrun.record_steps(__doc__, run, render, RECORD, DOC, "mismatch", "the benches")
 
 
 if __name__ == "__main__":

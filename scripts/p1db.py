@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Input P1dB of the transistors from a power sweep at tt and slow, into doc/p1db.md (make p1db)."""
 
-import argparse
 import json
 import sys
 
@@ -101,17 +100,7 @@ def render(record, folder=kit.ROOT):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("step", nargs="?", choices=["run", "table"], default="run",
-                        help="run the sweep and write the table (default), or only write it from the last runs")
-    arguments = parser.parse_args()
-    if arguments.step == "run":
-        run()
-    if not RECORD.is_file():
-        raise kit.KitError(f"{RECORD} is missing: run make p1db first")
-    DOC.write_text(render(json.loads(RECORD.read_text())))
-    print(f"wrote {DOC.relative_to(kit.ROOT)}")
-    return 0
+    return simrun.record_steps(__doc__, run, render, RECORD, DOC, "p1db", "the sweep")
 
 
 if __name__ == "__main__":

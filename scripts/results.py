@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the last `signoff run signoff/urbix.toml` (or of the spec folder given), corner by corner, as a Markdown table."""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -8,7 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "urbix" / "spec"
 CORNERS = ["tt", "slow", "fast"]
-LINE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$")
+# a figure line; nan and inf are read too, so that they show as faults and not as 'not run'
+LINE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+|[-+]?(?:nan|inf))\s*$", re.I)
 
 # bench, figure, label, unit, digits
 ROWS = [
@@ -36,9 +38,16 @@ ROWS = [
     ("supply", "ic1_ripple_pct", "Stage 1 current ripple under the tone", "%", 2),
     ("supply", "ic2_ripple_pct", "Stage 2 current ripple under the tone", "%", 2),
     ("supply", "q3_vbe_ripple_mv", "Q3's Vbe ripple under the tone", "mV", 3),
+    ("supply", "cb1_ripple_mv", "Stage 1 cascode-base ripple under the tone", "mV", 1),
+    ("supply", "cb2_ripple_mv", "Stage 2 cascode-base ripple under the tone", "mV", 1),
     ("startup", "iref_ratio", "Reference after a ramp over .ic start", "", 4),
     ("startup", "iref_ua", "Reference current", "uA", 3),
     ("bias_loop", "peaking_db", "Bias-loop peaking", "dB", 2),
+    ("model", "s21_error_db", "Model less transistors, S21 at 28 GHz", "dB", 3),
+    ("model", "ip1db_dbm", "Input P1dB of the model", "dBm", 1),
+    ("model", "ip1db_transistors_dbm", "Input P1dB of the transistors, model bench's sweep", "dBm", 1),
+    ("model", "nf_28g_model_db", "Noise figure at 28 GHz of the model", "dB", 2),
+    ("model", "wakeup_model_ns", "Wake-up of the model", "ns", 1),
 ]
 
 
@@ -72,7 +81,10 @@ def main(argv=None):
         cells = []
         for corner in CORNERS:
             values = cache.setdefault((bench, corner), figures(runs, bench, corner))
-            if name in values:
+            if name in values and not math.isfinite(values[name]):
+                cells.append(f"{values[name]} (fault)")
+                missing += 1
+            elif name in values:
                 cells.append(f"{values[name]:.{digits}f}")
             else:
                 cells.append("not run")

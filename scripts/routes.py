@@ -4,9 +4,6 @@
 import math
 import re
 import sys
-from pathlib import Path
-
-import numpy as np
 
 import kit
 import netlist

@@ -1,5 +1,6 @@
 """Run `signoff sim`, one command at a time or side by side, keeping its output, exit code and time."""
 
+import argparse
 import json
 import os
 import resource
@@ -35,8 +36,9 @@ def summary(record):
     cpu = sum(entry["cpu_s"] for entry in record["runs"])
     how = (f", the {record['side_by_side']} runs side by side." if record.get("side_by_side")
            else ", one command at a time.")
+    cores = f"{record['cores']} core" + ("" if record["cores"] == 1 else "s")
     return (f"The {len(record['runs'])} runs took {wall / 60:.1f} min of wall time and {cpu / 60:.1f} min of "
-            f"CPU, with {record['cores']} cores for each signoff command{how}")
+            f"CPU, with {cores} for each signoff command{how}")
 
 
 def write_config(path, text):
@@ -128,3 +130,19 @@ def check_stderr(root, entry):
     text = path.read_text().strip()
     if text:
         raise kit.KitError(f"{' '.join(entry['argv'])} wrote to stderr, which the tables cannot place: {text[:300]}")
+
+
+def record_steps(description, run, render, record_path, doc_path, target, what="the runs"):
+    """The two steps of a record script: run and write the document (default), or only write it
+    from the last record."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("step", nargs="?", choices=["run", "table"], default="run",
+                        help=f"run {what} and write the table (default), or only write it from the last runs")
+    arguments = parser.parse_args()
+    if arguments.step == "run":
+        run()
+    if not record_path.is_file():
+        raise kit.KitError(f"{record_path} is missing: run make {target} first")
+    doc_path.write_text(render(json.loads(record_path.read_text())))
+    print(f"wrote {doc_path.relative_to(kit.ROOT)}")
+    return 0

@@ -6,11 +6,12 @@ from helpers import write_wrdata
 from measure import MeasureError
 
 
-def ripple_table(path, names=("ic1", "ic2", "vbe3")):
+def ripple_table(path, names=("ic1", "ic2", "vbe3", "vcb1", "vcb2")):
     time = np.arange(0, STOP + 0.1e-9, 0.2e-9)
     phase = 2 * np.pi * TONE_HZ * time
     vectors = {"ic1": 3.7e-3 + 18e-6 * np.cos(phase + 0.4), "ic2": 3.0e-3 + 6e-6 * np.sin(phase),
-               "vbe3": 0.84 + 55e-6 * np.cos(phase - 1.1)}
+               "vbe3": 0.84 + 55e-6 * np.cos(phase - 1.1), "vcb1": 1.2 + 2.5e-3 * np.sin(phase + 0.3),
+               "vcb2": 1.25 + 5e-3 * np.cos(phase)}
     # a start-up step before the settling time, which the tones must ignore
     vectors = {name: np.where(time < SETTLE / 2, 0.0, values) for name, values in vectors.items()}
     write_wrdata(path, "time", time, {name: vectors[name] for name in names})
@@ -23,11 +24,13 @@ def test_ripples_known_tones(tmp_path):
     assert found["ic1"].mean == pytest.approx(3.7e-3, rel=1e-4)
     assert found["ic2"].amplitude == pytest.approx(6e-6, rel=1e-3)
     assert found["vbe3"].amplitude * 1000 == pytest.approx(0.055, rel=1e-3)
+    assert found["vcb1"].amplitude * 1000 == pytest.approx(2.5, rel=1e-3)
+    assert found["vcb2"].amplitude * 1000 == pytest.approx(5.0, rel=1e-3)
 
 
 def test_ripples_without_q3_base_fails(tmp_path):
     with pytest.raises(MeasureError, match="no vector 'vbe3'"):
-        ripples(ripple_table(tmp_path / "ripple.txt", names=("ic1", "ic2")))
+        ripples(ripple_table(tmp_path / "ripple.txt", names=("ic1", "ic2", "vcb1", "vcb2")))
 
 
 def test_ripples_garbled_fails(tmp_path):

@@ -195,8 +195,8 @@ def test_p1db_table_fails_on_a_missing_log(tmp_path):
 
 def test_summary_counts_wall_time_once_for_runs_side_by_side():
     runs = [{"wall_s": 600.0, "cpu_s": 540.0}, {"wall_s": 300.0, "cpu_s": 300.0}]
-    together = simrun.summary({"runs": runs, "cores": 3, "side_by_side": "benches", "elapsed_s": 630.0})
+    together = simrun.summary({"runs": runs, "cores": 3, "side_by_side": "bench", "elapsed_s": 630.0})
     assert together == ("The 2 runs took 10.5 min of wall time and 14.0 min of CPU, with 3 cores for each "
-                        "signoff command, the benches runs side by side.")
+                        "signoff command, the bench runs side by side.")
     apart = simrun.summary({"runs": runs, "cores": 2})
     assert apart.startswith("The 2 runs took 15.0 min of wall time") and apart.endswith("one command at a time.")

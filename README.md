@@ -47,21 +47,28 @@ Every figure below is from `signoff run signoff/urbix.toml` with the core as dra
 | Stage 1 current ripple under the tone (supply.ic1_ripple_pct) | % | 0.40 | 0.56 | 0.31 |
 | Stage 2 current ripple under the tone (supply.ic2_ripple_pct) | % | 0.03 | 0.16 | 0.11 |
 | Q3's Vbe ripple under the tone (supply.q3_vbe_ripple_mv) | mV | 0.046 | 0.047 | 0.080 |
+| Stage 1 cascode-base ripple under the tone (supply.cb1_ripple_mv) | mV | 18.0 | 18.1 | 19.4 |
+| Stage 2 cascode-base ripple under the tone (supply.cb2_ripple_mv) | mV | 15.8 | 15.9 | 17.1 |
 | Reference after a ramp over .ic start (startup.iref_ratio) |  | 0.9996 | 0.9996 | 0.9996 |
 | Reference current (startup.iref_ua) | uA | 0.944 | 0.671 | 1.249 |
 | Bias-loop peaking (bias_loop.peaking_db) | dB | 0.00 | 0.00 | 0.01 |
+| Model less transistors, S21 at 28 GHz (model.s21_error_db) | dB | -0.010 | -0.011 | -0.008 |
+| Input P1dB of the model (model.ip1db_dbm) | dBm | -17.2 | -18.8 | -17.9 |
+| Input P1dB of the transistors, model bench's sweep (model.ip1db_transistors_dbm) | dBm | -17.3 | -18.9 | -18.0 |
+| Noise figure at 28 GHz of the model (model.nf_28g_model_db) | dB | 2.87 | 2.81 | 2.83 |
+| Wake-up of the model (model.wakeup_model_ns) | ns | 12.0 | 14.5 | 10.2 |
 
-The project's own rows hold on the extracted core as well: power at tt in all 20 fixed-seed mismatch samples of the function bench lay from 11.95 to 14.22 mW (power_mismatch), and the noise figure at slow process, 1.4 V and 85 C is 3.93 dB (nf_28g_slow_hot). The least in-band S21 over 20 samples at tt was 17.66 dB (s21_band_mismatch), and the stretch row on noise (3.5 dB at tt) is met at 2.87 dB. The model rows are not measured, because the model is not built yet.
+The project's own rows hold on the extracted core as well: power at tt in all 20 fixed-seed mismatch samples of the function bench lay from 11.95 to 14.22 mW (power_mismatch), and the noise figure at slow process, 1.4 V and 85 C is 3.93 dB (nf_28g_slow_hot). The least in-band S21 over 20 samples at tt was 17.66 dB (s21_band_mismatch), and the stretch row on noise (3.5 dB at tt) is met at 2.87 dB. The model's S21 at 28 GHz lies within 0.011 dB of the extracted transistors' at every corner (model_s21, within 1 dB), and its input P1dB is -17.2 dBm at tt, -18.8 at slow and -17.9 at fast (stretch row p1db_model, at least -20 dBm).
 
 Outside the three corners, `make corners` ran each block's shortest bench at six crossings on the extracted core (doc/corners.md): slow process at 1.6 V and -40 C and at 1.4 V and 85 C, fast process at 1.4 V and 85 C and at 1.6 V and -40 C, and MOS and HBT at ss with both passives at bcs, and at ff with both at wcs. Every row of the specification is met at every crossing. The weakest cases are the noise figure of 3.93 dB at ss, 1.4 V and 85 C, the least in-band S21 of 16.0 dB and a peak at 27.5 GHz with the passives at bcs, S11 of -10.1 dB at ff, 1.6 V and -40 C, and the gain 30 ns after en within 0.19 dB of its final value at ss, 1.6 V and -40 C. `make mismatch` (doc/mismatch.md) drew 20 fixed-seed samples at tt of function, noise and sparams (gain 18.06 to 19.24 dB, power 11.95 to 14.22 mW, noise figure 2.76 to 2.99 dB, stage currents 3.33 to 4.43 mA and 2.49 to 3.47 mA, a sigma of 7.1 and 9.4%), 20 of powerdown at fast (4.83 to 5.12 uA) and 6 of wakeup at ss, 1.6 V and -40 C (13.5 to 15.2 ns). `make p1db` (doc/p1db.md) gives an input P1dB of the transistors of -17.2 dBm at tt and -18.8 dBm at slow, with 0.73 and 0.90 dB of compression at -20 dBm.
 
-Four of the plan's budgets are missed and listed in signoff/pending: the bias settles to 1% 3.4 to 12.7 us after a supply ramp against 5 us, stage 1's current ripple under the supply tone reaches 0.56% at slow and 0.61% at one crossing against 0.5%, stage 1's current overshoots at wake-up by 13.2% at slow and 18.7% at one crossing against 10%, and Q3's Vbe ripple under the tone reaches 0.20 mV at one crossing against 0.1 mV. The cascode bases' ripple is printed by no bench.
+Five of the plan's budgets are missed and listed in signoff/pending: the bias settles to 1% 3.4 to 12.7 us after a supply ramp against 5 us, stage 1's current ripple under the supply tone reaches 0.56% at slow and 0.61% at one crossing against 0.5%, stage 1's current overshoots at wake-up by 13.2% at slow and 18.7% at one crossing against 10%, Q3's Vbe ripple under the tone reaches 0.20 mV at one crossing against 0.1 mV, and the cascode bases move by 15.8 to 19.4 mV under the tone against 10 mV, because each is fed from vcc through 1 kohm with 8.2 pF, a pole near 19 MHz.
 
 ## Running it
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: measurement tests, `signoff run` on every configuration in signoff/ (after `make layout`), then the open items |
+| `make test` | the test command: measurement tests, `signoff run` on every configuration in signoff/ (after `make layout`), `make datasheet` on that run, then the open items |
 | `make bench` | the benches alone, through `signoff run signoff/urbix.toml --only spec` |
 | `signoff sim signoff/urbix.toml BENCH --corner tt` | one bench at one corner while designing |
 | `make tables` | npn13G2 unit-cell tables (fT, gm, NFmin, Rn, Zopt, collector-substrate admittance) over current at each corner, into tables/ |
@@ -71,15 +78,18 @@ Four of the plan's budgets are missed and listed in signoff/pending: the bias se
 | `make corners` | outside CI: each block's shortest bench at six crossings of process, supply, temperature and passives, and at the three corners, into doc/corners.md |
 | `make mismatch` | outside CI: 20 fixed-seed mismatch samples of function, noise and sparams at tt and of powerdown at fast, and 6 of wakeup at the crossing with the longest wake-up, into doc/mismatch.md |
 | `make p1db` | outside CI: input P1dB of the transistors from a power sweep at tt and slow, into doc/p1db.md |
+| `make model` | compiles the Verilog-A model into build/model/ and runs the model bench at tt |
+| `make model-sweeps` | outside CI: input P1dB against frequency and a two-tone test on the model at each corner, into doc/model-sweeps.md |
+| `make datasheet` | doc/datasheet.md, its plots in doc/datasheet/ and the Touchstone files in doc/touchstone/, from the last `signoff run signoff/urbix.toml`, or from the run folder given as `RESULTS=` |
 | `make routes` | outside CI: the estimated inductance of the core's routes, and sparams on the extracted core with it, into doc/routes.md |
 
-`make corners`, `make mismatch` and `make p1db` take `URBIX_CORES` (two unless set) as the cores for each `signoff sim`. The project needs the `signoff` command, ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, a Python with the klayout module (`$PYTHON_EXE`, or python3) for the layout, and Python 3 with the packages in requirements.txt. Only a run whose last line reads SIGNOFF PASS is signed off. While parts are missing the run ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which `make test` prints. `.ci/run` installs the Python packages (and klayout where the layout's Python lacks it) and runs `make test`.
+`make corners`, `make mismatch` and `make p1db` take `URBIX_CORES` (two unless set) as the cores for each `signoff sim`. The project needs the `signoff` command, ngspice, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, a Python with the klayout module (`$PYTHON_EXE`, or python3) for the layout, and Python 3 with the packages in requirements.txt. Only a run whose last line reads SIGNOFF PASS is signed off. While parts are missing the run ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which `make test` prints. `.ci/run` installs the Python packages (and klayout where the layout's Python lacks it) and runs `make test`.
 
-`make model` and `make datasheet` are not built yet and exit with an error.
+CI runs `make layout` (through `make test`). `signoff run` extracts the core itself, and its model bench compiles the model with OpenVAF into its own run folder at each corner. After the run, CI runs `make datasheet` on its output. `make extract` and `make model` are not run by CI, and each works on a clean clone: `make model` draws the core, compiles model/urbix_lna.va into build/model/ and runs the model bench at tt.
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/, except `supply`, which is a Python command bench. Stage currents are always read as the currents of Ld1 and Ld2. p1db runs only from `make p1db`.
+Each bench is a plain ngspice deck in benches/, except `supply` and `model`, which are Python command benches. Stage currents are always read as the currents of Ld1 and Ld2. p1db runs only from `make p1db`.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -88,12 +98,31 @@ Each bench is a plain ngspice deck in benches/, except `supply`, which is a Pyth
 | function | 1 us supply ramp with en high, a check that both stage currents moved less than 1% over the last 4 us, then a -40 dBm carrier at 20 us with the step held down only in its window | gain_db, power_mw, powerup_us |
 | wakeup | en low at the operating point, en rising at 3 ns with a 50 ps edge through 1 kohm under a -40 dBm carrier, 53 ns; the final gain from AC at the en-high operating point of the same sample | wakeup_ns, gain_before_db, gain_error_30ns_db, ic1_overshoot_pct, ic2_overshoot_pct |
 | powerdown | supply ramp with en low; no figure unless iref is within 5% of the same reference started by `.ic` | idd_ua |
-| supply | transient with 50 mV at 50 MHz on vcc for both stage-current ripples and Q3's Vbe ripple, then AC at eight phases of those currents, set by test currents at each Qref collector | s21_ripple_db, sideband_dbc, ic1_ripple_pct, ic2_ripple_pct, q3_vbe_ripple_mv |
+| supply | transient with 50 mV at 50 MHz on vcc for both stage-current ripples, Q3's Vbe ripple and both cascode bases' ripple, then AC at eight phases of those currents, set by test currents at each Qref collector | s21_ripple_db, sideband_dbc, ic1_ripple_pct, ic2_ripple_pct, q3_vbe_ripple_mv, cb1_ripple_mv, cb2_ripple_mv |
 | startup | the whole amplifier powered up from a supply ramp, against the same sample started by `.ic` | iref_ratio |
 | bias_loop | AC current into each Qref collector, stage current over its DC value; a 2 ns kick there must ring down to 1% within 40 ns, or no figure | peaking_db |
+| model | on the transistors: S-parameters and `.noise`, a wake-up transient of 33 ns and a stepped power sweep of 20 ns at 28 GHz; the Verilog-A model's fit; then the model in the same bench (Behavioural model) | s21_error_db, ip1db_dbm, and the transistors' and model's S21, S11, noise figure, input P1dB and wake-up |
 | p1db | twelve transients of 20 ns from the operating point at 28 GHz, -40 to -14 dBm available, the gain from the fundamental of the last 2 ns of each | ip1db_dbm, gain_small_db, compression_20dbm_db |
 
 `.ci/run` on a clean clone with an empty HOME, with the measurement tests, the whole `signoff run` of both configurations and both planted faults, took 20.6 minutes of wall time and 150 minutes of CPU on 8 cores; the spec check of signoff/urbix.toml took 1139 s of it. That run was of the commit before the one that wrote this sentence, which changed only documents and the wording of signoff/pending.
+
+## Behavioural model
+
+model/urbix_lna.va models the whole amplifier for runs that are too long on transistors and for system simulation: a shunt pad capacitance and a series R, L and C at the input, a band-pass gain driven by the input's series current, tanh compression, a parallel tank behind a blocking capacitor at the output, three noise sources, and a wake-up that is a first-order state driven by en. The model bench fits every parameter to the transistors at the corner that signoff gives and then runs the model in the same 50 ohm bench, so the row model_s21 compares the model with the extracted core at tt, slow and fast in every CI run. The model, its fit and its limits are described in Behavioural model, and `make model-sweeps` records input P1dB against frequency and a two-tone test on the model (Model sweeps).
+
+Urbix has no digital logic. en comes from the bench, and its inverter is a transistor part of the core, so there is no logic bench, OpenROAD flow or logic fault.
+
+## Planted faults
+
+Each fault is a deliberate bug in a patch under tests/faults/, which signoff applies to a copy of the project and builds with `make layout`. The fault is caught when the row or check named fails in that copy.
+
+| Fault | Configuration | Slip | Caught by |
+|---|---|---|---|
+| ipu_switch_polarity | signoff/urbix.toml | the I_pu switches' gates on en instead of enb, in the mirror netlist and the layout alike, so that LVS still matches | spec:s21_band on the extracted core |
+| input_pad_capacitance | signoff/urbix.toml | the input pad given 300 fF instead of 30 fF in the top level | spec:nf_28g |
+| qc_clamp_unconnected | signoff/urbix_core.toml | the Via1 that joins mirror 2's Qref-collector clamp (XMcq) to the qc bar left out of the layout | lvs |
+
+The input pad fault moves the model as well, because the model follows the transistors. With the patch applied to a copy, the model bench at tt (3 dB power steps, as the bench then stood) printed an S21 at 28 GHz of 15.81 dB and a noise figure of 6.36 dB on the model, against 18.73 and 2.87 dB without it, and the transistors' noise figure of 6.22 dB.
 
 ## Route inductance
 
@@ -168,6 +197,9 @@ Every bench takes two and a half to four times the CPU on the extracted core tha
 | supply | 333 s | 104 s |
 | startup | 41 s | 13 s |
 | bias_loop | 58 s | 17 s |
+| model | 447 s | not run |
+
+The model bench's 447 s at tt is from its earlier power sweep of five levels. With the ten levels as built it took 505 s at fast and 525 s at slow, each run as `signoff sim signoff/urbix.toml model --corner C` under /usr/bin/time, and it was not run on the schematic.
 
 Magic extracts each MOS finger as an instance of its own, so the extracted core holds 256 MOS instances where the schematic holds 62. In a trial on the function deck, merging the parallel fingers back into one instance each cut the run from 193 s to 74 s. The 50 floating resistor-body nets, with their capacitors, cost about a third of the run, and the other wiring capacitors cost nothing measurable (the same trial). The outputs and followers keep the schematic's finger widths all the same, because wider fingers move the mirror currents in the kit's PSP card (by 2% for followers of 36 um fingers).
 
@@ -184,10 +216,13 @@ Magic extracts each MOS finger as an instance of its own, so the extracted core 
 | benches/ | the benches named above, p1db.sp for `make p1db`, and core_sparams.sp, the sparams deck of the drawn core |
 | layout/urbix_core.py | the script that draws the core; with `--png` it writes doc/urbix_core.png, and with `--check` it probes the drawn nets |
 | measure/ | measurement code for the benches' post commands, tested in tests/ |
-| scripts/ | `make tables`, `make size`, `make corners`, `make mismatch`, `make p1db`, `make routes`, and results.py, the results table |
+| scripts/ | `make tables`, `make size`, `make corners`, `make mismatch`, `make p1db`, `make routes`, `make model-sweeps`, `make datasheet`, and results.py, the results table |
 | tables/ | generated by `make tables` (scripts/tables.py) |
 | signoff/ | urbix.toml and urbix_core.toml, the locked limits of each (copies) and the open items (pending) |
 | tests/faults/ | planted faults, each a deliberate bug applied to a copy by signoff |
+| model/urbix_lna.va | the Verilog-A model, for OpenVAF |
 | doc/design_review.rst | the design review's findings and how each is covered |
-| doc/corners.md, mismatch.md, p1db.md, routes.md | generated by `make corners`, `make mismatch`, `make p1db` and `make routes`, each naming its runs |
+| doc/corners.md, mismatch.md, p1db.md, routes.md, model-sweeps.md | generated by `make corners`, `make mismatch`, `make p1db`, `make routes` and `make model-sweeps`, each naming its runs |
+| doc/model.md | the behavioural model, its fit and its limits |
+| doc/datasheet.md, doc/datasheet/, doc/touchstone/ | generated by `make datasheet`: the datasheet, its plots and the S-parameters of each corner as Touchstone files |
 | doc/notes/ | one note for each design failure met, with its cause and fix |

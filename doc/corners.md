@@ -113,4 +113,4 @@ Notes:
 | slow | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner slow --samples 0 -j 1 --out build/corners/runs/benches_slow` | Schematic of urbix_ref | 1245 | 1039 |
 | fast | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner fast --samples 0 -j 1 --out build/corners/runs/benches_fast` | Schematic of urbix_ref | 1395 | 1187 |
 
-The 18 runs took 29.3 min of wall time and 130.2 min of CPU, with 1 cores for each signoff command, the benches runs side by side.
+The 18 runs took 29.3 min of wall time and 130.2 min of CPU, with 1 core for each signoff command, the bench runs side by side.

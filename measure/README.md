@@ -54,3 +54,5 @@ ngspice repeats a time point at some breakpoints, so in a transient table a repe
 ## Other tools
 
 `measure.sideband` gives the sideband level of a modulated carrier from a waveform (a DFT over whole periods of both carrier and modulation), the sideband level and S21 ripple from S21 at the two extremes of a slow gain modulation, and the amplitude and mean of a tone in a bias current. `measure.worst` picks the least or greatest value over a band and over mismatch samples, with its frequency and sample index. `measure.sideband.periodic_gain` gives the sideband level and S21 ripple from S21 at equally spaced phases of one modulation period, which is what the supply bench (benches/supply.py) uses.
+
+`measure.model_fit` fits the Verilog-A model (model/urbix_lna.va) to the transistors, and the model bench (benches/model.py) calls it. The input impedance from S11 gives a shunt pad capacitance, found by a scan, and a series R, L and C, and the output impedance from S22 gives a series blocking capacitor and a parallel tank, each by linear least squares from 24 to 32 GHz with the columns scaled to f/28 GHz. The gain that these networks leave of S21 is fitted with a band-pass, whose 1/|H|^2 is linear in 1, f^2 and 1/f^2. The fit fails when the band-pass is centred outside 24 to 32 GHz or misses the gain by more than 0.5 dB. The noise densities come from least squares on the source-referred noise with every subset of the three sources, keeping the best with none negative. `response` and `input_noise` give the model's S-parameters and noise from a parameter set, which the tests use to check that a fit returns the parameters that made its input.
