@@ -68,8 +68,13 @@ model-sweeps: layout
 	$(PYTHON) scripts/model_sweeps.py
 
 # from build/signoff/urbix, or RESULTS=FOLDER for another run
-datasheet:
+datasheet: $(if $(RESULTS),,build/signoff/urbix/report.json)
 	$(PYTHON) scripts/datasheet.py $(RESULTS)
+
+# a clean clone has no run to describe, so make one (about 20 minutes on 8 cores)
+build/signoff/urbix/report.json:
+	$(MAKE) layout
+	signoff run signoff/urbix.toml
 
 clean:
 	rm -rf build

@@ -85,7 +85,7 @@ Five of the plan's budgets are missed and listed in signoff/pending: the bias se
 
 `make corners`, `make mismatch` and `make p1db` take `URBIX_CORES` (two unless set) as the cores for each `signoff sim`. The project needs the `signoff` command, ngspice, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, a Python with the klayout module (`$PYTHON_EXE`, or python3) for the layout, and Python 3 with the packages in requirements.txt. Only a run whose last line reads SIGNOFF PASS is signed off. While parts are missing the run ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which `make test` prints. `.ci/run` installs the Python packages (and klayout where the layout's Python lacks it) and runs `make test`.
 
-CI runs `make layout` (through `make test`). `signoff run` extracts the core itself, and its model bench compiles the model with OpenVAF into its own run folder at each corner. After the run, CI runs `make datasheet` on its output. `make extract` and `make model` are not run by CI, and each works on a clean clone: `make model` draws the core, compiles model/urbix_lna.va into build/model/ and runs the model bench at tt.
+CI runs `make layout` (through `make test`). `signoff run` extracts the core itself, and its model bench compiles the model with OpenVAF into its own run folder at each corner. After the run, CI runs `make datasheet` on its output. On a clean clone with no run, `make datasheet` first runs `signoff run signoff/urbix.toml` itself. `make extract` and `make model` are not run by CI, and each works on a clean clone: `make model` draws the core, compiles model/urbix_lna.va into build/model/ and runs the model bench at tt.
 
 ## Benches
 
