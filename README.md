@@ -104,7 +104,7 @@ Each bench is a plain ngspice deck in benches/, except `supply` and `model`, whi
 | model | on the transistors: S-parameters and `.noise`, a wake-up transient of 33 ns and a stepped power sweep of 20 ns at 28 GHz; the Verilog-A model's fit; then the model in the same bench (Behavioural model) | s21_error_db, ip1db_dbm, and the transistors' and model's S21, S11, noise figure, input P1dB and wake-up |
 | p1db | twelve transients of 20 ns from the operating point at 28 GHz, -40 to -14 dBm available, the gain from the fundamental of the last 2 ns of each | ip1db_dbm, gain_small_db, compression_20dbm_db |
 
-`.ci/run` on a clean clone with an empty HOME, with the measurement tests, the whole `signoff run` of both configurations and both planted faults, took 20.6 minutes of wall time and 150 minutes of CPU on 8 cores; the spec check of signoff/urbix.toml took 1139 s of it. That run was of the commit before the one that wrote this sentence, which changed only documents and the wording of signoff/pending.
+`.ci/run` on a clean clone with an empty HOME, with the measurement tests, the whole `signoff run` of both configurations with all three planted faults, and `make datasheet`, took 21.1 minutes of wall time and 152 minutes of CPU on 8 cores; the spec check of signoff/urbix.toml took 1182 s of it. That run was of commit ceab483, and the commit that wrote this sentence changed only the README.
 
 ## Behavioural model
 
