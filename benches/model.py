@@ -19,8 +19,7 @@ from measure.sparams import from_port_voltages
 from measure.spice import read_wrdata
 from measure.waveform import tone
 from measure.worst import greatest, least, value_at
-from benches.supply import printed
-from scripts.kit import KitError, run_ngspice
+from scripts.kit import KitError, printed, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "urbix_lna.va"

@@ -13,7 +13,7 @@ from measure import MeasureError
 from measure.sideband import periodic_gain
 from measure.spice import read_wrdata
 from measure.waveform import tone
-from scripts.kit import KitError, run_ngspice
+from scripts.kit import KitError, printed, run_ngspice
 
 TONE_HZ = 50e6
 TONE_V = 0.05
@@ -64,15 +64,6 @@ def inner_nets(netlist):
     joint = "_" if flat else "."
     return {"qc1": f"xcore.xm1{joint}qc", "qc2": f"xcore.xm2{joint}qc",
             "cb1": f"xcore.xs1{joint}cb1", "cb2": f"xcore.xs2{joint}cb2"}
-
-
-def printed(log, name):
-    values = []
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == name and words[1] == "=":
-            values.append(float(words[2]))
-    return values
 
 
 def ripples(path):

@@ -177,27 +177,37 @@ def _refine(scan, error):
     return best
 
 
+def _scan_fit(scan, trial, measured, what):
+    """The scanned capacitor whose trial network, linear in the rest, comes closest to measured.
+
+    trial(value) returns the network's other parameters and its impedance; every parameter
+    must be positive."""
+    def error(value):
+        parts, model = trial(value)
+        if min(parts) <= 0:
+            return np.inf
+        return float(np.sum(np.abs(model - measured) ** 2))
+
+    best = _refine(scan, error)
+    if best is None:
+        raise MeasureError(f"no {what} fits")
+    return best, trial(best)[0]
+
+
 def fit_input(frequency, zin):
     """Pad capacitance in shunt, then series R, L and C: (cpin, rin, lin, cin)."""
     frequency, zin = _in_band(frequency, zin)
     omega = 2 * np.pi * frequency
 
-    def series(cpin):
+    def trial(cpin):
         z = 1 / (1 / zin - 1j * omega * cpin)
         inductance, elastance = _reactance_fit(frequency, z.imag)
-        return z.real.mean(), inductance, elastance
+        rin = z.real.mean()
+        series = rin + 1j * omega * inductance + elastance / (1j * omega)
+        return (rin, inductance, elastance), 1 / (1j * omega * cpin + 1 / series)
 
-    def error(cpin):
-        rin, inductance, elastance = series(cpin)
-        if rin <= 0 or inductance <= 0 or elastance <= 0:
-            return np.inf
-        model = 1 / (1j * omega * cpin + 1 / (rin + 1j * omega * inductance + elastance / (1j * omega)))
-        return float(np.sum(np.abs(model - zin) ** 2))
-
-    cpin = _refine(PAD_SCAN, error)
-    if cpin is None:
-        raise MeasureError("no shunt C with a series R, L and C fits the input impedance")
-    rin, inductance, elastance = series(cpin)
+    cpin, (rin, inductance, elastance) = _scan_fit(PAD_SCAN, trial, zin,
+                                                   "shunt C with a series R, L and C to the input impedance")
     return cpin, rin, inductance, 1 / elastance
 
 
@@ -206,22 +216,15 @@ def fit_output(frequency, zout):
     frequency, zout = _in_band(frequency, zout)
     omega = 2 * np.pi * frequency
 
-    def tank(cb):
+    def trial(cb):
         y = 1 / (zout - 1 / (1j * omega * cb))
         capacitance, inverse = _reactance_fit(frequency, y.imag)
-        return y.real.mean(), capacitance, inverse
+        gout = y.real.mean()
+        tank = 1 / (gout + 1j * omega * capacitance + inverse / (1j * omega))
+        return (gout, capacitance, inverse), tank + 1 / (1j * omega * cb)
 
-    def error(cb):
-        gout, capacitance, inverse = tank(cb)
-        if gout <= 0 or capacitance <= 0 or inverse <= 0:
-            return np.inf
-        model = 1 / (gout + 1j * omega * capacitance + inverse / (1j * omega)) + 1 / (1j * omega * cb)
-        return float(np.sum(np.abs(model - zout) ** 2))
-
-    cb = _refine(BLOCK_SCAN, error)
-    if cb is None:
-        raise MeasureError("no series C with a parallel tank fits the output impedance")
-    gout, capacitance, inverse = tank(cb)
+    cb, (gout, capacitance, inverse) = _scan_fit(BLOCK_SCAN, trial, zout,
+                                                 "series C with a parallel tank to the output impedance")
     return cb, gout, capacitance, 1 / inverse
 
 

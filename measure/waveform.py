@@ -77,6 +77,20 @@ def tone(time, signal, frequency, start=None, samples_per_period=SAMPLES_PER_PER
                 periods, float(begin), float(time[-1]))
 
 
+def running_mean(time, signal, frequency, start=None):
+    """Mean over one carrier period, at each window's centre, from start (or the record's start) on."""
+    time, signal = as_record(time, signal)
+    begin = time[0] if start is None else start
+    step = 1 / (frequency * SAMPLES_PER_PERIOD)
+    count = math.floor((time[-1] - begin) / step) + 1
+    if count < SAMPLES_PER_PERIOD:
+        raise MeasureError("the record holds less than one carrier period")
+    grid, values = resample(time, signal, begin, step, count)
+    running = np.concatenate(([0], np.cumsum(values)))
+    mean = (running[SAMPLES_PER_PERIOD:] - running[:-SAMPLES_PER_PERIOD]) / SAMPLES_PER_PERIOD
+    return grid[: count - SAMPLES_PER_PERIOD + 1] + (SAMPLES_PER_PERIOD - 1) * step / 2, mean
+
+
 def overshoot(time, signal, frequency, start, final_span):
     """Peak of a signal's one-period running mean after start, over its mean in the last final_span.
 
@@ -87,12 +101,7 @@ def overshoot(time, signal, frequency, start, final_span):
     time, signal = as_record(time, signal)
     if frequency <= 0 or final_span <= 0 or start >= time[-1] - final_span:
         raise MeasureError(f"no room for a final value after {start:g} s in a record ending at {time[-1]:g} s")
-    step = 1 / (frequency * SAMPLES_PER_PERIOD)
-    count = math.floor((time[-1] - start) / step) + 1
-    grid, values = resample(time, signal, start, step, count)
-    running = np.concatenate(([0], np.cumsum(values)))
-    mean = (running[SAMPLES_PER_PERIOD:] - running[:-SAMPLES_PER_PERIOD]) / SAMPLES_PER_PERIOD
-    centres = grid[: count - SAMPLES_PER_PERIOD + 1] + (SAMPLES_PER_PERIOD - 1) * step / 2
+    centres, mean = running_mean(time, signal, frequency, start)
     final = np.mean(mean[centres >= time[-1] - final_span])
     if final == 0:
         raise MeasureError("the final value is zero")

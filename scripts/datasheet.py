@@ -28,7 +28,7 @@ from measure.noise import noise_figure_db  # noqa: E402
 from measure.post import BAND, SOURCE_RESISTANCE as PORT  # noqa: E402
 from measure.sparams import from_port_voltages  # noqa: E402
 from measure.spice import read_params, read_wrdata  # noqa: E402
-from measure.waveform import SAMPLES_PER_PERIOD, resample  # noqa: E402
+from measure.waveform import running_mean  # noqa: E402
 from measure.worst import value_at  # noqa: E402
 
 ROOT = results.ROOT
@@ -57,19 +57,6 @@ SECTIONS = [
     ("Power-down and wake-up", ["wakeup", "powerdown"]),
     ("Supply-tone rejection", ["supply"]),
     ("Reference and bias loops", ["startup", "bias_loop"]),
-]
-
-# figure, what, source, unit, digits
-MODEL_ROWS = [
-    ("s21_28g_transistors_db", "S21 at 28 GHz", "transistors", "dB", 2),
-    ("s21_28g_model_db", "S21 at 28 GHz", "model", "dB", 2),
-    ("s21_error_db", "S21 at 28 GHz, model less transistors", "model", "dB", 2),
-    ("nf_28g_transistors_db", "Noise figure at 28 GHz", "transistors", "dB", 2),
-    ("nf_28g_model_db", "Noise figure at 28 GHz", "model", "dB", 2),
-    ("ip1db_transistors_dbm", "Input P1dB", "transistors", "dBm", 1),
-    ("ip1db_dbm", "Input P1dB", "model", "dBm", 1),
-    ("wakeup_transistors_ns", "Wake-up to within 1 dB", "transistors", "ns", 1),
-    ("wakeup_model_ns", "Wake-up to within 1 dB", "model", "ns", 1),
 ]
 
 MISMATCH_FIGURES = ["function.gain_db", "function.power_mw", "noise.nf_28g_db", "sparams.s21_min_db",
@@ -192,18 +179,6 @@ def port_voltages(folder):
     if run1.scale.shape != run2.scale.shape or not np.allclose(run1.scale, run2.scale, rtol=1e-9, atol=0):
         raise DatasheetError(f"{show(folder)}: port1.txt and port2.txt have different frequency sweeps")
     return run1.scale, from_port_voltages(run1["v(p1)"], run1["v(p2)"], run2["v(p1)"], run2["v(p2)"])
-
-
-def running_mean(time, signal, frequency):
-    """Mean over one carrier period, centred, so that a stage current loses the carrier's swing."""
-    step = 1 / (frequency * SAMPLES_PER_PERIOD)
-    count = math.floor((time[-1] - time[0]) / step) + 1
-    if count < SAMPLES_PER_PERIOD:
-        raise MeasureError("the record holds less than one carrier period")
-    grid, values = resample(time, signal, time[0], step, count)
-    total = np.concatenate(([0], np.cumsum(values)))
-    mean = (total[SAMPLES_PER_PERIOD:] - total[:-SAMPLES_PER_PERIOD]) / SAMPLES_PER_PERIOD
-    return grid[: mean.size] + (SAMPLES_PER_PERIOD - 1) * step / 2, mean
 
 
 def wake_record(folder):
@@ -734,19 +709,15 @@ def document(inputs, out):
             "with a first-order wake-up. The model bench fits it to the transistors at each corner and then "
             "runs the model in the same testbench, so both columns of each figure come from one bench.")
     if models:
-        text += " " + " ".join(f"At {corner} it is the run in {found['model', corner].run}, with "
-                               f"{found['model', corner].netlists}." for corner in models)
+        described = dict.fromkeys(f"the run in {found['model', corner].run}, with {found['model', corner].netlists}"
+                                  for corner in models)
+        text += f" At {', '.join(models)} it is " + " and ".join(described) + "."
     else:
         text += " The model bench was run at no corner."
     if inputs.silent:
         text += (f" The model bench has a folder at {', '.join(inputs.silent)} but printed no figure there "
                  "(see its command.log).")
-    rows = []
-    for name, what, source, unit, digits in MODEL_ROWS:
-        values = [cell(found["model", corner].figures if ("model", corner) in found else {}, name, digits)
-                  for corner in CORNERS]
-        rows.append([f"{what} (model.{name})", source, unit, *values])
-    lines += ["## Model", "", text, "", table(["Figure", "From", "Unit", *CORNERS], rows), ""]
+    lines += ["## Model", "", text, "", results_table(found, ["model"], inputs.limit_text), ""]
     if models:
         first = next(iter(models))
         lines += [image("model_sparams.png", f"Model against transistors at {first}"), ""]

@@ -77,3 +77,13 @@ def run_ngspice(deck, folder, name):
     if result.returncode != 0 or "error" in log.lower():
         raise KitError(f"ngspice failed on {path}: see {folder / (name + '.log')}")
     return log
+
+
+def printed(log, name):
+    """Every value that a deck's `print name` wrote into the log, in order."""
+    values = []
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            values.append(float(words[2]))
+    return values

@@ -43,10 +43,14 @@ ROWS = [
     ("startup", "iref_ratio", "Reference after a ramp over .ic start", "", 4),
     ("startup", "iref_ua", "Reference current", "uA", 3),
     ("bias_loop", "peaking_db", "Bias-loop peaking", "dB", 2),
+    ("model", "s21_28g_transistors_db", "S21 at 28 GHz of the transistors, model bench", "dB", 2),
+    ("model", "s21_28g_model_db", "S21 at 28 GHz of the model", "dB", 2),
     ("model", "s21_error_db", "Model less transistors, S21 at 28 GHz", "dB", 3),
-    ("model", "ip1db_dbm", "Input P1dB of the model", "dBm", 1),
-    ("model", "ip1db_transistors_dbm", "Input P1dB of the transistors, model bench's sweep", "dBm", 1),
+    ("model", "nf_28g_transistors_db", "Noise figure at 28 GHz of the transistors, model bench", "dB", 2),
     ("model", "nf_28g_model_db", "Noise figure at 28 GHz of the model", "dB", 2),
+    ("model", "ip1db_transistors_dbm", "Input P1dB of the transistors, model bench's sweep", "dBm", 1),
+    ("model", "ip1db_dbm", "Input P1dB of the model", "dBm", 1),
+    ("model", "wakeup_transistors_ns", "Wake-up of the transistors, model bench", "ns", 1),
     ("model", "wakeup_model_ns", "Wake-up of the model", "ns", 1),
 ]
 

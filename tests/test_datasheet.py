@@ -78,8 +78,8 @@ def test_datasheet_from_the_case(tmp_path, capsys):
     # figures where the logs hold them, and 'not run' (never zero) elsewhere
     assert "| S21 at 28 GHz (sparams.s21_28g_db) | dB | 18.70 | 16.70 | 20.30 |" in sheet
     assert "| Power, amplifying (function.power_mw) | mW | not run | not run | not run |" in sheet
-    assert "| Wake-up to within 1 dB (model.wakeup_model_ns) | model | ns | not run | not run | not run |" in sheet
-    assert "| Input P1dB (model.ip1db_dbm) | model | dBm | -17.0 | not run | not run |" in sheet
+    assert "| Wake-up of the model (model.wakeup_model_ns) | ns | not run | not run | not run |" in sheet
+    assert "| Input P1dB of the model (model.ip1db_dbm) | dBm | -17.0 | not run | not run |" in sheet
     assert "not run" in capsys.readouterr().err
 
     for name in ("s21", "s11", "s22", "noise", "wakeup", "compression", "model_sparams"):

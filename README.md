@@ -52,10 +52,14 @@ Every figure below is from `signoff run signoff/urbix.toml` with the core as dra
 | Reference after a ramp over .ic start (startup.iref_ratio) |  | 0.9996 | 0.9996 | 0.9996 |
 | Reference current (startup.iref_ua) | uA | 0.944 | 0.671 | 1.249 |
 | Bias-loop peaking (bias_loop.peaking_db) | dB | 0.00 | 0.00 | 0.01 |
+| S21 at 28 GHz of the transistors, model bench (model.s21_28g_transistors_db) | dB | 18.74 | 16.75 | 20.31 |
+| S21 at 28 GHz of the model (model.s21_28g_model_db) | dB | 18.73 | 16.74 | 20.30 |
 | Model less transistors, S21 at 28 GHz (model.s21_error_db) | dB | -0.010 | -0.011 | -0.008 |
-| Input P1dB of the model (model.ip1db_dbm) | dBm | -17.2 | -18.8 | -17.9 |
-| Input P1dB of the transistors, model bench's sweep (model.ip1db_transistors_dbm) | dBm | -17.3 | -18.9 | -18.0 |
+| Noise figure at 28 GHz of the transistors, model bench (model.nf_28g_transistors_db) | dB | 2.87 | 2.81 | 2.83 |
 | Noise figure at 28 GHz of the model (model.nf_28g_model_db) | dB | 2.87 | 2.81 | 2.83 |
+| Input P1dB of the transistors, model bench's sweep (model.ip1db_transistors_dbm) | dBm | -17.3 | -18.9 | -18.0 |
+| Input P1dB of the model (model.ip1db_dbm) | dBm | -17.2 | -18.8 | -17.9 |
+| Wake-up of the transistors, model bench (model.wakeup_transistors_ns) | ns | 12.0 | 14.5 | 10.2 |
 | Wake-up of the model (model.wakeup_model_ns) | ns | 12.0 | 14.5 | 10.2 |
 
 The project's own rows hold on the extracted core as well: power at tt in all 20 fixed-seed mismatch samples of the function bench lay from 11.95 to 14.22 mW (power_mismatch), and the noise figure at slow process, 1.4 V and 85 C is 3.93 dB (nf_28g_slow_hot). The least in-band S21 over 20 samples at tt was 17.66 dB (s21_band_mismatch), and the stretch row on noise (3.5 dB at tt) is met at 2.87 dB. The model's S21 at 28 GHz lies within 0.011 dB of the extracted transistors' at every corner (model_s21, within 1 dB), and its input P1dB is -17.2 dBm at tt, -18.8 at slow and -17.9 at fast (stretch row p1db_model, at least -20 dBm).

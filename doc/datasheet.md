@@ -120,19 +120,19 @@ The startup bench powers the whole amplifier up from a supply ramp and compares 
 
 ## Model
 
-The Verilog-A model (model/urbix_lna.va) covers gain, input match, noise and tanh compression, with a first-order wake-up. The model bench fits it to the transistors at each corner and then runs the model in the same testbench, so both columns of each figure come from one bench. At tt it is the run in build/signoff/urbix, with urbix_core extracted by Magic, urbix_ref from its schematic. At slow it is the run in build/signoff/urbix, with urbix_core extracted by Magic, urbix_ref from its schematic. At fast it is the run in build/signoff/urbix, with urbix_core extracted by Magic, urbix_ref from its schematic.
+The Verilog-A model (model/urbix_lna.va) covers gain, input match, noise and tanh compression, with a first-order wake-up. The model bench fits it to the transistors at each corner and then runs the model in the same testbench, so both columns of each figure come from one bench. At tt, slow, fast it is the run in build/signoff/urbix, with urbix_core extracted by Magic, urbix_ref from its schematic.
 
-| Figure | From | Unit | tt | slow | fast |
+| Figure | Unit | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| S21 at 28 GHz (model.s21_28g_transistors_db) | transistors | dB | 18.74 | 16.75 | 20.31 |
-| S21 at 28 GHz (model.s21_28g_model_db) | model | dB | 18.73 | 16.74 | 20.30 |
-| S21 at 28 GHz, model less transistors (model.s21_error_db) | model | dB | -0.01 | -0.01 | -0.01 |
-| Noise figure at 28 GHz (model.nf_28g_transistors_db) | transistors | dB | 2.87 | 2.81 | 2.83 |
-| Noise figure at 28 GHz (model.nf_28g_model_db) | model | dB | 2.87 | 2.81 | 2.83 |
-| Input P1dB (model.ip1db_transistors_dbm) | transistors | dBm | -17.3 | -18.9 | -18.0 |
-| Input P1dB (model.ip1db_dbm) | model | dBm | -17.2 | -18.8 | -17.9 |
-| Wake-up to within 1 dB (model.wakeup_transistors_ns) | transistors | ns | 12.0 | 14.5 | 10.2 |
-| Wake-up to within 1 dB (model.wakeup_model_ns) | model | ns | 12.0 | 14.5 | 10.2 |
+| S21 at 28 GHz of the transistors, model bench (model.s21_28g_transistors_db) | dB | 18.74 | 16.75 | 20.31 |  |
+| S21 at 28 GHz of the model (model.s21_28g_model_db) | dB | 18.73 | 16.74 | 20.30 |  |
+| Model less transistors, S21 at 28 GHz (model.s21_error_db) | dB | -0.010 | -0.011 | -0.008 | -1 to 1 |
+| Noise figure at 28 GHz of the transistors, model bench (model.nf_28g_transistors_db) | dB | 2.87 | 2.81 | 2.83 |  |
+| Noise figure at 28 GHz of the model (model.nf_28g_model_db) | dB | 2.87 | 2.81 | 2.83 |  |
+| Input P1dB of the transistors, model bench's sweep (model.ip1db_transistors_dbm) | dBm | -17.3 | -18.9 | -18.0 |  |
+| Input P1dB of the model (model.ip1db_dbm) | dBm | -17.2 | -18.8 | -17.9 | at least -20 (stretch) |
+| Wake-up of the transistors, model bench (model.wakeup_transistors_ns) | ns | 12.0 | 14.5 | 10.2 |  |
+| Wake-up of the model (model.wakeup_model_ns) | ns | 12.0 | 14.5 | 10.2 |  |
 
 ![Model against transistors at tt](datasheet/model_sparams.png)
 
