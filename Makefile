@@ -4,7 +4,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: tables size corners mismatch p1db routes bench test unit signoff pending layout extract model model-sweeps datasheet clean
+.PHONY: tables size corners mismatch p1db routes bench test unit signoff pending layout extract model model-sweeps datasheet antenna density clean
 
 tables:
 	$(PYTHON) scripts/tables.py
@@ -75,6 +75,14 @@ datasheet: $(if $(RESULTS),,build/signoff/urbix/report.json)
 build/signoff/urbix/report.json:
 	$(MAKE) layout
 	signoff run signoff/urbix.toml
+
+# the kit's antenna rules on the drawn core, in CI
+antenna: layout
+	$(LAYOUT_PYTHON) scripts/kit_rules.py antenna
+
+# the kit's density rules on the drawn core, into doc/density.md
+density: layout
+	$(LAYOUT_PYTHON) scripts/kit_rules.py density
 
 clean:
 	rm -rf build

@@ -17,6 +17,7 @@ The test `test_cases_match_their_decks` reruns both decks in a scratch folder an
 | netlist | none | small hand-written netlists for the netlist reader of the design scripts: an extracted core in Magic's form (`extracted_core.spice`), one with a capacitor value that is not a number (`garbled.spice`), and a stage with a continuation line and an inline comment (`stage.spice`). |
 | corners, mismatch | none | hand-written runs in the form that `signoff sim` prints: `runs.json` as `make corners` and `make mismatch` record them, and each run's stdout (`logs/*.log`) with its empty stderr. The corners case holds a missed row, a bench that prints no figure and a bench that was not run. |
 | datasheet | none | a small made-up run tree in the form that `signoff sim` leaves (`spec/BENCH/CORNER/`), for the datasheet script. It holds the port voltages of a non-reciprocal two-port at seven frequencies for each corner, noise at three, the wake-up bench's `final.txt` and `wakeup.par` for a 1 GHz carrier (the test writes `wakeup.txt` itself), the model bench's tables at tt with one figure left out, each folder's `cells.spice` and a few figure lines. `garbled_port1.txt` is a port table with a bad number. |
+| kit_rules | none | trimmed copies of the kit's antenna and density reports (`.lyrdb`) and deck logs from `make antenna` and `make density` on the drawn core: the antenna report with three of its eight Ant.b markers, the same with none (`antenna_clean`), one without the last categories a finished run writes (`antenna_unfinished`) with a log cut at the same place, an empty and a half-written report, the density report and log, and a mended pair (`density_mended`) with Metal5 and TopMetal1 under their maxima by hand. |
 | (top) | none | `time_repeated.txt`, a transient with one time point repeated, as ngspice writes at some breakpoints. |
 
 The envelope, sideband and wake-up cases are synthetic and are made by the tests themselves, because a transient at 64 points per carrier period would run to megabytes.
