@@ -4,7 +4,10 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: tables size corners mismatch p1db routes bench test unit signoff pending layout extract model model-sweeps datasheet antenna density clean
+# configurations whose rows are all built: only SIGNOFF PASS will do for these
+SIGNED := signoff/urbix.toml signoff/urbix_core.toml
+
+.PHONY: tables size corners mismatch p1db routes bench sim test unit signoff pending layout layout-check extract model model-sweeps datasheet antenna density clean
 
 tables:
 	$(PYTHON) scripts/tables.py
@@ -13,25 +16,31 @@ size: extract
 	$(PYTHON) scripts/size.py
 
 # outside CI: crossed corners, then mismatch at the worst wake-up crossing they found
-corners:
+corners: layout
 	$(PYTHON) scripts/corners.py
 
-mismatch:
+mismatch: layout
 	$(PYTHON) scripts/mismatch.py
 
 # outside CI: input P1dB of the transistors at tt and slow
-p1db:
+p1db: layout
 	$(PYTHON) scripts/p1db.py
 
 # outside CI: sparams on the extracted core with its route inductances put back
 routes: extract
 	$(PYTHON) scripts/routes.py
 
-bench:
+bench: layout
 	signoff run signoff/urbix.toml --only spec
 
-# README's test command: measurement tests, every configuration, the open items
-test: unit signoff datasheet pending
+# one bench at one corner while designing: make sim BENCH=sparams [CORNER=slow]
+CORNER ?= tt
+sim: layout
+	@test -n "$(BENCH)" || { echo "make sim needs BENCH=name" >&2; exit 2; }
+	signoff sim signoff/urbix.toml $(BENCH) --corner $(CORNER)
+
+# README's test command: measurement tests, the layout's own checks, every configuration, the open items
+test: unit layout-check antenna density signoff datasheet pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -41,7 +50,8 @@ signoff: layout
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 		result=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
 		case "$$result" in \
-			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+			"SIGNOFF PASS"*) ;; \
+			"SIGNOFF OPEN"*) case " $(SIGNED) " in *" $$config "*) status=1 ;; esac ;; \
 			*) status=1 ;; \
 		esac; \
 	done; exit $$status
@@ -50,9 +60,15 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# the drawn core (layout/urbix_core.py --check also probes its nets for opens and shorts)
+# the drawn core
 layout:
 	$(LAYOUT_PYTHON) layout/urbix_core.py --cell urbix_core --gds build/gds/urbix_core.gds
+
+# its nets probed for opens and shorts, and every current path against the kit's current
+# densities at fast, into doc/current-density.md (kept out of layout, which builds the faults)
+layout-check:
+	$(LAYOUT_PYTHON) layout/urbix_core.py --cell urbix_core --gds build/gds/urbix_core.gds --check \
+		--current-table doc/current-density.md
 
 extract: layout
 	signoff extract signoff/urbix_core.toml urbix_core

@@ -1,8 +1,11 @@
 """Draws urbix_core from the SG13G2 kit's devices (run with $PYTHON_EXE)."""
 
 import argparse
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 TECH = os.path.join(KIT, "libs.tech", "klayout")
@@ -10,8 +13,17 @@ os.environ.setdefault("KLAYOUT_PATH", TECH)
 sys.path += [os.path.join(TECH, "python"),
              os.path.join(TECH, "python", "pycell4klayout-api", "source", "python")]
 
+# The kit's PCell library writes each preprocessed module at a fixed name in the temporary
+# folder and deletes it after import, so two builds at once can delete it under each other.
+# Every run gets a folder of its own.
+PRIVATE_TMP = tempfile.mkdtemp(prefix="urbix-layout-")
+atexit.register(shutil.rmtree, PRIVATE_TMP, ignore_errors=True)
+os.environ["TMPDIR"] = PRIVATE_TMP
+tempfile.tempdir = PRIVATE_TMP
+
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+import current_density as em  # noqa: E402
 
 LAYER = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "NWell": 31, "nBuLay": 32,
@@ -79,6 +91,15 @@ VF_BUS = 97.0
 PG_BUS = 106.87
 TRACK_Y = {"enb": 110.2, "en": 111.2, "enq": 112.2, "su": 113.2}
 WIRE = 0.4
+SWITCH_Y = 44.0
+DREF_Y = 104.5
+
+# currents at the fast corner (ff, 1.6 V, 85 C) in mA: both stages as the sparams bench printed
+# them on the extracted core (Ld1 and Ld2), R_f's from the operating point of the schematic at
+# fast, split among the outputs in their unit ratios (22 units each for 22 and 36 I_ref units,
+# 1.76 for each half-length I_pu unit)
+FAST_MA = {"supply": 2.42, "stage1": 5.02, "stage2": 3.84, "iref1": 0.62, "iref2": 1.01,
+           "ipu1": 0.35, "ipu2": 0.44}
 
 
 def snap(value):
@@ -96,7 +117,10 @@ class Drawing:
         self.top = self.layout.create_cell(name)
         self.cells = {}
         self.holes = []
+        self.sheets = []
         self.expected = []
+        self.sections = []
+        self.stacks = []
         self.plates = []
         kit = db.Layout()
         kit.read(os.path.join(KIT, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds"))
@@ -128,6 +152,19 @@ class Drawing:
     def hole(self, x1, y1, x2, y2):
         """Keep the ground sheet on Metal5 clear of this box."""
         self.holes.append(db.DBox(x1, y1, x2, y2))
+
+    def sheet(self, x1, y1, x2, y2):
+        """Ground sheet on Metal5 over this box, less the holes."""
+        self.sheets.append(db.DBox(x1, y1, x2, y2))
+
+    def carry(self, path, name, x, y, axis, share=1.0, what=""):
+        """A cross-section of a wire that carries a share of a path's current along axis."""
+        self.sections.append(em.Section(path, name, snap(x), snap(y), axis, share, what))
+
+    def carry_cuts(self, path, x, y, share=1.0, what="", half=1.0, layers=None, box=None):
+        """The cuts inside a box (half wide about (x, y) unless given) that carry a share of a path's current."""
+        box = box or db.DBox(x - half, y - half, x + half, y + half)
+        self.stacks.append(em.Cuts(path, box, share, what, layers))
 
     def device(self, name, **params):
         key = (name, tuple(sorted(params.items())))
@@ -292,7 +329,8 @@ def tv2_fill(d, x1, y1, x2, y2):
                   y1 + 0.95 + r * 1.96, 1.96, vt2=(1, 1))
 
 
-def stage(d, x0, kinds, cascodes, o_drop, rises, qref, qb_top, ground=(2.5, 7.5), b_from=None):
+def stage(d, x0, kinds, cascodes, o_drop, rises, qref, qb_top, ground=(2.5, 7.5), b_from=None,
+          path="stage1"):
     """One cascode stage with its Qref pair, straps and ties; returns the x of the pair's centre."""
     xs = [x0 + i * PITCH for i in range(len(kinds))]
     inputs = [x for x, k in zip(xs, kinds) if k == "Q"]
@@ -304,7 +342,10 @@ def stage(d, x0, kinds, cascodes, o_drop, rises, qref, qb_top, ground=(2.5, 7.5)
     for x in cas:
         d.npn(x, Y_CAS)
 
-    # input cells; a cell with no cascode above reaches its neighbour's through the collector bar
+    # input cells; a cell with no cascode above reaches its neighbour's through the collector bar,
+    # which is then 2 um tall for two cells' current
+    shared = len(cas) < len(inputs)
+    cell, cascode = 1.0 / len(inputs), 1.0 / len(cas)
     for x in inputs:
         d.box("Metal1", x - 0.6, 2.0, x + 0.6, Y_IN + BASE[3])
         d.via("Metal1", "TopMetal1", x, 2.6)
@@ -313,7 +354,20 @@ def stage(d, x0, kinds, cascodes, o_drop, rises, qref, qb_top, ground=(2.5, 7.5)
         top = Y_CAS if x in cas else Y_IN + 2.8
         d.box("Metal2", x - 0.6, Y_IN + 1.03, x + 0.6, top)
         d.via("Metal1", "Metal2", x, Y_IN + 2.4, vn=(3, 2))
-    d.box("Metal1", inputs[0] - 0.6, Y_IN + 2.0, inputs[-1] + 0.6, Y_IN + 2.8)
+        d.carry_cuts(path, x, Y_IN, cell, "input cell's emitter stack", half=0.8,
+                     layers=("Via2", "Via3", "Via4", "TopVia1", "TopVia2"))
+        d.carry_cuts(path, x, Y_IN + 1.13, cell, "input cell's collector vias", layers=("Via1",),
+                     box=db.DBox(x - 0.7, Y_IN + 0.85, x + 0.7, Y_IN + 1.45))
+        if shared:
+            d.carry_cuts(path, x, Y_IN + 2.4, 2 * cell, "collector bar vias", layers=("Via1",),
+                         box=db.DBox(x - 0.7, Y_IN + 1.95, x + 0.7, Y_IN + 2.85))
+        if x in cas:
+            d.carry(path, "Metal2", x, Y_IN + 4.5, "y", cascode, "cascode's emitter")
+    d.box("Metal1", inputs[0] - 0.6, Y_IN + 2.0, inputs[-1] + 0.6, Y_IN + (4.0 if shared else 2.8))
+    if shared:
+        for a, b in zip(inputs, inputs[1:]):
+            if b - a < 1.5 * PITCH:
+                d.carry(path, "Metal1", (a + b) / 2, Y_IN + 2.4, "x", 2 * cell, "collector bar")
 
     # base and emitter straps; the emitter plate reaches the edge only below the Qref pair,
     # because a plate over the whole base strap put 18 fF between b1 and e1
@@ -328,8 +382,10 @@ def stage(d, x0, kinds, cascodes, o_drop, rises, qref, qb_top, ground=(2.5, 7.5)
     for name in ("Metal3", "Metal4"):
         d.box(name, bar[0], Y_CAS - 3.2, bar[1], Y_CAS - 1.0)
     for x in cas:
-        d.box("Metal1", x - 0.6, Y_CAS + COLLECTOR[1], x + 0.6, Y_CAS + 2.7)
-        d.via("Metal1", "TopMetal2", x, Y_CAS + 2.2)
+        d.box("Metal1", x + COLLECTOR[0], Y_CAS + COLLECTOR[1], x + COLLECTOR[2], Y_CAS + 2.7)
+        d.via("Metal1", "TopMetal2", x, Y_CAS + 2.2, vn=(3, 2))
+        d.carry(path, "Metal1", x, Y_CAS + 1.6, "y", cascode, "cascode's collector")
+        d.carry_cuts(path, x, Y_CAS + 2.2, cascode, "cascode's collector stack", half=0.7)
     joints = sorted({x + s * PITCH / 2 for x in cas for s in (-1, 1)})
     for x in joints:
         d.via("Metal1", "Metal4", x, Y_CAS - 1.51)
@@ -359,14 +415,22 @@ def stage(d, x0, kinds, cascodes, o_drop, rises, qref, qb_top, ground=(2.5, 7.5)
         tap_mid = x - 4.28 if x == xs[0] else x + 4.28
         d.box("Metal1", x, Y_IN - 0.3, tap_mid, Y_IN + 0.3)
 
-    # Qref pair: collector and base up to the mirror, emitters to vss
+    # Qref pair: collector and base up to the mirror, emitters to vss. I_ref comes down the
+    # collector line from the switch, so that part of it is 1 um wide.
     left, right_ref = refs
     qc, qb = mid - 1.5, mid + 1.5
-    d.box("Metal1", left + COLLECTOR[0], Y_IN + COLLECTOR[1], right_ref + COLLECTOR[2], Y_IN + COLLECTOR[3])
+    iref = "iref" + qref[-1]
+    d.box("Metal1", left + COLLECTOR[0], Y_IN + COLLECTOR[1], right_ref + COLLECTOR[2], Y_IN + 1.8)
     d.box("Metal1", left + BASE[0], Y_IN + BASE[1], right_ref + BASE[2], Y_IN + BASE[3])
-    d.via("Metal1", "Metal2", qc, Y_IN + 1.13, vn=(1, 1))
+    d.via("Metal1", "Metal2", qc, Y_IN + 1.4, vn=(3, 2))
     d.via("Metal1", "Metal2", qb, Y_IN - 1.14, vn=(1, 1))
+    d.box("Metal2", qc - 0.5, Y_IN + 1.03, qc + 0.5, SWITCH_Y + 1.0)
     d.box("Metal2", qc - 0.2, Y_IN + 1.03, qc + 0.2, QC_TOP)
+    d.carry_cuts(iref, qc, Y_IN + 1.4, 1.0, "Qref collector vias", half=0.6, layers=("Via1",))
+    d.carry(iref, "Metal1", (qc + right_ref) / 2, Y_IN + 1.4, "x", 0.5, "Qref collector bar")
+    d.carry(iref, "Metal2", qc, 30.0, "y", 1.0, "Qref collector line")
+    for x in refs:
+        d.carry_cuts(iref, x, Y_IN, 0.5, "Qref emitter stack", half=0.8, layers=("Via2", "Via3", "Via4"))
     d.box("Metal2", qb - 0.2, Y_IN - 1.26, qb + 0.2, qb_top)
     d.label(qref + "_qc", "Metal2", qc, 24.0)
     d.label(qref + "_qb", "Metal2", qb, 24.0)
@@ -432,11 +496,11 @@ def resistors(d, cb1, cb2, o1, o2):
     d.expect("o1", "Metal1", left[0] - 0.5, 22.0)
     d.expect("vcc", "Metal1", right[0] + 0.6, right[1])
 
-    left, right = d.resistor(cb1 + 0.75, TRACK["cascode1"] - 0.5, 1, 141, horizontal=True)
+    left, right = d.resistor(cb1 + 0.75, TRACK["cascode1"] - 0.25, 0.5, 141, horizontal=True)
     end(left, 1, "TopMetal1", left[0] - 0.5)
     end(right, -1, "TopMetal2", right[0] + 0.6)
 
-    left, right = d.resistor(cb2 - 141.0, TRACK["cascode2"] - 0.5, 1, 141, horizontal=True)
+    left, right = d.resistor(cb2 - 141.0, TRACK["cascode2"] - 0.25, 0.5, 141, horizontal=True)
     end(left, 1, "TopMetal2", left[0] - 0.6)
     end(right, -1, "TopMetal1", right[0] + 0.5)
 
@@ -470,25 +534,30 @@ def vcc_net(d, cap_xs, order, strap):
     tv2_fill(d, x1, CAP_Y + 5.0, x2, CAP_Y + CAP - 0.6)
 
 
-def drop(d, x, y, net, down_to="Metal4"):
+def drop(d, x, y, net, down_to="Metal4", vn=(2, 2)):
     """A TopMetal1 pad over its own Metal5 island, with a stack on down to a lower metal."""
     d.via("Metal5", "TopMetal1", x, y)
-    d.via(down_to, "Metal5", x, y)
-    d.hole(x - 0.73, y - 0.73, x + 0.73, y + 0.73)
+    d.via(down_to, "Metal5", x, y, vn=vn)
+    half = 0.73 + 0.205 * (max(vn) - 2)
+    d.hole(x - half, y - half, x + half, y + half)
     d.expect(net, "TopMetal1", x, y)
     d.expect(net, down_to, x, y)
 
 
 def filter_bank(d):
     """The vf filter and gate-line cmims, both mirrors' pole and C_B caps, the release-delay cap."""
-    # vf: ten filter cmims and the two gate-line cmims on one TopMetal1 plate
-    cf = [(0.6, ROWS[0]), (74.2, ROWS[0])] + [(x, y) for y in ROWS[1:] for x in (0.6, 74.2, 147.8, 221.4)]
+    # vf: four filter cmims, two over the head and two beside the gate-line cmims, on one
+    # TopMetal1 plate with both gate-line cmims
+    cf = [(0.6, ROWS[0]), (74.2, ROWS[0]), (147.8, ROWS[1]), (221.4, ROWS[1])]
     for x, y in cf:
         d.cap(x, y, CF)
         d.expect("vf", "TopMetal1", x + CF / 2, y + CF / 2)
-    # one plate over the whole grid, so that no notch is left where four cmims meet
+    # one plate over each pair, so that no notch is left between two cmims, and a bridge
     d.box("TopMetal1", 0.56, ROWS[0] - 0.04, 147.24, ROWS[1])
-    d.box("TopMetal1", 0.56, ROWS[1] - 0.04, 294.44, ROWS[2] + CF + 0.04)
+    d.box("TopMetal1", 147.76, ROWS[1] - 0.04, 294.44, ROWS[1] + CF + 0.04)
+    d.box("TopMetal1", 135.0, 163.0, 160.0, 175.0)
+    for x, y in cf:
+        d.sheet(x - 0.6, y - 0.6, x + CF + 0.6, y + CF + 0.6)
     gate_a = d.cap(149.2, ROWS[0], 57.7)
     d.box("TopMetal1", 147.24 - 1.0, gate_a.bottom + 1.0, gate_a.left + 1.0, gate_a.top - 1.0)
     gate_b = d.cap(RIGHT_X, 222.3, 57.7)
@@ -540,7 +609,7 @@ def filter_bank(d):
         d.wire("Metal4", x, DROP_Y, x, VF_BUS, 0.5)
         d.via("Metal3", "Metal4", x, VF_BUS)
     d.tab(d.plates[3], 199.0, 90.65, "top")
-    drop(d, 199.0, 90.65, "vcc")
+    drop(d, 199.0, 90.65, "vcc", vn=(4, 4))
 
 
 def second_cascode_cap(d, x):
@@ -551,7 +620,20 @@ def second_cascode_cap(d, x):
 
 
 def ground_sheet(d):
-    sheet = db.Region(db.Box(0, int(SHEET_Y * 1000), int(CORE_W * 1000), int(CORE_H * 1000)))
+    """vss on Metal5: the band under the lower bank, straps up to every cmim on vss above it,
+    and nothing where no cmim sits (M5.k allows 60% over the macro)."""
+    d.sheet(0.0, SHEET_Y, CORE_W, SHEET_TOP)
+    straps = [(15.0, 88.0, 25.0, 94.0), (95.0, 88.0, 105.0, 94.0),   # filter cmims over the head
+              (320.0, 88.0, 340.0, 94.0),                            # mirror 2's pole cmims
+              (135.0, 160.0, 148.0, 175.0),                          # the filter pair above
+              (216.5, 88.0, 222.5, 110.0), (210.0, 155.0, 216.0, 168.0),  # both C_B cmims
+              (286.0, 239.0, 294.0, 286.0), (286.0, 282.0, 298.0, 286.0)]  # release-delay cmim
+    for box in straps:
+        d.sheet(*box)
+    sheet = db.Region()
+    for box in d.sheets:
+        sheet += db.Region(box.to_itype(d.layout.dbu))
+    sheet.merge()
     for box in d.holes:
         sheet -= db.Region(box.to_itype(d.layout.dbu)).sized(620)
     # an opening drops the slivers left between neighbouring holes (M5.a)
@@ -602,9 +684,15 @@ def output_row(d):
             m.join([0, 1], VF_BUS, "vf")
         elif name in ("pu1", "pu2", "ref1", "ref2"):
             m.join(list(range(0, m.ng + 1, 2)), VF_BUS, "vf")
+            path = ("ipu" if name.startswith("pu") else "iref") + name[-1]
+            span = db.DBox(m.x, VF_BUS - 0.6, m.right, VF_BUS + 0.6)
+            d.carry_cuts(path, 0, 0, 1.0, f"{name}'s sources, Via1", layers=("Via1",), box=span)
+            d.carry_cuts(path, 0, 0, 1.0, f"{name}'s sources, Via2", layers=("Via2",), box=span)
+            d.carry(path, "Metal2", m.strip(1), VF_BUS, "x", 1.0, f"{name}'s source bar")
+            d.carry(path, "Metal1", m.strip(2), m.y + m.wf / 2, "y", 1.0 / m.ng, f"{name}'s source strip")
         elif name in ("diode", "replica"):
             m.join([0], VF_BUS, "vf")
-    d.wire("Metal3", 54.0, VF_BUS, 353.0, VF_BUS, 1.0)
+    d.wire("Metal3", 52.0, VF_BUS, 353.0, VF_BUS, 2.6)
     for name, m in dev.items():
         if name.startswith("swp") or name == "dumv":
             continue
@@ -654,10 +742,14 @@ def output_row(d):
     d.via("Metal3", "Metal4", 190.0, 127.5)
 
     # output drains: dref down to the mirror switches, dpu over to the I_pu switch
-    for ref, net, vx in (("ref1", "xm1_dref", 112.66), ("ref2", "xm2_dref", 270.66)):
+    for ref, net, vx in (("ref1", "xm1_dref", 114.19), ("ref2", "xm2_dref", 272.19)):
         m = dev[ref]
-        m.join(list(range(1, m.ng + 1, 2)), 104.5, net)
-        d.via("Metal2", "Metal4", vx, 104.5)
+        m.join(list(range(1, m.ng + 1, 2)), DREF_Y, net)
+        d.via("Metal2", "Metal4", vx, DREF_Y, vn=(4, 2))
+        path = "iref" + ref[-1]
+        d.carry_cuts(path, 0, 0, 1.0, f"{ref}'s drains, Via1", layers=("Via1",),
+                     box=db.DBox(m.x, DREF_Y - 0.6, m.right, DREF_Y + 0.6))
+        d.carry(path, "Metal2", (vx + m.strip(m.ng - 1)) / 2, DREF_Y, "x", 1.0, f"{ref}'s drain bar")
     for pu, swp, net in (("pu1", "swp1", "xm1_dpu"), ("pu2", "swp2", "xm2_dpu")):
         p, s = dev[pu], dev[swp]
         for k in range(1, p.ng + 1, 2):
@@ -666,12 +758,24 @@ def output_row(d):
             s.pad(k, 104.5, net)
         x1, x2 = min(p.strip(1), s.strip(0)), max(p.strip(p.ng), s.strip(4))
         d.box("Metal2", x1 - 0.15, 104.0, x2 + 0.15, 105.0)
+        path = "ipu" + pu[-1]
+        d.carry_cuts(path, 0, 0, 1.0, f"{pu}'s drains, Via1", layers=("Via1",),
+                     box=db.DBox(p.x, 103.9, p.right, 105.1))
+        d.carry_cuts(path, 0, 0, 1.0, f"{swp}'s inputs, Via1", layers=("Via1",),
+                     box=db.DBox(s.x, 103.9, s.right, 105.1))
+        gap = (p.right + s.x) / 2 if s.x > p.x else (s.right + p.x) / 2
+        d.carry(path, "Metal2", gap, 104.5, "x", 1.0, f"{pu} to {swp}")
+        d.carry(path, "Metal1", s.strip(2), 102.5, "y", 0.5, f"{swp}'s strip")
 
     # I_pu switches: bias out at strips 1 and 3, enb on the gate
     for swp, net, side in (("swp1", "vb1", -1), ("swp2", "vb2", 1)):
         s = dev[swp]
         s.join([1, 3], 100.0, net)
         d.via("Metal2", "Metal4", s.strip(2), 100.0)
+        path = "ipu" + swp[-1]
+        d.carry_cuts(path, 0, 0, 1.0, f"{swp}'s outputs, Via1", layers=("Via1",),
+                     box=db.DBox(s.x, 99.4, s.right, 100.6))
+        d.carry_cuts(path, s.strip(2), 100.0, 1.0, "I_pu rise, upper stack", half=0.8, layers=("Via2", "Via3"))
         vx = s.x - 0.6 if side < 0 else s.right + 0.6
         gy = s.gate("enb", via_x=vx)
         d.wire("Metal2", vx, gy, vx, TRACK_Y["enb"], 0.3)
@@ -693,6 +797,36 @@ def rise(d, x, y1, y2, bottom="Metal3", top_via="Metal3", width=0.5):
         lower, upper = sorted((end, "Metal4"), key=METALS.index)
         d.via(lower, upper, x, y)
     d.wire("Metal4", x, y1, x, y2, width)
+
+
+def iref_switch(d, x, qc, qref):
+    """I_ref's switch in eight fingers of 2.5 um, so that no strip carries more than a quarter of
+    I_ref: sources onto a bar under it that runs to the Qref collector line, drains onto a bar
+    above them that rises to the output's drains."""
+    path = "iref" + qref[-1]
+    sw = Mos(d, "nmos", x, SWITCH_Y, 20, 0.13, 8)
+    for k in range(0, 9, 2):
+        sw.pad(k, SWITCH_Y + 0.6, qref + "_qc")
+    for k in range(1, 9, 2):
+        sw.pad(k, SWITCH_Y + 1.9, qref + "_dref")
+    d.box("Metal2", sw.strip(0) - 0.15, SWITCH_Y - 0.7, qc + 0.5, SWITCH_Y + 0.95)
+    d.box("Metal2", sw.strip(1) - 0.15, SWITCH_Y + 1.55, sw.strip(7) + 0.15, SWITCH_Y + 3.0)
+    up = (sw.strip(3) + sw.strip(5)) / 2
+    d.via("Metal2", "Metal4", up, SWITCH_Y + 2.3, vn=(3, 2))
+    d.wire("Metal4", up, SWITCH_Y + 2.3, up, DREF_Y, 1.0)
+
+    d.carry_cuts(path, x, 0, 1.0, "switch source vias", layers=("Via1",),
+                 box=db.DBox(sw.strip(0) - 0.3, SWITCH_Y + 0.2, sw.strip(8) + 0.3, SWITCH_Y + 1.0))
+    d.carry_cuts(path, x, 0, 1.0, "switch drain vias", layers=("Via1",),
+                 box=db.DBox(sw.strip(1) - 0.3, SWITCH_Y + 1.5, sw.strip(7) + 0.3, SWITCH_Y + 2.3))
+    d.carry(path, "Metal1", sw.strip(3), SWITCH_Y + 1.25, "y", 0.25, "switch drain strip")
+    d.carry(path, "Metal1", sw.strip(4), SWITCH_Y + 1.25, "y", 0.25, "switch source strip")
+    d.carry(path, "Metal2", sw.strip(2), SWITCH_Y + 2.3, "x", 0.5, "switch drain bar")
+    d.carry(path, "Metal2", (sw.strip(8) + qc) / 2, SWITCH_Y, "x", 1.0, "switch source bar")
+    d.carry_cuts(path, up, SWITCH_Y + 2.3, 1.0, "drain rise, lower stack", half=0.9, layers=("Via2", "Via3"))
+    d.carry(path, "Metal4", up, 75.0, "y", 1.0, "drain rise")
+    d.carry_cuts(path, up, DREF_Y, 1.0, "drain rise, upper stack", half=1.0, layers=("Via2", "Via3"))
+    return sw, up
 
 
 def mirror_one(d, vb1, pull_up):
@@ -730,6 +864,9 @@ def mirror_one(d, vb1, pull_up):
     f.join(list(range(1, 61, 2)), 72.5, "vss")
     for x in (82.0, 86.0, 92.0, 96.0):
         d.ground(x, 72.5, "Metal2")
+        d.carry_cuts("ipu1", x, 72.5, 0.25, "follower's ground stack", half=0.8, layers=("Via2", "Via3", "Via4"))
+    d.carry("ipu1", "Metal2", 100.0, 72.5, "x", 1.0, "follower's drain bar")
+    d.carry("ipu1", "Metal2", 100.0, 63.5, "x", 1.0, "follower's source bar")
     f.gate("xm1_qc", via_x=119.05)
     d.ntap(81.0, 59.8, 36, 1)
     d.box("NWell", 79.69, 59.56, 118.41, 62.0)
@@ -741,18 +878,14 @@ def mirror_one(d, vb1, pull_up):
     # clamps and the I_ref switch on one substrate tie
     cb = Mos(d, "nmos", 100.0, 44.0, 2, 0.13)
     cq = Mos(d, "nmos", 106.0, 44.0, 5, 0.13)
-    sw = Mos(d, "nmos", 112.0, 44.0, 20, 0.13, 2)
-    d.tap(99.0, 41.5, 15, 1)
+    d.tap(99.0, 41.5, 18, 1)
     for x in (102.5, 110.0):
         d.ground(x, 42.0)
-    d.box("Metal1", 99.0, 41.7, 114.0, 42.3)
+    d.box("Metal1", 99.0, 41.7, 117.0, 42.3)
 
-    d.box("Metal2", 105.9, 45.0, 119.25, 46.0)
-    cq.pad(0, 45.5, "xm1_qc")
-    sw.pad(0, 45.5, "xm1_qc")
-    sw.pad(2, 45.5, "xm1_qc")
-    sw.pad(1, 52.5, "xm1_dref")
-    rise(d, 112.66, 52.5, 104.5, bottom="Metal2", top_via="Metal2")
+    cq.pad(0, SWITCH_Y + 0.6, "xm1_qc")
+    d.box("Metal2", cq.strip(0) - 0.25, SWITCH_Y - 0.7, 112.3, SWITCH_Y + 0.95)
+    sw, _ = iref_switch(d, 112.0, 119.05, "xm1")
     gy = sw.gate("en", via_x=111.3)
     d.path("Metal2", [(111.3, gy), (111.3, 56.0), (108.5, 56.0)], 0.3)
     rise(d, 108.5, 56.0, TRACK_Y["en"], bottom="Metal2")
@@ -798,6 +931,8 @@ def mirror_one(d, vb1, pull_up):
 
     # bias from the I_pu switch, and on to the bypass cmim
     rise(d, pull_up, 63.5, 100.0, bottom="Metal2", top_via="Metal2")
+    d.carry("ipu1", "Metal4", pull_up, 80.0, "y", 1.0, "I_pu rise")
+    d.carry_cuts("ipu1", pull_up, 63.5, 1.0, "I_pu rise, lower stack", half=0.8, layers=("Via2", "Via3"))
     d.via("Metal3", "Metal4", pull_up, 83.2, vn=(1, 1))
     d.wire("Metal3", pull_up, 83.2, 130.0, 83.2)
 
@@ -806,6 +941,7 @@ def mirror_two(d, pull_up):
     """Stage 2's beta helper, on the vb2 line from the lower edge."""
     d.box("Metal3", 210.0, 0.0, 212.0, 40.0)
     d.wire("Metal3", 211.0, 39.5, pull_up + 0.5, 39.5, 0.6)
+    d.carry("ipu2", "Metal3", 290.0, 39.5, "x", 1.0, "vb2 line")
     d.expect("vb2", "Metal3", 211.0, 20.0)
 
     f = Mos(d, "pmos", 248.5, 62.0, 528, 0.25, 44)
@@ -813,6 +949,8 @@ def mirror_two(d, pull_up):
     f.join(list(range(1, 45, 2)), 72.5, "vss")
     for x in (252.0, 256.0):
         d.ground(x, 72.5, "Metal2")
+        d.carry_cuts("ipu2", x, 72.5, 0.5, "follower's ground stack", half=0.8, layers=("Via2", "Via3", "Via4"))
+    d.carry("ipu2", "Metal2", 254.0, 72.5, "x", 1.0, "follower's drain bar")
     f.gate("xm2_qc", via_x=277.55)
     d.ntap(249.5, 59.8, 26, 1)
     d.box("NWell", 248.19, 59.56, 276.83, 62.0)
@@ -820,23 +958,21 @@ def mirror_two(d, pull_up):
         d.via("Metal1", "Metal2", x, 60.3, vn=(1, 1))
         d.wire("Metal2", x, 60.3, x, 63.5, 0.3)
         d.expect("vb2", "Metal1", x, 60.3)
-    d.wire("Metal2", 250.0, 39.5, 250.0, 63.5, 0.3)
-    d.via("Metal2", "Metal3", 250.0, 39.5, vn=(1, 1))
+    d.wire("Metal2", 250.0, 39.5, 250.0, 63.5, 0.8)
+    d.via("Metal2", "Metal3", 250.0, 39.5, vn=(2, 2))
+    d.carry("ipu2", "Metal2", 250.0, 50.0, "y", 1.0, "vb2 up to the follower")
+    d.carry_cuts("ipu2", 250.0, 39.5, 1.0, "vb2 up to the follower, stack", half=0.6, layers=("Via2",))
 
     cb = Mos(d, "nmos", 262.0, 44.0, 2, 0.13)
     cq = Mos(d, "nmos", 266.0, 44.0, 5, 0.13)
-    sw = Mos(d, "nmos", 270.0, 44.0, 20, 0.13, 2)
-    d.tap(261.0, 41.5, 12, 1)
+    d.tap(261.0, 41.5, 15, 1)
     for x in (264.5, 272.0):
         d.ground(x, 42.0)
-    d.box("Metal1", 261.0, 41.7, 273.0, 42.3)
+    d.box("Metal1", 261.0, 41.7, 276.0, 42.3)
 
-    d.box("Metal2", 265.9, 45.0, 277.75, 46.0)
-    cq.pad(0, 45.5, "xm2_qc")
-    sw.pad(0, 45.5, "xm2_qc")
-    sw.pad(2, 45.5, "xm2_qc")
-    sw.pad(1, 52.5, "xm2_dref")
-    rise(d, 270.66, 52.5, 104.5, bottom="Metal2", top_via="Metal2")
+    cq.pad(0, SWITCH_Y + 0.6, "xm2_qc")
+    d.box("Metal2", cq.strip(0) - 0.25, SWITCH_Y - 0.7, 270.3, SWITCH_Y + 0.95)
+    sw, _ = iref_switch(d, 270.0, 277.55, "xm2")
     gy = sw.gate("en", via_x=269.3)
     d.path("Metal2", [(269.3, gy), (269.3, 56.0), (268.0, 56.0)], 0.3)
     rise(d, 268.0, 56.0, TRACK_Y["en"], bottom="Metal2")
@@ -887,6 +1023,8 @@ def mirror_two(d, pull_up):
 
     # bias from the I_pu switch, and up to the bypass cmim's bottom plate
     rise(d, pull_up, 39.5, 100.0, top_via="Metal2")
+    d.carry("ipu2", "Metal4", pull_up, 80.0, "y", 1.0, "I_pu rise")
+    d.carry_cuts("ipu2", pull_up, 39.5, 1.0, "I_pu rise, lower stack", half=0.8, layers=("Via3",))
     yc = ROWS[0] + 2 * (SMALL + 2.0) + SMALL / 2
     rise(d, 214.5, 39.5, yc, top_via="Metal5")
 
@@ -979,7 +1117,7 @@ def head(d):
 
     # the tracks, and where each meets the rest of the core
     ends = {"en": (58.5, 61.2), "enb": (57.5, 71.2), "su": (67.2, kc.strip(1)), "sun": (68.66, pd.gate_mid()),
-            "enf": (65.66, 190.0), "vcc": (62.15, k.gate_mid()), "vf": (54.2, kc.gate_mid()),
+            "enf": (65.66, 190.0), "vcc": (62.15, k.gate_mid()), "vf": (53.2, kc.gate_mid()),
             "iref": (77.2, 115.5)}
     for net, (x1, x2) in ends.items():
         d.wire("Metal3", x1, tracks[net], x2, tracks[net])
@@ -987,20 +1125,45 @@ def head(d):
     rise(d, 57.5, TRACK_Y["enb"], tracks["enb"])
     rise(d, 113.0, TRACK_Y["su"], tracks["su"])
     rise(d, 115.5, PG_BUS, tracks["iref"])
-    rise(d, 60.0, DROP_Y, tracks["vf"], bottom="Metal4")
     rise(d, 160.5, tracks["enf"], 156.8, top_via="Metal4")
 
-    # supply filter resistor, 150 ohm from vcc to vf
-    left, right = d.resistor(55.0, 146.0, 4, 85, horizontal=True)
-    d.box("Metal1", 53.8, 147.6, left[0] + 0.1, 148.4)
-    d.box("Metal1", right[0] - 0.1, 147.6, 141.2, 148.4)
-    d.expect("vf", "Metal1", 54.2, 148.0)
-    d.expect("vcc", "Metal1", 140.8, 148.0)
-    rise(d, 54.2, tracks["vf"], 148.0, top_via="Metal1")
-    rise(d, 140.8, 144.0, 148.0, top_via="Metal1")
+    # Supply filter resistor, 150 ohm from vcc to vf, and the path of the mirrors' whole supply
+    # current: the vcc decoupling cmim's drop, a Metal4 rise and a Metal3 track to R_f, and from
+    # R_f straight down to the vf bus over the output row. Each end of R_f covers its slot
+    # contact along the whole width, because the slot is what limits the current.
+    y = 146.0
+    left, right = d.resistor(55.0, y, 6, 127.5, horizontal=True)
+    d.box("Metal1", 52.0, y, left[0] + 0.13, y + 6.0)
+    d.box("Metal1", right[0] - 0.13, y, 185.5, y + 6.0)
+    d.expect("vf", "Metal1", 53.2, y + 3.0)
+    d.expect("vcc", "Metal1", 184.3, y + 3.0)
+    d.via("Metal1", "Metal4", 53.2, y + 3.0, vn=(4, 4))
+    d.wire("Metal4", 53.2, VF_BUS, 53.2, y + 3.0, 2.5)
+    d.via("Metal3", "Metal4", 53.2, VF_BUS, vn=(4, 4))
+    d.via("Metal3", "Metal4", 53.2, tracks["vf"], vn=(1, 1))
+    d.via("Metal1", "Metal3", 184.3, y + 3.0, vn=(4, 4))
+    d.wire("Metal3", 184.3, y + 3.0, 199.0, y + 3.0, 2.5)
+    d.via("Metal3", "Metal4", 199.0, y + 3.0, vn=(4, 4))
+    d.wire("Metal4", 199.0, 90.65, 199.0, y + 3.0, 2.5)
     rise(d, 114.5, tracks["vcc"], 144.0)
     d.wire("Metal3", 114.5, 144.0, 199.0, 144.0)
-    rise(d, 199.0, 90.65, 144.0, bottom="Metal4")
+    d.via("Metal3", "Metal4", 199.0, 144.0, vn=(1, 1))
+
+    d.carry_cuts("supply", 199.0, 90.65, 1.0, "vcc drop from the decoupling cmim", half=1.2)
+    d.carry("supply", "Metal4", 199.0, 120.0, "y", 1.0, "vcc rise")
+    d.carry_cuts("supply", 199.0, y + 3.0, 1.0, "vcc rise onto the track", half=1.2, layers=("Via3",))
+    d.carry("supply", "Metal3", 191.0, y + 3.0, "x", 1.0, "vcc track to R_f")
+    d.carry_cuts("supply", 184.3, y + 3.0, 1.0, "R_f's vcc end, stack", half=1.2, layers=("Via1", "Via2"))
+    d.carry("supply", "Metal1", 184.0, y + 3.0, "x", 1.0, "R_f's vcc end, Metal1")
+    d.carry_cuts("supply", right[0], y + 3.0, 1.0, "R_f's vcc end, slot contact", layers=("Cont",),
+                 box=db.DBox(right[0] - 0.3, y - 0.2, right[0] + 0.3, y + 6.2))
+    d.carry_cuts("supply", left[0], y + 3.0, 1.0, "R_f's vf end, slot contact", layers=("Cont",),
+                 box=db.DBox(left[0] - 0.3, y - 0.2, left[0] + 0.3, y + 6.2))
+    d.carry("supply", "Metal1", 53.5, y + 3.0, "x", 1.0, "R_f's vf end, Metal1")
+    d.carry_cuts("supply", 53.2, y + 3.0, 1.0, "R_f's vf end, stack", half=1.2, layers=("Via1", "Via2", "Via3"))
+    d.carry("supply", "Metal4", 53.2, 120.0, "y", 1.0, "vf drop to the bus")
+    d.carry_cuts("supply", 53.2, VF_BUS, 1.0, "vf drop onto the bus", half=1.2, layers=("Via3",))
+    d.carry("supply", "Metal3", 70.0, VF_BUS, "x", 1.0, "vf bus")
 
 
 def release_delay(d):
@@ -1011,7 +1174,7 @@ def release_delay(d):
     dn2 = Mos(d, "nmos", 347.0, ny, 0.5, 0.13)
     dp1 = Mos(d, "pmos", 343.0, py, 1, 0.13)
     dp2 = Mos(d, "pmos", 347.0, py, 1, 0.13)
-    d.tap(341.5, 112.8, 8, 1)
+    d.tap(335.5, 112.8, 14, 1)
     d.ground(345.5, 113.3)
     for m in (dn1, dn2):
         d.box("Metal1", m.strip(0) - 0.08, 113.5, m.strip(0) + 0.08, ny + 0.1)
@@ -1045,6 +1208,17 @@ def release_delay(d):
         d.expect(net, "Metal1", x, first[1])
     rise(d, first[0], TRACK_Y["enb"], 127.0, top_via="Metal1")
     rise(d, last[0], tracks["enbd"], 127.0, top_via="Metal1")
+
+    # antenna diode: XRq leaves enbd with no diffusion, while XCq's plate and the route collect
+    # far more metal than the inverter gates may see. It is the drain of an NMOS held off, whose
+    # 6 um2 of gate keeps vss itself within the limit that holds with a diode.
+    ant = Mos(d, "nmos", 335.8, ny, 3, 2)
+    d.box("Metal1", ant.strip(0) - 0.08, 113.5, ant.strip(0) + 0.08, ny + 0.1)
+    gy = ant.gate("vss", "bottom")
+    d.box("Metal1", ant.strip(0) - 0.08, gy - 0.15, ant.gate_mid() + 0.2, gy + 0.15)
+    ant.pad(1, ny + 0.5, "enbd")
+    stub(d, ant.strip(1), ny + 0.5, tracks["enbd"], "enbd")
+    d.wire("Metal3", ant.strip(1), tracks["enbd"], last[0], tracks["enbd"])
     d.path("Metal4", [(last[0], 127.0), (357.0, 127.0), (357.0, 292.0), (327.6, 292.0)], 0.5)
 
 
@@ -1058,9 +1232,8 @@ def long_tracks(d):
 
 
 def substrate_ties(d):
-    for x, y in ((10.0, 50.0), (160.0, 50.0), (190.0, 60.0), (30.0, 200.0), (110.0, 200.0),
-                 (190.0, 200.0), (260.0, 200.0), (30.0, 280.0), (110.0, 280.0), (190.0, 280.0),
-                 (260.0, 280.0), (330.0, 200.0)):
+    for x, y in ((10.0, 50.0), (160.0, 50.0), (190.0, 60.0), (190.0, 200.0), (260.0, 200.0),
+                 (330.0, 200.0)):
         d.tap(x - 2.0, y - 0.5, 4, 1)
         d.ground(x, y)
 
@@ -1075,7 +1248,7 @@ def draw(name):
     kinds1 = "D" + "Q" * 9 + "RR" + "Q" * 9 + "D"
     o1 = (193.0, 198.0)
     mid1 = stage(d, x1, kinds1, list(range(1, 10)) + list(range(12, 21)), o1,
-                 [2.5, 6.5, 10.5, 14.5, 17.5], "xm1", 78.4)
+                 [2.5, 6.5, 10.5, 14.5, 17.5], "xm1", 78.4, path="stage1")
     d.label("b1", "TopMetal1", mid1 - 7.5, 0.5)
     d.label("e1", "TopMetal2", mid1, 0.5)
     d.label("o1", "TopMetal2", (o1[0] + o1[1]) / 2, 0.5)
@@ -1092,7 +1265,7 @@ def draw(name):
     o2 = (314.5, 319.5)
     # its Qref ground stub is narrower, to clear the cascode-base rise beside it
     mid2 = stage(d, x2, kinds2, [3, 4, 7, 8], o2, [0, 2, 6.5], "xm2", 87.4, ground=(2.5, 4.5),
-                 b_from=219.4)
+                 b_from=219.4, path="stage2")
     d.label("e2", "TopMetal2", mid2, 0.5)
     d.label("o2", "TopMetal2", (o2[0] + o2[1]) / 2, 0.5)
 
@@ -1164,6 +1337,49 @@ def check(d):
     return problems
 
 
+def current_density(d):
+    """Every registered section and cut stack against its limit at the fast corner's currents."""
+    layout = db.Layout()
+    layout.assign(d.layout)
+    top = layout.cell(d.top.name)
+    top.flatten(-1, True)
+    checker = em.Checker(layout, top, LAYER, CUT)
+    return em.measure(checker, FAST_MA, d.sections, d.stacks)
+
+
+def density_table(rows):
+    """doc/current-density.md from the pass's rows."""
+    worst = em.summary(rows)
+    lines = ["# Current density of the drawn core", "",
+             "Generated by layout/urbix_core.py (`make layout-check`). Do not edit it by hand.", "",
+             "The current-density pass of `layout/urbix_core.py --check` measures every wire section and via stack "
+             "that the script marks on a path carrying a stage, mirror or supply current, on the flattened drawing, "
+             "and holds it to the SG13G2 Process Specification, section 2.15 (maximum current densities, 11 years "
+             "at 105 C), at the fast corner's currents. A wire's width is measured across its current at the point "
+             "given, and a stack's cuts are counted on each cut layer. Any use over 100% fails the check. "
+             "The kit's rsil ends are slot contacts, rated as the square contacts at minimum pitch that the slot's "
+             "length would hold.", "",
+             "| Path | Current at fast (mA) |", "|---|---|"]
+    for path, current in FAST_MA.items():
+        lines.append(f"| {path} | {current:.2f} |")
+    lines += ["", "The currents are the stage currents that the sparams bench printed at fast on the extracted core "
+              "(Ld1 and Ld2), R_f's current from the operating point of the schematic at fast, and R_f's current "
+              "split among the mirror outputs in their unit ratios.", "",
+              "## Narrowest section and fewest cuts of each path", "",
+              "| Path | Kind | Where | At (x, y um) | Layer | Size | Current (mA) | Limit (mA) | Use (%) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for (path, kind), row in sorted(worst.items()):
+        lines.append(f"| {path} | {kind} | {row['what']} | ({row['x']:.2f}, {row['y']:.2f}) | {row['layer']} | "
+                     f"{row['size']} | {row['current']:.3f} | {row['limit']:.3f} | {row['use']:.0f} |")
+    lines += ["", "## Every section", "",
+              "| Path | Where | At (x, y um) | Layer | Size | Current (mA) | Limit (mA) | Use (%) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['path']} | {row['what']} | ({row['x']:.2f}, {row['y']:.2f}) | {row['layer']} | "
+                     f"{row['size']} | {row['current']:.3f} | {row['limit']:.3f} | {row['use']:.0f} |")
+    return "\n".join(lines) + "\n"
+
+
 def snapshot(gds, png):
     import klayout.lay as lay
     view = lay.LayoutView()
@@ -1182,13 +1398,26 @@ def main():
     parser.add_argument("--cell", default="urbix_core")
     parser.add_argument("--gds", default="build/gds/urbix_core.gds")
     parser.add_argument("--png")
-    parser.add_argument("--check", action="store_true", help="probe the drawn nets for opens and shorts")
+    parser.add_argument("--check", action="store_true",
+                        help="probe the drawn nets for opens and shorts, and the current density of every path")
+    parser.add_argument("--current-table", help="write the current-density table here (with --check)")
     args = parser.parse_args()
     d = draw(args.cell)
     os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
     d.layout.write(args.gds)
     if args.check:
         problems = check(d)
+        rows = current_density(d)
+        for row in em.over(rows):
+            problems.append(f"over its current limit: {row['path']}, {row['what']} at ({row['x']:.2f}, {row['y']:.2f}) "
+                            f"on {row['layer']}, {row['size']}, {row['current']:.3f} mA against {row['limit']:.3f} mA")
+        if not rows:
+            problems.append("the current-density pass found no sections")
+        for (path, kind), row in sorted(em.summary(rows).items()):
+            print(f"{path:8s} {kind:5s} {row['use']:5.0f}%  {row['what']} ({row['layer']}, {row['size']})")
+        if args.current_table:
+            with open(args.current_table, "w") as out:
+                out.write(density_table(rows))
         for line in problems:
             print(line)
         if problems:

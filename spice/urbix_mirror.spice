@@ -7,8 +7,8 @@
 .subckt urbix_mirror_head vcc vf pg enb enq vss
 
 * supply filter
-XRf vcc vf vss rsil w=4u l=85u $ 150 ohm, 0.18 V drop at slow and 0.38 V at fast
-XCf vf vss cap_cmim w=73u l=73u m=10 $ 80 pF, pole near 13 MHz
+XRf vcc vf vss rsil w=6u l=127.5u $ 150 ohm, 0.18 V drop at slow and 0.38 V at fast; 6 um wide for the current in its slot contacts
+XCf vf vss cap_cmim w=73u l=73u m=4 $ 32 pF, pole near 33 MHz; more would break the macro's Metal5 and TopMetal1 maxima
 
 * diode: 22 units of 11/1 um in series on one n-well at vf
 * The stack conducts like a single 11/22 um device, so an output of N parallel units carries
@@ -82,6 +82,7 @@ XMdumv enf pg enf vf sg13_lv_pmos w=64.8u l=2u ng=8 as=14.742p ad=12.312p ps=84.
 * qc release, shared by both mirrors
 XRq enb enbd vss rsil w=0.5u l=356u $ 5 kohm
 XCq enbd vss cap_cmim w=28.3u l=28.3u $ 1.2 pF
+XMant enbd vss vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ antenna diode, because XRq leaves the inverter gates with no diffusion
 XMdp1 ens enbd vf vf sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdn1 ens enbd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMdp2 enq ens vf vf sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -104,7 +105,7 @@ XMref dref pg vf vf sg13_lv_pmos w={nref*11u} l=1u ng={nref}
 + ps={2*(11u*(1+nref/2)+0.68u+(nref-2)*0.19u)} pd={11.38u*nref}
 * nref units give two Qref cells at the stage's density, plus 15% for stage 1 and 4% for
 * stage 2 to make up the drop that the emitter inductor model puts on the stage's cells
-XMswr dref en qc vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ NMOS for 0.9 V of drive above qc, at the shortest L, which leaks least
+XMswr dref en qc vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u $ NMOS for 0.9 V of drive above qc, at the shortest L, which leaks least; fingers of 2.5 um keep each strip within its current density
 
 * Qref and the dominant pole
 * Both cells sit in the middle of the stage's RF row, which has a dummy cell at each end.

@@ -46,9 +46,9 @@ XQ2_18 o1 cb1 c1 vss npn13G2 Nx=1
 * base bias from the beta helper, on the 50 ohm side of Lb
 XRB bias in1 vss rsil w=1u l=141u $ 1 kohm at 27 C
 
-* cascode base: 1 kohm and 8.2 pF, a pole near 19 MHz. The second cmim is shorter, to leave
+* cascode base: 2 kohm and 8.2 pF, a pole near 10 MHz. The second cmim is shorter, to leave
 * room above it for mirror 1's bypass cmim beside the Qref pair.
-XRcas vcc cb1 vss rsil w=1u l=141u
+XRcas vcc cb1 vss rsil w=0.5u l=141u $ at 1 kohm the supply tone moved the base by 18 mV
 XCcas cb1 vss cap_cmim w=56.6u l=56.6u
 XCcasb cb1 vss cap_cmim w=56.6u l=40.4u
 

@@ -18,8 +18,8 @@ XQ4_2 o2 cb2 c2 vss npn13G2 Nx=1
 XQ4_3 o2 cb2 c2 vss npn13G2 Nx=1
 XQ4_4 o2 cb2 c2 vss npn13G2 Nx=1
 
-* cascode base: 1 kohm and 9.6 pF
-XRcas vcc cb2 vss rsil w=1u l=141u
+* cascode base: 2 kohm and 9.6 pF
+XRcas vcc cb2 vss rsil w=0.5u l=141u $ at 1 kohm the supply tone moved the base by 16 mV
 XCcas cb2 vss cap_cmim w=56.6u l=56.6u m=2
 
 * 147 ohm across Ld2 at 27 C, output match by Cout
