@@ -4,7 +4,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: tables size corners mismatch p1db routes bench test unit signoff pending layout extract model model-sweeps datasheet clean
+.PHONY: tables size corners mismatch p1db time-domain routes bench test unit signoff pending layout extract model model-sweeps datasheet clean
 
 tables:
 	$(PYTHON) scripts/tables.py
@@ -22,6 +22,10 @@ mismatch:
 # outside CI: input P1dB of the transistors at tt and slow
 p1db:
 	$(PYTHON) scripts/p1db.py
+
+# outside CI: supply modulation, TDD, short power-downs and the receive slot on the drawn core
+time-domain: layout
+	$(PYTHON) scripts/time_domain.py
 
 # outside CI: sparams on the extracted core with its route inductances put back
 routes: extract

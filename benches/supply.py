@@ -34,7 +34,7 @@ CIRCUIT = """
 
 .param vsup={vdd} inj1=0 inj2=0
 Vsup vcc 0 dc {{vsup}} ac 0 sin({{vsup}} {tone_v} {tone_hz})
-Ven en 0 {vdd}
+{enable}
 Vp1 s1 0 dc 0 ac 1
 Rp1 s1 p1 50
 Rp2 p2 0 50
@@ -110,12 +110,32 @@ def operating_points(folder, circuit, points, name):
     return currents, s21
 
 
+def matched_gain(folder, circuit, vdd, targets, tolerance):
+    """Stage currents and S21 at the operating point, and S21 with the stage currents moved to each
+    row of targets (A) by the test currents, found by Newton steps from zero."""
+    probe = [(vdd, 0, 0), (vdd, PROBE_A, 0), (vdd, 0, PROBE_A)]
+    currents, s21 = operating_points(folder, circuit, probe, "probe")
+    nominal, s21_nominal = currents[0], s21[0]
+    response = np.array([currents[1] - nominal, currents[2] - nominal]).T / PROBE_A
+
+    injection = np.zeros((len(targets), 2))
+    for step in range(3):
+        points = [(vdd, injection[k, 0], injection[k, 1]) for k in range(len(targets))]
+        currents, s21 = operating_points(folder, circuit, points, f"phases{step}")
+        error = targets - currents
+        if np.all(np.abs(error) <= tolerance):
+            return nominal, s21_nominal, s21
+        injection += np.linalg.solve(response, error.T).T
+    raise BenchError(f"stage currents missed the transient's by up to {np.abs(error).max():.3g} A")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     nets = inner_nets(os.environ["SIGNOFF_NETLIST"])
     circuit = CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                             root=Path.cwd(), vdd=vdd, tone_v=TONE_V, tone_hz=TONE_HZ, qc1=nets['qc1'], qc2=nets['qc2'])
+                             root=Path.cwd(), vdd=vdd, enable=f"Ven en 0 {vdd}", tone_v=TONE_V, tone_hz=TONE_HZ,
+                             qc1=nets['qc1'], qc2=nets['qc2'])
 
     # Ripple of both stage currents, as cosines against the supply's sine. The AC runs
     # hold the supply at vdd, so that only the currents move the gain.
@@ -125,23 +145,8 @@ def main():
     target = np.array([[current.mean + current.amplitude * np.cos(phase + current.phase) for current in tones]
                        for phase in phases])
 
-    # nominal point and the stage currents' response to each test current
-    probe = [(vdd, 0, 0), (vdd, PROBE_A, 0), (vdd, 0, PROBE_A)]
-    currents, s21 = operating_points(folder, circuit, probe, "probe")
-    nominal, s21_nominal = currents[0], s21[0]
-    response = np.array([currents[1] - nominal, currents[2] - nominal]).T / PROBE_A
-
-    # Newton steps from zero test current onto the transient's currents
-    injection = np.zeros((PHASES, 2))
-    for step in range(3):
-        points = [(vdd, injection[k, 0], injection[k, 1]) for k in range(PHASES)]
-        currents, s21 = operating_points(folder, circuit, points, f"phases{step}")
-        error = target - currents
-        if np.all(np.abs(error) <= TOLERANCE * np.array([current.amplitude for current in tones]) + 1e-8):
-            break
-        injection += np.linalg.solve(response, error.T).T
-    else:
-        raise BenchError(f"stage currents missed the transient's by up to {np.abs(error).max():.3g} A")
+    tolerance = TOLERANCE * np.array([current.amplitude for current in tones]) + 1e-8
+    nominal, s21_nominal, s21 = matched_gain(folder, circuit, vdd, target, tolerance)
 
     sideband_dbc, ripple_db = periodic_gain(s21, s21_nominal)
     print(f"ic1_ma = {1000 * nominal[0]:.6g}")

@@ -34,6 +34,13 @@ def envelope(time, signal, frequency, periods=1, start=None, samples_per_period=
     window inside the record. A window of whole periods removes any DC and every
     harmonic of the carrier.
     """
+    centres, phasor = baseband(time, signal, frequency, periods, start, samples_per_period)
+    return Envelope(centres, np.abs(phasor), periods / frequency)
+
+
+def baseband(time, signal, frequency, periods=1, start=None, samples_per_period=SAMPLES_PER_PERIOD):
+    """Complex carrier phasor (amplitude and phase against cos(2 pi f t)) over a sliding window
+    of whole periods, at each window's centre, as envelope() takes it."""
     time, signal = as_record(time, signal)
     if frequency <= 0 or periods < 1:
         raise MeasureError(f"carrier {frequency:g} Hz over {periods} periods")
@@ -45,11 +52,11 @@ def envelope(time, signal, frequency, periods=1, start=None, samples_per_period=
         raise MeasureError(f"the record holds less than {periods} carrier period(s)")
     grid, values = resample(time, signal, begin, step, count)
 
-    baseband = values * np.exp(-2j * np.pi * frequency * grid)
-    running = np.concatenate(([0], np.cumsum(baseband)))
+    mixed = values * np.exp(-2j * np.pi * frequency * grid)
+    running = np.concatenate(([0], np.cumsum(mixed)))
     average = (running[width:] - running[:-width]) / width
     centres = grid[: count - width + 1] + (width - 1) * step / 2
-    return Envelope(centres, 2 * np.abs(average), periods / frequency)
+    return centres, 2 * average
 
 
 def gain_db(amplitude, reference):

@@ -12,11 +12,13 @@ import numpy as np
 
 from .base import MeasureError, db
 from .compression import input_p1db
-from .envelope import gain_at, wake_up
+from .envelope import envelope, gain_at, gain_db, wake_up
 from .noise import noise_figure_db
 from .sparams import from_port_voltages, rollett
+from .sideband import sidebands
 from .spice import read_params, read_wrdata
-from .waveform import overshoot, settle_time, tone
+from .timing import below, creep, cycles, difference, edges, excursions, farthest, gain_steps, level, modulation, recovery
+from .waveform import SAMPLES_PER_PERIOD, overshoot, running_mean, settle_time, tone
 from .worst import EDGE_TOLERANCE, greatest, least, value_at
 
 BAND = (26.5e9, 29.5e9)
@@ -30,6 +32,17 @@ GAIN_ERROR_DELAY = 30e-9
 FINAL_SPAN = 3e-9
 POWER_UP_TOLERANCE = 0.01
 POWER_DOWN_ISOLATION_DB = 20.0
+
+TONE_MILLIVOLTS = (50, 100)
+TDD_EDGES = 10
+TDD_END_SPAN = 2e-9
+TDD_END_GAP = 1e-9
+GLITCH_TOLERANCE_DB = 0.1
+ENTRY_THRESHOLD = 10e-6
+ENTRY_SPAN = 200e-9
+# a gain step's span ends this long before the next supply edge, whose start the carrier window sees
+STEP_GUARD = 0.2e-9
+STEP_PERIODS = 4
 
 # The en net's midpoint crossing may trail the source's edge by the 1 kohm feed's RC delay.
 EDGE_SLACK = 0.5e-9
@@ -198,7 +211,121 @@ def p1db(folder):
     return figures
 
 
-BENCHES = {"sparams": sparams, "noise": noise, "wakeup": wakeup, "function": function, "p1db": p1db}
+def supply_envelope(folder):
+    par = folder / "supply_envelope.par"
+    params = read_params(par, ["amplitude", "frequency", "tone"])
+    _positive(par, params, "amplitude", "frequency", "tone")
+    figures = []
+    for millivolts in TONE_MILLIVOLTS:
+        record = read_wrdata(folder / f"envelope_{millivolts}.txt", "time", ["v(rfout)"])
+        found = modulation(record.scale, _real(record, "v(rfout)"), params["frequency"], params["tone"])
+        figures += [(f"upper_{millivolts}mv_dbc", found.upper_dbc), (f"lower_{millivolts}mv_dbc", found.lower_dbc),
+                    (f"gain_change_{millivolts}mv_db", found.gain_change_db),
+                    (f"phase_{millivolts}mv_deg", found.phase_deg)]
+    return figures
+
+
+def supply_square(folder):
+    par = folder / "supply_square.par"
+    params = read_params(par, ["amplitude", "frequency", "tone"])
+    _positive(par, params, "amplitude", "frequency", "tone")
+    record = read_wrdata(folder / "square.txt", "time", ["v(rfout)", "v(vcc)"])
+    bare = read_wrdata(folder / "bare.txt", "time", ["v(rfout)"])
+
+    # the carrier alone: what the supply edges put on rfout without it is taken off first
+    step = 1 / (params["frequency"] * SAMPLES_PER_PERIOD)
+    grid, signal = difference(record.scale, _real(record, "v(rfout)"), bare.scale, _real(bare, "v(rfout)"), step)
+    lines = sidebands(grid, signal, params["frequency"], params["tone"])
+
+    # the edges inside the sideband window, each with the gain's step after it
+    start = grid[-1] - lines.window
+    trace = envelope(grid, signal, params["frequency"], periods=STEP_PERIODS, start=start)
+    gain = gain_db(trace.amplitude, params["amplitude"] / 2)
+    rising, falling = edges(record.scale, _real(record, "v(vcc)"), 2)
+    if len(rising) != 1:
+        raise MeasureError(f"{len(rising)} rising supply edges in the window, one expected")
+    guard = STEP_GUARD + trace.window / 2
+    steps = {step.edge: step for step in gain_steps(trace.time, gain, rising + falling, guard)}
+    rise, fall = steps[rising[0]], steps[falling[0]]
+    return [("step_rise_db", rise.step_db), ("step_fall_db", fall.step_db),
+            ("step_rise_ns", rise.duration * 1e9), ("step_fall_ns", fall.duration * 1e9),
+            ("upper_dbc", lines.upper_dbc), ("lower_dbc", lines.lower_dbc)]
+
+
+def tdd(folder):
+    par = folder / "tdd.par"
+    params = read_params(par, ["ic1_final", "ic2_final", "vsg_final"])
+    _positive(par, params, "ic1_final", "ic2_final", "vsg_final")
+    record = read_wrdata(folder / "tdd.txt", "time", ["v(en)", "ic1", "ic2", "vsg"])
+    time = record.scale
+    rising, falling = edges(time, _real(record, "v(en)"), TDD_EDGES)
+
+    figures, ends = [], []
+    for name in ("ic1", "ic2"):
+        found = cycles(time, _real(record, name), rising, falling, params[f"{name}_final"], TDD_END_SPAN,
+                       TDD_END_GAP)
+        errors = [cycle.end_error for cycle in found]
+        ends += errors
+        figures += [(f"{name}_end_pct_{number}", 100 * value) for number, value in enumerate(errors, start=1)]
+        figures.append((f"{name}_creep_pct", 100 * creep(errors)))
+        figures += [(f"{name}_overshoot_pct_{number}", 100 * cycle.overshoot)
+                    for number, cycle in enumerate(found, start=1)]
+    vsg = _real(record, "vsg")
+    figures += [(f"vsg_error_mv_{number}",
+                 1000 * (level(time, vsg, fall - TDD_END_GAP, TDD_END_SPAN) - params["vsg_final"]))
+                for number, fall in enumerate(falling, start=1)]
+    figures.append(("end_worst_pct", 100 * farthest(ends)))
+    return figures
+
+
+def enable_glitch(folder):
+    par = folder / "enable_glitch.par"
+    params = read_params(par, ["amplitude", "frequency", "glitch"])
+    _positive(par, params, "amplitude", "frequency", "glitch")
+    final = read_wrdata(folder / "final.txt", "frequency", ["v(rfout)"])
+    final_db = value_at(final.scale, db(2 * final["v(rfout)"]), params["frequency"])
+
+    # 10 ns power-down: each stage's peak after en rises over its en-high operating point
+    record = read_wrdata(folder / "powerdown.txt", "time", ["v(en)", "ic1", "ic2"])
+    rising, falling = edges(record.scale, _real(record, "v(en)"), 2)
+    figures = [("powerdown_ns", (rising[0] - falling[0]) * 1e9)]
+    for name in ("ic1", "ic2"):
+        current = _real(record, name)
+        start = level(record.scale, current, falling[0] - 1e-9, 2e-9)
+        after = record.scale >= rising[0]
+        figures.append((f"powerdown_{name}_overshoot_pct", 100 * (current[after].max() / start - 1)))
+
+    # 2 ns glitch: stage 2's peak with the carrier averaged out, and the gain against its final value
+    record = read_wrdata(folder / "glitch.txt", "time", ["v(rfout)", "v(en)", "ic2"])
+    rising, falling = edges(record.scale, _real(record, "v(en)"), 2)
+    if abs(falling[0] - params["glitch"]) > EDGE_SLACK:
+        raise MeasureError(f"v(en) falls at {falling[0] * 1e9:.3f} ns, enable_glitch.par gives {params['glitch'] * 1e9:.3f} ns")
+    centres, ic2 = running_mean(record.scale, _real(record, "ic2"), params["frequency"])
+    before = level(centres, ic2, falling[0], 1e-9)
+    peak = float(ic2[centres >= rising[0]].max())
+    trace = envelope(record.scale, _real(record, "v(rfout)"), params["frequency"])
+    gain = gain_db(trace.amplitude, params["amplitude"] / 2)
+    above, under = excursions(trace.time, gain, rising[0], final_db)
+    figures += [("glitch_ns", (rising[0] - falling[0]) * 1e9), ("glitch_ic2_peak_ma", 1000 * peak),
+                ("glitch_ic2_peak_ratio", peak / before), ("glitch_gain_above_db", above),
+                ("glitch_gain_under_db", under),
+                ("glitch_gain_recovery_ns",
+                 1e9 * recovery(trace.time, gain, rising[0], final_db, GLITCH_TOLERANCE_DB))]
+    return figures
+
+
+def powerdown_entry(folder):
+    record = read_wrdata(folder / "entry.txt", "time", ["v(en)", "idd"])
+    _, falling = edges(record.scale, _real(record, "v(en)"), 1)
+    idd = _real(record, "idd")
+    return [("entry_ns", 1e9 * below(record.scale, idd, falling[0], ENTRY_THRESHOLD)),
+            ("idd_mean_200ns_ua", 1e6 * level(record.scale, idd, falling[0] + ENTRY_SPAN, ENTRY_SPAN)),
+            ("idd_end_ua", 1e6 * idd[-1])]
+
+
+BENCHES = {"sparams": sparams, "noise": noise, "wakeup": wakeup, "function": function, "p1db": p1db,
+           "supply_envelope": supply_envelope, "supply_square": supply_square, "tdd": tdd,
+           "enable_glitch": enable_glitch, "powerdown_entry": powerdown_entry}
 
 
 def run_folder():

@@ -87,18 +87,19 @@ def sim(config, benches, corner, folder, tag, samples=0):
 
 
 def sims(config, runs, folder, tag):
-    """`signoff sim` runs side by side, each (benches, corner, samples), each with its own CPU time
-    from wait4; returns their entries in the order given."""
+    """`signoff sim` runs side by side, each (benches, corner, samples) or (benches, corner, samples,
+    tag of its own), each with its own CPU time from wait4; returns their entries in the order given."""
     jobs = {}
-    for place, (benches, corner, samples) in enumerate(runs):
-        argv = _argv(config, benches, corner, folder, tag, samples)
+    for place, (benches, corner, samples, *own) in enumerate(runs):
+        run_tag = own[0] if own else tag
+        argv = _argv(config, benches, corner, folder, run_tag, samples)
         print("running: " + " ".join(argv), flush=True)
-        out = Path(folder) / "logs" / f"{tag}_{corner}.out"
+        out = Path(folder) / "logs" / f"{run_tag}_{corner}.out"
         err = out.with_suffix(".err")
         out.parent.mkdir(parents=True, exist_ok=True)
         with open(out, "w") as stdout, open(err, "w") as stderr:
             process = subprocess.Popen(argv, cwd=kit.ROOT, stdout=stdout, stderr=stderr, text=True)
-        jobs[process.pid] = (place, benches, corner, samples, argv, out, err, time.monotonic())
+        jobs[process.pid] = (place, run_tag, benches, corner, samples, argv, out, err, time.monotonic())
     entries = {}
     deadline = time.monotonic() + TIMEOUT_S
     try:
@@ -111,8 +112,8 @@ def sims(config, runs, folder, tag):
                 continue
             if pid not in jobs:
                 continue
-            place, benches, corner, samples, argv, out, err, start = jobs.pop(pid)
-            entries[place] = _entry(argv, benches, corner, folder, tag, samples, out.read_text(), err.read_text(),
+            place, run_tag, benches, corner, samples, argv, out, err, start = jobs.pop(pid)
+            entries[place] = _entry(argv, benches, corner, folder, run_tag, samples, out.read_text(), err.read_text(),
                                     os.waitstatus_to_exitcode(status), time.monotonic() - start,
                                     usage.ru_utime + usage.ru_stime)
             out.unlink()

@@ -19,4 +19,4 @@ The test `test_cases_match_their_decks` reruns both decks in a scratch folder an
 | datasheet | none | a small made-up run tree in the form that `signoff sim` leaves (`spec/BENCH/CORNER/`), for the datasheet script. It holds the port voltages of a non-reciprocal two-port at seven frequencies for each corner, noise at three, the wake-up bench's `final.txt` and `wakeup.par` for a 1 GHz carrier (the test writes `wakeup.txt` itself), the model bench's tables at tt with one figure left out, each folder's `cells.spice` and a few figure lines. `garbled_port1.txt` is a port table with a bad number. |
 | (top) | none | `time_repeated.txt`, a transient with one time point repeated, as ngspice writes at some breakpoints. |
 
-The envelope, sideband and wake-up cases are synthetic and are made by the tests themselves, because a transient at 64 points per carrier period would run to megabytes.
+The envelope, sideband, wake-up and time-domain cases (tests/test_timing.py) are synthetic and are made by the tests themselves, because a transient at 64 points per carrier period would run to megabytes.
