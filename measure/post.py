@@ -42,7 +42,8 @@ ENTRY_THRESHOLD = 10e-6
 ENTRY_SPAN = 200e-9
 # a gain step's span ends this long before the next supply edge, whose start the carrier window sees
 STEP_GUARD = 0.2e-9
-STEP_PERIODS = 4
+# the first 0.5 ns after a supply edge is its spike, which a receiver's channel filter does not pass
+STEP_SKIP = 0.5e-9
 
 # The en net's midpoint crossing may trail the source's edge by the 1 kohm feed's RC delay.
 EDGE_SLACK = 0.5e-9
@@ -239,16 +240,17 @@ def supply_square(folder):
 
     # the edges inside the sideband window, each with the gain's step after it
     start = grid[-1] - lines.window
-    trace = envelope(grid, signal, params["frequency"], periods=STEP_PERIODS, start=start)
+    trace = envelope(grid, signal, params["frequency"], start=start)
     gain = gain_db(trace.amplitude, params["amplitude"] / 2)
     rising, falling = edges(record.scale, _real(record, "v(vcc)"), 2)
     if len(rising) != 1:
         raise MeasureError(f"{len(rising)} rising supply edges in the window, one expected")
     guard = STEP_GUARD + trace.window / 2
-    steps = {step.edge: step for step in gain_steps(trace.time, gain, rising + falling, guard)}
+    steps = {step.edge: step for step in gain_steps(trace.time, gain, rising + falling, guard, STEP_SKIP)}
     rise, fall = steps[rising[0]], steps[falling[0]]
     return [("step_rise_db", rise.step_db), ("step_fall_db", fall.step_db),
             ("step_rise_ns", rise.duration * 1e9), ("step_fall_ns", fall.duration * 1e9),
+            ("spike_rise_db", rise.spike_db), ("spike_fall_db", fall.spike_db),
             ("upper_dbc", lines.upper_dbc), ("lower_dbc", lines.lower_dbc)]
 
 

@@ -32,6 +32,7 @@ class Step:
     edge: float
     step_db: float
     duration: float
+    spike_db: float
 
 
 @dataclass(frozen=True)
@@ -98,14 +99,15 @@ def edges(time, signal, count):
     return rising, falling
 
 
-def gain_steps(time, gain, edges_at, guard=0.0):
+def gain_steps(time, gain, edges_at, guard=0.0, skip=0.0):
     """The gain's excursion after each edge against the level it settles to before the next.
 
     gain is sampled at time (dB). Each edge's span runs to guard before the next edge, or to the
-    record's end, so that a window that already sees the next edge stays out of it.
-    The settled level is the mean over the span's last SETTLED_FRACTION. A step is the signed
-    greatest deviation from it, and its duration runs from the edge until the deviation stays
-    under STEP_END_FRACTION of the step.
+    record's end, so that a window that already sees the next edge stays out of it. The settled
+    level is the mean over the span's last SETTLED_FRACTION. The first skip seconds after the
+    edge hold its fast transient, whose signed greatest deviation is the spike. After them, the
+    signed greatest deviation is the step, and its duration runs from the edge until the
+    deviation stays under STEP_END_FRACTION of the step.
     """
     time, gain = as_record(time, gain)
     edges_at = sorted(edges_at)
@@ -115,20 +117,24 @@ def gain_steps(time, gain, edges_at, guard=0.0):
     for number, edge in enumerate(edges_at):
         stop = edges_at[number + 1] - guard if number + 1 < len(edges_at) else time[-1]
         inside = (time >= edge) & (time < stop)
-        if stop <= edge or np.count_nonzero(inside) < 10:
+        if stop <= edge + skip or np.count_nonzero(inside) < 10:
             raise MeasureError(f"too few samples after the edge at {edge:.6g} s")
         span_time, deviation = time[inside], gain[inside]
-        late = span_time >= stop - SETTLED_FRACTION * (stop - edge)
-        deviation = deviation - deviation[late].mean()
-        peak = int(np.argmax(np.abs(deviation)))
-        step = float(deviation[peak])
+        settled_from = stop - SETTLED_FRACTION * (stop - edge)
+        deviation = deviation - deviation[span_time >= settled_from].mean()
+        fast = span_time < edge + skip
+        slow = ~fast
+        if not slow.any():
+            raise MeasureError(f"nothing left after the first {skip:g} s from the edge at {edge:.6g} s")
+        spike = float(deviation[fast][np.argmax(np.abs(deviation[fast]))]) if fast.any() else 0.0
+        step = float(deviation[slow][np.argmax(np.abs(deviation[slow]))])
         if step == 0:
             raise MeasureError(f"no gain step after the edge at {edge:.6g} s")
-        outside = np.flatnonzero(np.abs(deviation) > STEP_END_FRACTION * abs(step))
+        outside = np.flatnonzero(slow & (np.abs(deviation) > STEP_END_FRACTION * abs(step)))
         last = outside[-1]
-        if span_time[last] >= stop - SETTLED_FRACTION * (stop - edge):
+        if span_time[last] >= settled_from:
             raise MeasureError(f"the gain has not settled before {stop:.6g} s")
-        steps.append(Step(float(edge), step, float(span_time[last + 1] - edge)))
+        steps.append(Step(float(edge), step, float(span_time[last + 1] - edge), spike))
     return steps
 
 

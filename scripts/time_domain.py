@@ -33,9 +33,9 @@ WAVES = [
     [("tone", ["supply_envelope", "supply"], "tt"),
      ("tone", ["supply_envelope", "supply"], "slow"),
      ("tone", ["supply_envelope", "supply", "powerdown_entry"], "fast")],
-    [("enable", ["tdd", "enable_glitch", "supply_square"], "tt"),
+    [("enable", ["tdd", "enable_glitch"], "tt"),
      ("enable", ["tdd"], CROSSING),
-     ("slot", ["receive_slot"], "tt")],
+     ("square", ["supply_square", "receive_slot"], "tt")],
 ]
 CORES = 1
 CYCLES = 5
@@ -122,8 +122,8 @@ def render(record, folder=kit.ROOT):
         "## Supply tone",
         "",
         "The supply_envelope bench (benches/supply_envelope.sp) puts 50 mV and then 100 mV at 50 MHz on vcc, "
-        "starts the carrier 30 ns later and takes the output's sidebands at 28 GHz +- 50 MHz over the last "
-        "20 ns. The gain change and the phase modulation are half the peak-to-peak swing of the carrier's "
+        "runs the carrier from the start and takes the output's sidebands at 28 GHz +- 50 MHz over the 20 ns "
+        "from 10 ns on. The gain change and the phase modulation are half the peak-to-peak swing of the carrier's "
         "magnitude and phase over the same 20 ns. The supply bench (supply.sideband_dbc) takes the same "
         "tone's bias ripple from a transient and the gain from AC at those currents, with vcc held still, so "
         "it sees neither the supply's direct path nor the phase modulation.",
@@ -145,9 +145,12 @@ def render(record, folder=kit.ROOT):
         "## Square wave on the supply",
         "",
         "The supply_square bench (benches/supply_square.sp) puts a +-50 mV square wave at 100 MHz with 100 ps "
-        "edges on vcc at tt, starts the carrier 30 ns later and reads the last 10 ns. A gain step is the "
-        "greatest departure of the carrier's gain after an edge from the level it settles to before the next "
-        "edge, and its duration runs from the edge until the departure stays under a tenth of the step.",
+        "edges on vcc at tt and reads one whole period from 13.5 ns on. The same run without the carrier gives "
+        "what the edges put on rfout by themselves (about 30 mV peak-to-peak, as much as the carrier), and "
+        "the record is taken less that before the carrier is read. Within 0.5 ns of each edge the gain jumps "
+        "by the spike, which a receiver's channel filter does not pass. After that the step is the gain's "
+        "greatest departure from the level it settles to before the next edge, and its duration runs from "
+        "the edge until the departure stays under a tenth of the step.",
         "",
     ]
     lines += table(["Figure", "tt"], [
@@ -155,6 +158,8 @@ def render(record, folder=kit.ROOT):
         ("Its duration (ns)", "supply_square", "step_rise_ns", 2),
         ("Gain step after the falling edge (dB)", "supply_square", "step_fall_db", 3),
         ("Its duration (ns)", "supply_square", "step_fall_ns", 2),
+        ("Spike after the rising edge (dB)", "supply_square", "spike_rise_db", 2),
+        ("Spike after the falling edge (dB)", "supply_square", "spike_fall_db", 2),
         ("Upper sideband at 100 MHz (dBc)", "supply_square", "upper_dbc", 1),
         ("Lower sideband at 100 MHz (dBc)", "supply_square", "lower_dbc", 1)], ["tt"])
 

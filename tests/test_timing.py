@@ -306,3 +306,18 @@ def test_difference_takes_off_a_shared_part():
     np.testing.assert_allclose(values[2:-2], 0.05 * np.cos(2 * np.pi * CARRIER * grid[2:-2]), atol=2e-5)
     with pytest.raises(MeasureError, match="share no span"):
         difference(time, time, time + 3e-9, time, 0.5e-12)
+
+
+def test_gain_steps_part_the_spike_from_the_step():
+    # a -1 dB spike for 0.2 ns after the edge, then a +0.13 dB step decaying with 1 ns
+    time = np.linspace(0, 10e-9, 10001)
+    edge = 0.5e-9
+    after = time - edge
+    gain = 18.0 + np.where((after >= 0) & (after < 0.2e-9), -1.0, 0.0)
+    gain += np.where(after >= 0.2e-9, 0.13 * np.exp(-(after - 0.2e-9) / 1e-9), 0.0)
+    step = gain_steps(time, gain, [edge], skip=0.5e-9)[0]
+    assert step.spike_db == pytest.approx(-1.0, abs=1e-3)
+    assert step.step_db == pytest.approx(0.13 * math.exp(-0.3), abs=1e-3)
+    assert step.duration == pytest.approx(0.2e-9 + 1e-9 * (math.log(10) + 0.3), rel=0.02)
+    # without the skip the spike is the step
+    assert gain_steps(time, gain, [edge])[0].step_db == pytest.approx(-1.0, abs=1e-3)

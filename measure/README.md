@@ -33,7 +33,7 @@ Values may carry SPICE scale factors (28g, 6.32m). Lines starting with `#` or `*
 | function | `function.txt`: scale `time`, `v(rfout)`, and optionally the stage currents `ic1` and `ic2`. `function.par`: `amplitude` (carrier EMF, V), `frequency` (Hz) and `start` (s), and with the currents `settled` (s, a time before the carrier). | `gain_db`; with the currents, `powerup_us` |
 | p1db | `p1db.par`: `frequency` (Hz) and one `emf_N` (V) for each point N dB below 0 dBm available. `p1db_N.txt`: scale `time`, `v(rfout)`, the end of the run at that point. | `ip1db_dbm`, the available input power where the gain has fallen 1 dB below that of the weakest point, interpolated between points, and no figure if the sweep never compresses by 1 dB; `gain_small_db` at the weakest point; `compression_20dbm_db` where a point at -20 dBm exists; and `gain_mNdbm_db` at every point |
 | supply_envelope | `supply_envelope.par`: `amplitude`, `frequency` (carrier) and `tone` (Hz). `envelope_50.txt` and `envelope_100.txt`: scale `time`, `v(rfout)`, at least one whole common period of carrier and tone under 50 and 100 mV on the supply. | `upper_Nmv_dbc`, `lower_Nmv_dbc`, `gain_change_Nmv_db` and `phase_Nmv_deg` for N = 50 and 100 |
-| supply_square | `supply_square.par` as above with the square wave's frequency as `tone`. `square.txt`: scale `time`, `v(rfout)` and `v(vcc)`, one whole period of the square wave with one rising and one falling edge in it. | `step_rise_db`, `step_fall_db`, `step_rise_ns`, `step_fall_ns`, `upper_dbc`, `lower_dbc` |
+| supply_square | `supply_square.par` as above with the square wave's frequency as `tone`. `square.txt`: scale `time`, `v(rfout)` and `v(vcc)`, one whole period of the square wave with one rising and one falling edge in it. `bare.txt`: scale `time`, `v(rfout)` of the same run without the carrier. | `step_rise_db`, `step_fall_db`, `step_rise_ns`, `step_fall_ns`, `spike_rise_db`, `spike_fall_db`, `upper_dbc`, `lower_dbc` |
 | tdd | `tdd.txt`: scale `time`, `v(en)` with exactly ten edges, the stage currents `ic1` and `ic2`, and `vsg` (vf less the gate line). `tdd.par`: `ic1_final`, `ic2_final` (A) and `vsg_final` (V) at the en-high operating point. | `ic1_end_pct_K`, `ic2_end_pct_K`, `ic1_overshoot_pct_K`, `ic2_overshoot_pct_K` and `vsg_error_mv_K` for each on-period K, `ic1_creep_pct`, `ic2_creep_pct` and `end_worst_pct` |
 | enable_glitch | `final.txt` as for wakeup. `powerdown.txt`: scale `time`, `v(en)` with one fall and one rise, `ic1`, `ic2`. `glitch.txt`: the same with `v(rfout)` under the carrier. `enable_glitch.par`: `amplitude`, `frequency` and `glitch` (en's falling edge, s). | `powerdown_ns`, `powerdown_ic1_overshoot_pct`, `powerdown_ic2_overshoot_pct`, `glitch_ns`, `glitch_ic2_peak_ma`, `glitch_ic2_peak_ratio`, `glitch_gain_above_db`, `glitch_gain_under_db`, `glitch_gain_recovery_ns` |
 | powerdown_entry | `entry.txt`: scale `time`, `v(en)` falling once, and the supply current `idd`. | `entry_ns`, `idd_mean_200ns_ua`, `idd_end_ua` |
@@ -52,7 +52,7 @@ For the wake-up time the record is demodulated at the carrier and averaged over 
 
 `overshoot_db` is the greatest gain after the edge less the final gain, and `gain_end_db` is the gain of the last window. `gain_error_30ns_db` is the gain of the window centred 30 ns after `edge` less the final gain, so it is negative while the amplifier is still short of its final gain. A record whose windows end before that time fails. A stage current's overshoot is the peak of its one-period running mean after the edge over its mean in the last 3 ns, so the carrier's own swing drops out.
 
-The time-domain benches of `make time-domain` use `measure.timing`. The supply envelope's sidebands come from the DFT over whole common periods, as above, and its gain change and phase modulation are half the peak-to-peak swing of the carrier phasor (a one-period sliding I/Q window) over the same span. A gain step after a supply edge is the signed greatest departure from the mean of the last 30% of the span before the next edge, and it lasts until the departure stays under a tenth of the step. An on-period's end value is the stage current's mean over the 2 ns that end 1 ns before en's midpoint falls, and a TDD overshoot is the on-period's peak over that value. The creep is the least-squares slope of the end values over the cycles. The power-down entry time runs from en's fall until the supply current stays under 10 uA to the end of the record, which must end under it.
+The time-domain benches of `make time-domain` use `measure.timing`. The supply envelope's sidebands come from the DFT over whole common periods, as above, and its gain change and phase modulation are half the peak-to-peak swing of the carrier phasor (a one-period sliding I/Q window) over the same span. The square wave's record is taken less the same run without the carrier, resampled onto a shared grid, so that what the supply edges put on rfout by themselves is not read as gain. Its gain is read against the mean of the last 30% of the span before the next edge. The signed greatest departure within 0.5 ns of an edge is the spike, and after that the step, which lasts until the departure stays under a tenth of it. An on-period's end value is the stage current's mean over the 2 ns that end 1 ns before en's midpoint falls, and a TDD overshoot is the on-period's peak over that value. The creep is the least-squares slope of the end values over the cycles. The power-down entry time runs from en's fall until the supply current stays under 10 uA to the end of the record, which must end under it.
 
 `powerup_us` is the later of the two times after which each stage current stays within 1% of its value at `settled`.
 
