@@ -39,7 +39,7 @@ alterparam tfall=2n
 alterparam width=2n
 alterparam emf=6.325m
 reset
-tran 1p 22n 0 1p
+tran 2p 22n 0 2p
 let ic1 = -l.xlna.xshell.xld1.l1#branch
 let ic2 = -l.xlna.xshell.xld2.l1#branch
 wrdata glitch.txt v(rfout) v(en) ic1 ic2

@@ -7,7 +7,9 @@ Urbix supply tone as a transient envelope: 50 and 100 mV at 50 MHz on vcc under 
 
 * Tone and carrier run from the operating point, and the record is the 20 ns from 10 ns on.
 * What is left by then of the tone's start-up in the filter node and the cascode bases
-* (poles near 13 and 19 MHz) moves the sidebands by about 0.1 dB.
+* (poles near 13 and 19 MHz) moves the sidebands by about 0.1 dB. Steps of 2 ps halve the
+* run against 1 ps, which gave sidebands 0.3 dB (upper) and 0.1 dB (lower) lower at 50 mV and
+* tt on the extracted core, and the same gain change and phase within 2%.
 Vsup vcc 0 dc {vdd} sin({vdd} {tone} 50e6)
 Ven enin 0 {vdd}
 Ren enin en 1k
