@@ -248,7 +248,8 @@ def render(record, folder=kit.ROOT):
     for entry in record["runs"]:
         lines.append(f"| {entry['corner']} | `{' '.join(entry['argv'])}` | {entry['netlists']} | "
                      f"{entry['wall_s']:.0f} | {entry['cpu_s']:.0f} |")
-    lines += ["", simrun.summary(record).replace("the wave runs side by side", "each wave's runs side by side")]
+    waves = f", in {len(WAVES)} waves of {max(len(wave) for wave in WAVES)} runs side by side."
+    lines += ["", simrun.summary(record).replace(", the wave runs side by side.", waves)]
     return "\n".join(lines) + "\n"
 
 

@@ -17,6 +17,7 @@ The test `test_cases_match_their_decks` reruns both decks in a scratch folder an
 | netlist | none | small hand-written netlists for the netlist reader of the design scripts: an extracted core in Magic's form (`extracted_core.spice`), one with a capacitor value that is not a number (`garbled.spice`), and a stage with a continuation line and an inline comment (`stage.spice`). |
 | corners, mismatch | none | hand-written runs in the form that `signoff sim` prints: `runs.json` as `make corners` and `make mismatch` record them, and each run's stdout (`logs/*.log`) with its empty stderr. The corners case holds a missed row, a bench that prints no figure and a bench that was not run. |
 | datasheet | none | a small made-up run tree in the form that `signoff sim` leaves (`spec/BENCH/CORNER/`), for the datasheet script. It holds the port voltages of a non-reciprocal two-port at seven frequencies for each corner, noise at three, the wake-up bench's `final.txt` and `wakeup.par` for a 1 GHz carrier (the test writes `wakeup.txt` itself), the model bench's tables at tt with one figure left out, each folder's `cells.spice` and a few figure lines. `garbled_port1.txt` is a port table with a bad number. |
+| time_domain | none | the runs of one `make time-domain` on the drawn core as the script recorded them: `runs.json`, with each log's path made relative to the folder, and each run's stdout (`logs/*.log`) with its empty stderr. |
 | (top) | none | `time_repeated.txt`, a transient with one time point repeated, as ngspice writes at some breakpoints. |
 
 The envelope, sideband, wake-up and time-domain cases (tests/test_timing.py) are synthetic and are made by the tests themselves, because a transient at 64 points per carrier period would run to megabytes.
