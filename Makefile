@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # configurations whose rows are all built: only SIGNOFF PASS will do for these
 SIGNED := signoff/urbix.toml signoff/urbix_core.toml
 
-.PHONY: tables size corners mismatch p1db routes bench sim test unit signoff pending layout layout-check extract model model-sweeps datasheet antenna density clean
+.PHONY: tables size corners mismatch p1db time-domain routes bench sim test unit signoff pending layout layout-check extract model model-sweeps datasheet antenna density clean
 
 tables:
 	$(PYTHON) scripts/tables.py
@@ -25,6 +25,10 @@ mismatch: layout
 # outside CI: input P1dB of the transistors at tt and slow
 p1db: layout
 	$(PYTHON) scripts/p1db.py
+
+# outside CI: supply modulation, TDD, short power-downs and the receive slot on the drawn core
+time-domain: layout
+	$(PYTHON) scripts/time_domain.py
 
 # outside CI: sparams on the extracted core with its route inductances put back
 routes: extract
