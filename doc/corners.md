@@ -24,67 +24,69 @@ signoff/urbix.toml gives urbix_core its layout, so the core ran as drawn and ext
 
 | Figure | ss_1v6_cold | ff_1v4_hot | ss_1v4_hot | ff_1v6_cold | ss_bcs_passives | ff_wcs_passives | tt | slow | fast |
 |---|---|---|---|---|---|---|---|---|---|
-| sparams.ic1_ma | 2.9314 | 4.8555 | 4.0972 | 3.4879 | 3.4478 | 4.1217 | 3.8756 | 2.8326 | 5.0164 |
-| sparams.ic2_ma | 2.2226 | 3.6748 | 3.0416 | 2.6853 | 2.6067 | 3.1327 | 2.933 | 2.1323 | 3.8358 |
-| sparams.idd_ma | 6.6243 | 10.985 | 9.0947 | 8.0206 | 7.8484 | 9.298 | 8.7662 | 6.3827 | 11.419 |
-| sparams.s21_min_db | 16.823 | 19.602 | 17.235 | 18.604 | 15.998 | 19.448 | 18.358 | 16.499 | 19.853 |
-| sparams.s11_max_db | -14.699 | -11.838 | -13.467 | -10.126 | -13.991 | -12.804 | -13.659 | -14.636 | -11.438 |
-| sparams.s22_max_db | -9.2148 | -7.9475 | -6.8127 | -10.394 | -11.816 | -5.8985 | -8.2959 | -9.2974 | -7.8865 |
-| sparams.s21_28g_db | 17.103 | 20.045 | 17.506 | 18.899 | 16.269 | 20.122 | 18.741 | 16.748 | 20.309 |
-| sparams.k_min | 7.2534 | 3.3566 | 6.7002 | 4.0055 | 6.8515 | 3.9977 | 4.9163 | 7.6558 | 3.1133 |
-| sparams.delta_max | 0.85923 | 0.86811 | 0.86665 | 0.85057 | 0.85023 | 0.87657 | 0.86467 | 0.85978 | 0.86762 |
-| sparams.s21_peak_ghz | 28.4 | 29.4 | 28.1 | 29.3 | 27.5 | 30.1 | 28.9 | 28.2 | 29.5 |
-| noise.nf_28g_db | 2.7433 | 2.8802 | 3.9333 | 2.0346 | 2.7962 | 2.8696 | 2.8702 | 2.8123 | 2.8305 |
-| noise.nf_min_band_db | 2.675 | 2.8106 | 3.8201 | 1.9925 | 2.7145 | 2.811 | 2.7971 | 2.7396 | 2.764 |
-| noise.nf_max_band_db | 2.8484 | 2.9804 | 4.0974 | 2.0973 | 2.9117 | 2.9617 | 2.9774 | 2.9231 | 2.9266 |
-| powerdown.idd | -3.1856e-06 | -4.6833e-06 | -3.5568e-06 | -3.9578e-06 | -3.4089e-06 | -4.2798e-06 | -3.7158e-06 | -2.9071e-06 | -5.0078e-06 |
+| sparams.ic1_ma | 2.9308 | 4.8531 | 4.0936 | 3.4875 | 3.4465 | 4.1204 | 3.8743 | 2.8316 | 5.0148 |
+| sparams.ic2_ma | 2.2219 | 3.6715 | 3.0368 | 2.6847 | 2.605 | 3.131 | 2.9314 | 2.1312 | 3.8335 |
+| sparams.idd_ma | 6.6229 | 10.98 | 9.0868 | 8.0196 | 7.8451 | 9.295 | 8.7631 | 6.3803 | 11.415 |
+| sparams.s21_min_db | 16.852 | 19.652 | 17.216 | 18.653 | 15.987 | 19.504 | 18.399 | 16.522 | 19.908 |
+| sparams.s11_max_db | -14.672 | -11.828 | -13.361 | -10.119 | -13.983 | -12.777 | -13.64 | -14.595 | -11.427 |
+| sparams.s22_max_db | -9.2878 | -8.0137 | -6.8678 | -10.495 | -11.957 | -5.9247 | -8.361 | -9.3732 | -7.9496 |
+| sparams.s21_28g_db | 17.118 | 20.087 | 17.478 | 18.944 | 16.276 | 20.173 | 18.771 | 16.756 | 20.356 |
+| sparams.k_min | 7.2459 | 3.3467 | 6.7172 | 3.9922 | 6.8414 | 3.9888 | 4.9063 | 7.6517 | 3.1015 |
+| sparams.delta_max | 0.85922 | 0.86811 | 0.8667 | 0.85056 | 0.85023 | 0.87657 | 0.86467 | 0.85978 | 0.86762 |
+| sparams.s21_peak_ghz | 28.3 | 29.3 | 28 | 29.2 | 27.5 | 30.1 | 28.8 | 28.2 | 29.5 |
+| noise.nf_28g_db | 2.7473 | 2.8833 | 3.9481 | 2.0356 | 2.8005 | 2.8723 | 2.8738 | 2.8172 | 2.8328 |
+| noise.nf_min_band_db | 2.6781 | 2.813 | 3.833 | 1.9931 | 2.7179 | 2.8132 | 2.7999 | 2.7435 | 2.7657 |
+| noise.nf_max_band_db | 2.8538 | 2.9845 | 4.1147 | 2.0989 | 2.9175 | 2.9654 | 2.9821 | 2.9295 | 2.9299 |
+| powerdown.idd | -3.1856e-06 | -4.6527e-06 | -3.5586e-06 | -3.9577e-06 | -3.4089e-06 | -4.2449e-06 | -3.7155e-06 | -2.9071e-06 | -4.9729e-06 |
 | powerdown.ramp_iref | 6.8469e-07 | 1.2451e-06 | 1.0003e-06 | 8.5665e-07 | 8.4185e-07 | 1.0125e-06 | 9.4908e-07 | 6.7457e-07 | 1.2569e-06 |
 | powerdown.held_iref | 6.8471e-07 | 1.2452e-06 | 1.0004e-06 | 8.5667e-07 | 8.4186e-07 | 1.0126e-06 | 9.4912e-07 | 6.746e-07 | 1.2569e-06 |
 | powerdown.iref_ratio | 0.99997 | 0.99996 | 0.99992 | 0.99998 | 0.99999 | 0.99992 | 0.99996 | 0.99997 | 0.99997 |
 | powerdown.iref_ua | 0.68469 | 1.2451 | 1.0003 | 0.85665 | 0.84185 | 1.0125 | 0.94908 | 0.67457 | 1.2569 |
-| powerdown.idd_ua | 3.1856 | 4.6833 | 3.5568 | 3.9578 | 3.4089 | 4.2798 | 3.7158 | 2.9071 | 5.0078 |
-| startup.ramp_iref | 6.8122e-07 | 1.2374e-06 | 9.9424e-07 | 8.5154e-07 | 8.3614e-07 | 1.0073e-06 | 9.4367e-07 | 6.708e-07 | 1.2494e-06 |
-| startup.ramp_supply | 1.364e-06 | 2.4752e-06 | 1.9873e-06 | 1.7057e-06 | 1.6747e-06 | 2.0288e-06 | 1.8876e-06 | 1.3441e-06 | 2.5089e-06 |
-| startup.ramp_startup | 2.882e-11 | 1.5172e-09 | 8.3956e-11 | 2.5294e-09 | 5.4138e-15 | 1.8344e-08 | 3.8747e-10 | 1.8504e-14 | 1.283e-08 |
-| startup.held_iref | 6.8145e-07 | 1.2378e-06 | 9.9487e-07 | 8.5171e-07 | 8.3629e-07 | 1.0082e-06 | 9.4409e-07 | 6.7106e-07 | 1.2499e-06 |
-| startup.iref_ratio | 0.99966 | 0.99965 | 0.99937 | 0.9998 | 0.99982 | 0.99915 | 0.99956 | 0.99962 | 0.99961 |
-| startup.iref_ua | 0.68122 | 1.2374 | 0.99424 | 0.85154 | 0.83614 | 1.0073 | 0.94367 | 0.6708 | 1.2494 |
-| startup.iref_ic_ua | 0.68145 | 1.2378 | 0.99487 | 0.85171 | 0.83629 | 1.0082 | 0.94409 | 0.67106 | 1.2499 |
-| startup.startup_ua | 2.882e-05 | 0.0015172 | 8.3956e-05 | 0.0025294 | 5.4138e-09 | 0.018344 | 0.00038747 | 1.8504e-08 | 0.01283 |
-| startup.ref_supply_ua | 1.364 | 2.4752 | 1.9873 | 1.7057 | 1.6747 | 2.0288 | 1.8876 | 1.3441 | 2.5089 |
-| bias_loop.ratio1 | 7.5627 | 7.414 | 7.976 | 7.0752 | 7.4301 | 7.5787 | 7.5367 | 7.6041 | 7.3755 |
+| powerdown.idd_ua | 3.1856 | 4.6527 | 3.5585 | 3.9577 | 3.4089 | 4.2449 | 3.7155 | 2.9071 | 4.9729 |
+| startup.ramp_iref | 6.8122e-07 | 1.2374e-06 | 9.9425e-07 | 8.5154e-07 | 8.3614e-07 | 1.0073e-06 | 9.4367e-07 | 6.7081e-07 | 1.2494e-06 |
+| startup.ramp_supply | 1.364e-06 | 2.4753e-06 | 1.9874e-06 | 1.7057e-06 | 1.6747e-06 | 2.0289e-06 | 1.8876e-06 | 1.3441e-06 | 2.509e-06 |
+| startup.ramp_startup | 2.884e-11 | 1.5182e-09 | 8.4076e-11 | 2.5299e-09 | 5.4211e-15 | 1.8346e-08 | 3.8769e-10 | 1.8524e-14 | 1.2833e-08 |
+| startup.held_iref | 6.8145e-07 | 1.2378e-06 | 9.9488e-07 | 8.5171e-07 | 8.3629e-07 | 1.0082e-06 | 9.4409e-07 | 6.7106e-07 | 1.2499e-06 |
+| startup.iref_ratio | 0.99966 | 0.99965 | 0.99937 | 0.9998 | 0.99982 | 0.99915 | 0.99956 | 0.99962 | 0.99962 |
+| startup.iref_ua | 0.68122 | 1.2374 | 0.99425 | 0.85154 | 0.83614 | 1.0073 | 0.94367 | 0.67081 | 1.2494 |
+| startup.iref_ic_ua | 0.68145 | 1.2378 | 0.99488 | 0.85171 | 0.83629 | 1.0082 | 0.94409 | 0.67106 | 1.2499 |
+| startup.startup_ua | 2.884e-05 | 0.0015182 | 8.4076e-05 | 0.0025299 | 5.4211e-09 | 0.018346 | 0.00038769 | 1.8524e-08 | 0.012833 |
+| startup.ref_supply_ua | 1.364 | 2.4753 | 1.9874 | 1.7057 | 1.6747 | 2.0288 | 1.8876 | 1.3441 | 2.509 |
+| bias_loop.ratio1 | 7.5641 | 7.4157 | 7.9815 | 7.0756 | 7.4311 | 7.5812 | 7.5389 | 7.6051 | 7.3781 |
 | bias_loop.peaking1_db | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| bias_loop.ratio2 | 3.5955 | 3.5522 | 3.6428 | 3.4822 | 3.5737 | 3.5879 | 3.5799 | 3.6204 | 3.5289 |
-| bias_loop.peaking2_db | 0 | 0 | 0 | 0 | 0 | 0.003449 | 0 | 0 | 0.014616 |
-| bias_loop.ic1_dc | 0.0029314 | 0.0048555 | 0.0040972 | 0.0034879 | 0.0034478 | 0.0041217 | 0.0038756 | 0.0028325 | 0.0050164 |
-| bias_loop.ic2_dc | 0.0022226 | 0.0036748 | 0.0030416 | 0.0026853 | 0.0026067 | 0.0031327 | 0.002933 | 0.0021323 | 0.0038358 |
-| bias_loop.dev1_peak | 0.00014138 | 0.00014516 | 0.00010564 | 0.00016794 | 0.00016768 | 0.00011722 | 0.00014062 | 0.00014 | 0.0001474 |
-| bias_loop.dev1_late | 4.9501e-09 | 1.4149e-09 | 1.476e-08 | 2.6659e-09 | 1.5573e-09 | 9.5509e-09 | 2.5577e-09 | 1.1054e-09 | 5.6394e-09 |
-| bias_loop.dev2_peak | 0.00017191 | 0.0001746 | 0.00016209 | 0.00017562 | 0.00017488 | 0.00017436 | 0.00017536 | 0.00016961 | 0.0001783 |
-| bias_loop.dev2_late | 5.8444e-09 | 6.6895e-09 | 4.9072e-09 | 5.5619e-09 | 5.1665e-09 | 8.1869e-09 | 1.223e-09 | 5.2526e-09 | 7.2229e-09 |
-| bias_loop.ring1 | 3.5013e-05 | 9.7476e-06 | 0.00013972 | 1.5875e-05 | 9.2874e-06 | 8.1476e-05 | 1.8189e-05 | 7.8961e-06 | 3.8259e-05 |
-| bias_loop.ring2 | 3.3997e-05 | 3.8313e-05 | 3.0274e-05 | 3.1671e-05 | 2.9544e-05 | 4.6954e-05 | 6.9742e-06 | 3.0969e-05 | 4.0511e-05 |
-| bias_loop.peaking_db | 0 | 0 | 0 | 0 | 0 | 0.003449 | 0 | 0 | 0.014616 |
-| supply.ic1_ma | 2.9314 | 4.8555 | 4.0972 | 3.4879 | 3.4478 | 4.1217 | 3.8756 | 2.8325 | 5.0164 |
-| supply.ic2_ma | 2.2226 | 3.6748 | 3.0416 | 2.6853 | 2.6067 | 3.1327 | 2.933 | 2.1324 | 3.8358 |
-| supply.ic1_ripple_pct | 0.48475 | 0.46853 | 0.42766 | 0.41826 | 0.61287 | 0.2972 | 0.39804 | 0.55961 | 0.31096 |
-| supply.ic2_ripple_pct | 0.23342 | 0.38472 | 0.23998 | 0.21804 | 0.3229 | 0.19656 | 0.033065 | 0.16209 | 0.10772 |
-| supply.q3_vbe_ripple_mv | 0.066758 | 0.20112 | 0.13184 | 0.091557 | 0.14594 | 0.064605 | 0.045678 | 0.046921 | 0.079875 |
-| supply.s21_28g_db | 17.102 | 20.048 | 17.504 | 18.901 | 16.268 | 20.124 | 18.741 | 16.747 | 20.311 |
-| supply.s21_ripple_db | 0.015042 | 0.022628 | 0.021091 | 0.014347 | 0.024705 | 0.0074484 | 0.01256 | 0.016908 | 0.010365 |
-| supply.sideband_dbc | -60.446 | -56.834 | -57.897 | -59.911 | -56.177 | -63.592 | -62.782 | -59.051 | -63.063 |
-| wakeup.ic1_off_ua | 0.00023403 | not run (1) | not run (1) | not run (1) | 0.00019429 | not run (1) | 0.00024097 | 0.00019509 | 0.00034831 |
-| wakeup.ic2_off_ua | 8.0281e-05 | not run (1) | not run (1) | not run (1) | 6.6071e-05 | not run (1) | 8.3124e-05 | 6.6529e-05 | 0.00012033 |
-| wakeup.ic1_final_ma | 2.9319 | not run (1) | not run (1) | not run (1) | 3.4481 | not run (1) | 3.876 | 2.8329 | 5.0168 |
-| wakeup.ic2_final_ma | 2.2229 | not run (1) | not run (1) | not run (1) | 2.6069 | not run (1) | 2.9333 | 2.1326 | 3.8361 |
-| wakeup.wakeup_ns | 14.214 | not run (1) | not run (1) | not run (1) | 9.2509 | not run (1) | 12.019 | 14.45 | 10.248 |
-| wakeup.gain_before_db | -36.872 | not run (1) | not run (1) | not run (1) | -38.292 | not run (1) | -37.054 | -37.703 | -36.531 |
-| wakeup.gain_final_db | 17.104 | not run (1) | not run (1) | not run (1) | 16.269 | not run (1) | 18.741 | 16.749 | 20.309 |
-| wakeup.gain_end_db | 16.906 | not run (1) | not run (1) | not run (1) | 16.222 | not run (1) | 18.583 | 16.579 | 20.129 |
-| wakeup.overshoot_db | 0.16265 | not run (1) | not run (1) | not run (1) | 0.43673 | not run (1) | 0.19754 | 0.25316 | 0.11115 |
-| wakeup.gain_error_30ns_db | -0.18754 | not run (1) | not run (1) | not run (1) | -0.044004 | not run (1) | -0.1436 | -0.1465 | -0.17841 |
-| wakeup.ic1_overshoot_pct | 12.24 | not run (1) | not run (1) | not run (1) | 18.67 | not run (1) | 9.6897 | 13.172 | 8.9449 |
-| wakeup.ic2_overshoot_pct | 0.011396 | not run (1) | not run (1) | not run (1) | 0.65499 | not run (1) | 0.71851 | 0.75474 | 0.17328 |
+| bias_loop.ratio2 | 3.5965 | 3.5534 | 3.6477 | 3.4825 | 3.5742 | 3.5897 | 3.5815 | 3.6209 | 3.5311 |
+| bias_loop.peaking2_db | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0.0067211 |
+| bias_loop.ic1_dc | 0.0029308 | 0.0048531 | 0.0040937 | 0.0034875 | 0.0034465 | 0.0041204 | 0.0038743 | 0.0028316 | 0.0050148 |
+| bias_loop.ic2_dc | 0.0022219 | 0.0036715 | 0.0030369 | 0.0026847 | 0.002605 | 0.003131 | 0.0029314 | 0.0021312 | 0.0038335 |
+| bias_loop.dev1_peak | 0.00014128 | 0.00014509 | 0.00010562 | 0.00016781 | 0.00016749 | 0.00011714 | 0.0001405 | 0.00013986 | 0.00014728 |
+| bias_loop.dev1_late | 4.2886e-09 | 3.0766e-09 | 8.2871e-09 | 1.5323e-09 | 1.7702e-09 | 7.5954e-09 | 2.0065e-09 | 1.2457e-09 | 4.6668e-09 |
+| bias_loop.dev2_peak | 0.00017183 | 0.00017453 | 0.00016217 | 0.0001755 | 0.00017467 | 0.00017429 | 0.00017525 | 0.00016947 | 0.00017817 |
+| bias_loop.dev2_late | 3.1374e-09 | 1.0244e-08 | 1.5696e-08 | 2.9483e-09 | 7.2329e-09 | 7.1333e-09 | 4.8679e-09 | 7.0936e-09 | 4.9829e-09 |
+| bias_loop.ring1 | 3.0357e-05 | 2.1205e-05 | 7.8461e-05 | 9.1313e-06 | 1.0569e-05 | 6.484e-05 | 1.4281e-05 | 8.9071e-06 | 3.1686e-05 |
+| bias_loop.ring2 | 1.8259e-05 | 5.8695e-05 | 9.6783e-05 | 1.68e-05 | 4.1409e-05 | 4.0928e-05 | 2.7777e-05 | 4.1858e-05 | 2.7968e-05 |
+| bias_loop.peaking_db | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0.0067211 |
+| supply.ic1_ma | 2.9308 | 4.8531 | 4.0937 | 3.4875 | 3.4465 | 4.1204 | 3.8743 | 2.8316 | 5.0148 |
+| supply.ic2_ma | 2.2219 | 3.6715 | 3.0369 | 2.6847 | 2.605 | 3.1311 | 2.9314 | 2.1312 | 3.8335 |
+| supply.ic1_ripple_pct | 0.66699 | 0.86362 | 0.70565 | 0.90809 | 1.1314 | 0.33899 | 0.61216 | 0.80351 | 0.55556 |
+| supply.ic2_ripple_pct | 0.32397 | 1.0593 | 1.0556 | 0.76291 | 0.9735 | 0.13888 | 0.45965 | 0.47521 | 0.49441 |
+| supply.q3_vbe_ripple_mv | 0.13376 | 0.49704 | 0.52396 | 0.25039 | 0.36679 | 0.092627 | 0.20819 | 0.17646 | 0.25209 |
+| supply.cb1_ripple_mv | 9.7384 | 10.501 | 6.5923 | 15.241 | 15.214 | 6.6236 | 9.67 | 9.7363 | 10.512 |
+| supply.cb2_ripple_mv | 8.4451 | 9.1144 | 5.6788 | 13.324 | 13.309 | 5.7241 | 8.3875 | 8.4433 | 9.1291 |
+| supply.s21_28g_db | 17.117 | 20.089 | 17.476 | 18.946 | 16.276 | 20.175 | 18.771 | 16.755 | 20.359 |
+| supply.s21_ripple_db | 0.030566 | 0.050297 | 0.04819 | 0.042141 | 0.05588 | 0.014856 | 0.029065 | 0.039463 | 0.026245 |
+| supply.sideband_dbc | -54.709 | -49.486 | -49.924 | -51.722 | -49.5 | -60.716 | -54.56 | -52.335 | -55.299 |
+| wakeup.ic1_off_ua | 0.00023404 | not run (1) | not run (1) | not run (1) | 0.00019429 | not run (1) | 0.00024095 | 0.00019506 | 0.00034828 |
+| wakeup.ic2_off_ua | 8.0285e-05 | not run (1) | not run (1) | not run (1) | 6.6071e-05 | not run (1) | 8.3115e-05 | 6.6542e-05 | 0.00012034 |
+| wakeup.ic1_final_ma | 2.9313 | not run (1) | not run (1) | not run (1) | 3.4468 | not run (1) | 3.8746 | 2.8319 | 5.0151 |
+| wakeup.ic2_final_ma | 2.2222 | not run (1) | not run (1) | not run (1) | 2.6052 | not run (1) | 2.9316 | 2.1314 | 3.8338 |
+| wakeup.wakeup_ns | 14.695 | not run (1) | not run (1) | not run (1) | 9.6086 | not run (1) | 12.68 | 15.023 | 10.964 |
+| wakeup.gain_before_db | -36.886 | not run (1) | not run (1) | not run (1) | -38.307 | not run (1) | -37.074 | -37.719 | -36.552 |
+| wakeup.gain_final_db | 17.119 | not run (1) | not run (1) | not run (1) | 16.277 | not run (1) | 18.771 | 16.757 | 20.357 |
+| wakeup.gain_end_db | 16.923 | not run (1) | not run (1) | not run (1) | 16.231 | not run (1) | 18.617 | 16.589 | 20.184 |
+| wakeup.overshoot_db | 0.090515 | not run (1) | not run (1) | not run (1) | 0.38041 | not run (1) | 0.10274 | 0.17928 | 0.011492 |
+| wakeup.gain_error_30ns_db | -0.20217 | not run (1) | not run (1) | not run (1) | -0.044265 | not run (1) | -0.15883 | -0.16036 | -0.18765 |
+| wakeup.ic1_overshoot_pct | 10.559 | not run (1) | not run (1) | not run (1) | 16.709 | not run (1) | 7.5487 | 11.386 | 6.5116 |
+| wakeup.ic2_overshoot_pct | 0.018236 | not run (1) | not run (1) | not run (1) | 0.0046733 | not run (1) | 0.015568 | 0.0088705 | 0.02252 |
 
 Notes:
 
@@ -94,23 +96,23 @@ Notes:
 
 | Corner | Command | Netlists | Wall (s) | CPU (s) |
 |---|---|---|---|---|
-| ss_1v6_cold | `signoff sim build/corners/corners.toml startup --corner ss_1v6_cold --samples 0 -j 1 --out build/corners/runs/startup_ss_1v6_cold` | Schematic of urbix_ref | 41 | 42 |
-| ff_1v4_hot | `signoff sim build/corners/corners.toml startup --corner ff_1v4_hot --samples 0 -j 1 --out build/corners/runs/startup_ff_1v4_hot` | Schematic of urbix_ref | 40 | 40 |
-| ss_1v4_hot | `signoff sim build/corners/corners.toml startup --corner ss_1v4_hot --samples 0 -j 1 --out build/corners/runs/startup_ss_1v4_hot` | Schematic of urbix_ref | 42 | 42 |
-| ff_1v6_cold | `signoff sim build/corners/corners.toml startup --corner ff_1v6_cold --samples 0 -j 1 --out build/corners/runs/startup_ff_1v6_cold` | Schematic of urbix_ref | 40 | 40 |
-| ss_bcs_passives | `signoff sim build/corners/corners.toml startup --corner ss_bcs_passives --samples 0 -j 1 --out build/corners/runs/startup_ss_bcs_passives` | Schematic of urbix_ref | 41 | 42 |
-| ff_wcs_passives | `signoff sim build/corners/corners.toml startup --corner ff_wcs_passives --samples 0 -j 1 --out build/corners/runs/startup_ff_wcs_passives` | Schematic of urbix_ref | 41 | 41 |
-| tt | `signoff sim build/corners/corners.toml startup --corner tt --samples 0 -j 1 --out build/corners/runs/startup_tt` | Schematic of urbix_ref | 45 | 45 |
-| slow | `signoff sim build/corners/corners.toml startup --corner slow --samples 0 -j 1 --out build/corners/runs/startup_slow` | Schematic of urbix_ref | 37 | 37 |
-| fast | `signoff sim build/corners/corners.toml startup --corner fast --samples 0 -j 1 --out build/corners/runs/startup_fast` | Schematic of urbix_ref | 37 | 37 |
-| ss_1v6_cold | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner ss_1v6_cold --samples 0 -j 1 --out build/corners/runs/benches_ss_1v6_cold` | Schematic of urbix_ref | 1265 | 1035 |
-| ff_1v4_hot | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_1v4_hot --samples 0 -j 1 --out build/corners/runs/benches_ff_1v4_hot` | Schematic of urbix_ref | 645 | 443 |
-| ss_1v4_hot | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ss_1v4_hot --samples 0 -j 1 --out build/corners/runs/benches_ss_1v4_hot` | Schematic of urbix_ref | 950 | 728 |
-| ff_1v6_cold | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_1v6_cold --samples 0 -j 1 --out build/corners/runs/benches_ff_1v6_cold` | Schematic of urbix_ref | 680 | 475 |
-| ss_bcs_passives | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner ss_bcs_passives --samples 0 -j 1 --out build/corners/runs/benches_ss_bcs_passives` | Schematic of urbix_ref | 1270 | 1057 |
-| ff_wcs_passives | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_wcs_passives --samples 0 -j 1 --out build/corners/runs/benches_ff_wcs_passives` | Schematic of urbix_ref | 675 | 449 |
-| tt | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner tt --samples 0 -j 1 --out build/corners/runs/benches_tt` | Schematic of urbix_ref | 1235 | 1033 |
-| slow | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner slow --samples 0 -j 1 --out build/corners/runs/benches_slow` | Schematic of urbix_ref | 1245 | 1039 |
-| fast | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner fast --samples 0 -j 1 --out build/corners/runs/benches_fast` | Schematic of urbix_ref | 1395 | 1187 |
+| ss_1v6_cold | `signoff sim build/corners/corners.toml startup --corner ss_1v6_cold --samples 0 -j 1 --out build/corners/runs/startup_ss_1v6_cold` | Schematic of urbix_ref | 26 | 26 |
+| ff_1v4_hot | `signoff sim build/corners/corners.toml startup --corner ff_1v4_hot --samples 0 -j 1 --out build/corners/runs/startup_ff_1v4_hot` | Schematic of urbix_ref | 25 | 25 |
+| ss_1v4_hot | `signoff sim build/corners/corners.toml startup --corner ss_1v4_hot --samples 0 -j 1 --out build/corners/runs/startup_ss_1v4_hot` | Schematic of urbix_ref | 28 | 29 |
+| ff_1v6_cold | `signoff sim build/corners/corners.toml startup --corner ff_1v6_cold --samples 0 -j 1 --out build/corners/runs/startup_ff_1v6_cold` | Schematic of urbix_ref | 28 | 29 |
+| ss_bcs_passives | `signoff sim build/corners/corners.toml startup --corner ss_bcs_passives --samples 0 -j 1 --out build/corners/runs/startup_ss_bcs_passives` | Schematic of urbix_ref | 26 | 26 |
+| ff_wcs_passives | `signoff sim build/corners/corners.toml startup --corner ff_wcs_passives --samples 0 -j 1 --out build/corners/runs/startup_ff_wcs_passives` | Schematic of urbix_ref | 28 | 28 |
+| tt | `signoff sim build/corners/corners.toml startup --corner tt --samples 0 -j 1 --out build/corners/runs/startup_tt` | Schematic of urbix_ref | 30 | 31 |
+| slow | `signoff sim build/corners/corners.toml startup --corner slow --samples 0 -j 1 --out build/corners/runs/startup_slow` | Schematic of urbix_ref | 25 | 25 |
+| fast | `signoff sim build/corners/corners.toml startup --corner fast --samples 0 -j 1 --out build/corners/runs/startup_fast` | Schematic of urbix_ref | 25 | 25 |
+| ss_1v6_cold | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner ss_1v6_cold --samples 0 -j 1 --out build/corners/runs/benches_ss_1v6_cold` | Schematic of urbix_ref | 1541 | 801 |
+| ff_1v4_hot | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_1v4_hot --samples 0 -j 1 --out build/corners/runs/benches_ff_1v4_hot` | Schematic of urbix_ref | 801 | 315 |
+| ss_1v4_hot | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ss_1v4_hot --samples 0 -j 1 --out build/corners/runs/benches_ss_1v4_hot` | Schematic of urbix_ref | 981 | 447 |
+| ff_1v6_cold | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_1v6_cold --samples 0 -j 1 --out build/corners/runs/benches_ff_1v6_cold` | Schematic of urbix_ref | 866 | 345 |
+| ss_bcs_passives | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner ss_bcs_passives --samples 0 -j 1 --out build/corners/runs/benches_ss_bcs_passives` | Schematic of urbix_ref | 1621 | 882 |
+| ff_wcs_passives | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_wcs_passives --samples 0 -j 1 --out build/corners/runs/benches_ff_wcs_passives` | Schematic of urbix_ref | 781 | 306 |
+| tt | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner tt --samples 0 -j 1 --out build/corners/runs/benches_tt` | Schematic of urbix_ref | 1636 | 895 |
+| slow | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner slow --samples 0 -j 1 --out build/corners/runs/benches_slow` | Schematic of urbix_ref | 1561 | 823 |
+| fast | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner fast --samples 0 -j 1 --out build/corners/runs/benches_fast` | Schematic of urbix_ref | 1591 | 833 |
 
-The 18 runs took 29.3 min of wall time and 130.2 min of CPU, with 1 core for each signoff command, the bench runs side by side.
+The 18 runs took 31.3 min of wall time and 98.2 min of CPU, with 1 core for each signoff command, the bench runs side by side.
