@@ -42,6 +42,9 @@ LAYOUT = ROOT / "layout" / "urbix_core.py"
 PICTURE = DOC / "urbix_core.png"
 MISMATCH = DOC / "mismatch.md"
 CORNER_RECORD = DOC / "corners.md"
+TIME_RECORD = DOC / "time-domain.md"
+ENTRY_FIGURES = ["Time after en falls until the supply current stays under 10 uA (ns)",
+                 "Mean supply current over the first 200 ns (uA)"]
 CORNERS = results.CORNERS
 
 # plots: 640 x 400 px
@@ -307,6 +310,17 @@ def crossed_rows():
     return title, [header[0], *header[2:]], definitions, picked, len(names)
 
 
+def entry_rows():
+    """The power-down entry at fast from the time-domain record."""
+    title, tables = markdown_tables(TIME_RECORD)
+    header, rows = table_starting(TIME_RECORD, tables, ["Figure", "fast"])
+    picked = []
+    for name in ENTRY_FIGURES:
+        row = row_of(TIME_RECORD, rows, name)
+        picked.append((name, value(TIME_RECORD, row[1])))
+    return title, picked
+
+
 def pending_rows():
     rows = []
     for line in read_text(PENDING).splitlines():
@@ -504,6 +518,7 @@ class Inputs:
     silent: list
     mismatch: tuple
     crossed: tuple
+    entry: tuple
     limit_text: dict
     corners: list
     size: tuple
@@ -557,7 +572,8 @@ def gather(results_folder):
     need(PICTURE)
     return Inputs(results=results_folder, report=report, found=found, missing=missing, twoports=twoports,
                   noise=noise, wake=wake_record(found["wakeup", "tt"].folder), models=models, silent=silent,
-                  mismatch=mismatch_rows(), crossed=crossed_rows(), limit_text=limit_text, corners=corners,
+                  mismatch=mismatch_rows(), crossed=crossed_rows(), entry=entry_rows(), limit_text=limit_text,
+                  corners=corners,
                   size=core_size(), intro=readme_intro(), pending=pending_rows())
 
 
@@ -687,6 +703,10 @@ def document(inputs, out):
               "operating point gives. The powerdown bench ramps the supply with en low and reads the supply "
               "current, the reference's included.", "",
               section_table(1), "",
+              f"Power-down entry is taken from the record {inputs.entry[0]} (`make time-domain`, extracted core), "
+              "which lets en fall from the en-high operating point at fast, where the power-down current is "
+              "largest.", "", table(["Figure", "fast"], [[name, f"{number:g}"] for name, number in inputs.entry[1]]),
+              "",
               f"The plot shows the wake-up at tt ({woken.run}, {woken.netlists}). The gain is the carrier "
               "envelope of v(rfout), the final gain is dashed with 1 dB either side dotted, and the stage "
               "currents ic1 and ic2 (in Ld1 and Ld2) are averaged over each carrier period.", "",

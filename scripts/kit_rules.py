@@ -540,16 +540,9 @@ def density_result(violations):
 
 
 def layout_source():
-    """The commit the layout script was drawn from, as git sees the worktree."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", "layout"], cwd=kit.ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise RuleError("git could not name the layout's commit") from None
-    state = " with uncommitted changes to layout/" if changed else ""
-    return f"build/gds/urbix_core.gds as `make layout` draws it at commit {commit}{state}"
+    """What the deck ran on. The record is committed with the script that draws the core, so it
+    names no commit, and a run on a clean clone leaves it unchanged."""
+    return "build/gds/urbix_core.gds as `make layout` draws it from layout/urbix_core.py"
 
 
 def density():

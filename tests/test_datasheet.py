@@ -130,3 +130,30 @@ def test_a_whole_run_needs_every_figure(tmp_path, capsys):
     assert run(tree, tmp_path) == 1
     assert "function.power_mw at tt" in capsys.readouterr().err
     assert not (tmp_path / "doc" / "datasheet.md").exists()
+
+
+def entry_record(tmp_path, cells):
+    record = tmp_path / "time-domain.md"
+    rows = "\n".join(f"| {name} | {cell} |" for name, cell in zip(datasheet.ENTRY_FIGURES, cells))
+    record.write_text(f"# Time-domain records\n\n## Power-down entry\n\n| Figure | fast |\n|---|---|\n{rows}\n")
+    return record
+
+
+def test_power_down_entry_from_the_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "TIME_RECORD", entry_record(tmp_path, ["71", "174"]))
+    title, rows = datasheet.entry_rows()
+    assert title == "Time-domain records"
+    assert rows == [(datasheet.ENTRY_FIGURES[0], 71.0), (datasheet.ENTRY_FIGURES[1], 174.0)]
+
+
+@pytest.mark.parametrize("cells", [["71", "n/a"], ["71"]])
+def test_garbled_or_short_entry_record_fails(tmp_path, monkeypatch, cells):
+    monkeypatch.setattr(datasheet, "TIME_RECORD", entry_record(tmp_path, cells))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.entry_rows()
+
+
+def test_missing_entry_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "TIME_RECORD", tmp_path / "nowhere.md")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.entry_rows()

@@ -70,14 +70,19 @@ Five of the plan's budgets are missed and listed in signoff/pending: the bias se
 
 ## Running it
 
+A new user needs two commands. `make bench` draws the core and runs every bench of signoff/urbix.toml at tt, slow and fast on the extracted core, which takes about 20 minutes on 8 cores. `make test` is the test command that CI runs: the measurement tests, the layout's own checks, `signoff run` on every configuration with its planted faults, the datasheet and the open items, about 25 minutes on 8 cores. Both need the tools listed under the table, and both end with signoff's last line, where only SIGNOFF PASS is signed off.
+
 | Command | What it does |
 |---|---|
-| `make test` | the test command: measurement tests, `signoff run` on every configuration in signoff/ (after `make layout`), `make datasheet` on that run, then the open items |
-| `make bench` | the benches alone, through `signoff run signoff/urbix.toml --only spec` |
-| `signoff sim signoff/urbix.toml BENCH --corner tt` | one bench at one corner while designing |
+| `make test` | the test command: measurement tests, `make layout-check`, `make antenna`, `make density`, `signoff run` on every configuration in signoff/, `make datasheet` on that run, then the open items |
+| `make bench` | draws the core, then the benches alone, through `signoff run signoff/urbix.toml --only spec` |
+| `make sim BENCH=sparams [CORNER=slow]` | draws the core, then one bench at one corner while designing (`signoff sim signoff/urbix.toml BENCH --corner CORNER`, which needs build/gds/urbix_core.gds from `make layout`) |
 | `make tables` | npn13G2 unit-cell tables (fT, gm, NFmin, Rn, Zopt, collector-substrate admittance) over current at each corner, into tables/ |
 | `make size` | stage-1 sizing: a nodal model of both stages at 28 GHz from the tables, the netlists and the extracted core's wiring, which prints Le and Lb and compares them with spice/urbix_lna.spice |
 | `make layout` | draws the core into build/gds/urbix_core.gds |
+| `make layout-check` | draws the core, probes its nets for opens and shorts, and holds every current path to the kit's current densities at fast, into doc/current-density.md; fails on any path over its limit |
+| `make antenna` | the kit's antenna rules on the drawn core, on one thread; fails on any violation or on a run it can't read |
+| `make density` | the kit's density rules on the drawn core, into doc/density.md; fails on a violated maximum |
 | `make extract` | the core's extracted netlist, into build/extracted/urbix_core.spice |
 | `make corners` | outside CI: each block's shortest bench at six crossings of process, supply, temperature and passives, and at the three corners, into doc/corners.md |
 | `make mismatch` | outside CI: 20 fixed-seed mismatch samples of function, noise and sparams at tt and of powerdown at fast, and 6 of wakeup at the crossing with the longest wake-up, into doc/mismatch.md |
@@ -87,9 +92,9 @@ Five of the plan's budgets are missed and listed in signoff/pending: the bias se
 | `make datasheet` | doc/datasheet.md, its plots in doc/datasheet/ and the Touchstone files in doc/touchstone/, from the last `signoff run signoff/urbix.toml`, or from the run folder given as `RESULTS=` |
 | `make routes` | outside CI: the estimated inductance of the core's routes, and sparams on the extracted core with it, into doc/routes.md |
 
-`make corners`, `make mismatch` and `make p1db` take `URBIX_CORES` (two unless set) as the cores for each `signoff sim`. The project needs the `signoff` command, ngspice, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, a Python with the klayout module (`$PYTHON_EXE`, or python3) for the layout, and Python 3 with the packages in requirements.txt. Only a run whose last line reads SIGNOFF PASS is signed off. While parts are missing the run ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which `make test` prints. `.ci/run` installs the Python packages (and klayout where the layout's Python lacks it) and runs `make test`.
+`make corners`, `make mismatch` and `make p1db` take `URBIX_CORES` (two unless set) as the cores for each `signoff sim`. Every target that simulates draws the core first. The project needs the `signoff` command, ngspice, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, a Python with the klayout module (`$PYTHON_EXE`, or python3) for the layout and the kit's KLayout decks, and Python 3 with the packages in requirements.txt. Only a run whose last line reads SIGNOFF PASS is signed off. Every row of signoff/urbix.toml and signoff/urbix_core.toml is built, so `make test` fails unless both end SIGNOFF PASS. A configuration added later may end SIGNOFF OPEN while its own rows stand in signoff/pending, which `make test` prints. `.ci/run` installs the Python packages (and klayout where the layout's Python lacks it) and runs `make test`.
 
-CI runs `make layout` (through `make test`). `signoff run` extracts the core itself, and its model bench compiles the model with OpenVAF into its own run folder at each corner. After the run, CI runs `make datasheet` on its output. On a clean clone with no run, `make datasheet` first runs `signoff run signoff/urbix.toml` itself. `make extract` and `make model` are not run by CI, and each works on a clean clone: `make model` draws the core, compiles model/urbix_lna.va into build/model/ and runs the model bench at tt.
+CI runs `make layout`, `make layout-check`, `make antenna` and `make density` (through `make test`). `signoff run` extracts the core itself, and its model bench compiles the model with OpenVAF into its own run folder at each corner. After the run, CI runs `make datasheet` on its output. On a clean clone with no run, `make datasheet` first runs `signoff run signoff/urbix.toml` itself. `make extract` and `make model` are not run by CI, and each works on a clean clone: `make model` draws the core, compiles model/urbix_lna.va into build/model/ and runs the model bench at tt.
 
 ## Benches
 
@@ -134,7 +139,7 @@ Magic extracts capacitance only, so the benches see no inductance in the core's 
 
 ## Layout
 
-The core is drawn by layout/urbix_core.py, a KLayout script run with the klayout Python module. It copies the kit's fixed npn13G2 cell, places the SG13_dev PCells (rsil, cmim, nmos, pmos, ptap1, ntap1 and via_stack) and draws every wire itself, with no router. Each block has its own function, called in turn by `draw`. `layout/urbix_core.py --check` also probes the drawn metal at the 434 points where the script expects a given net, and reports every net that falls into pieces and every pair of nets that meet. It takes seconds and catches most shorts before LVS.
+The core is drawn by layout/urbix_core.py, a KLayout script run with the klayout Python module. It copies the kit's fixed npn13G2 cell, places the SG13_dev PCells (rsil, cmim, nmos, pmos, ptap1, ntap1 and via_stack) and draws every wire itself, with no router. Each block has its own function, called in turn by `draw`. `layout/urbix_core.py --check` also probes the drawn metal at the points where the script expects a given net, and reports every net that falls into pieces and every pair of nets that meet. It takes seconds and catches most shorts before LVS.
 
 ![urbix_core as drawn](doc/urbix_core.png)
 
@@ -142,7 +147,7 @@ The core is 360.5 by 314.6 um (0.1134 mm2). The RF path runs along the lower edg
 
 Above the rows, one row of six cmims lies on the ground sheet. From the left they are mirror 1's pole cmim (51.6 um), stage 1's two cascode-base cmims, stage 1's decoupling cmim over the o1 drop and Cc, stage 2's first cascode-base cmim, and stage 2's decoupling cmim over the o2 drop and Cout. Stage 2's second cascode-base cmim is stacked on its first, with the top plates joined. Every cascode base reaches a cmim through a TopMetal1 rise of 19 um, and no cascode is more than 18 um along its base bar from a rise. Rd1 lies along the load track with its vcc end under a finger of stage 1's decoupling cmim, and its o1 end drops on Metal1 onto the nearest cascode's collector pad.
 
-The head and both mirrors fill the rest. Their cmims form the upper part of the core: the ten 73 um filter cmims (two beside each other in the lowest row, four in each row above) and both gate-line cmims share one TopMetal1 plate at vf. The right column holds mirror 2's two pole cmims over its mirror, the second gate-line cmim and the release-delay cmim. Mirror 2's bypass cmim and both C_B cmims stand in a column beside stage 2's stacked cascode-base cmim, and mirror 1's bypass cmim sits in the lower bank over its Qref pair, above stage 1's second cascode-base cmim, which is 40.4 um tall to leave it room, and Ck sits above the first gate-line cmim. The devices lie under the cmims and are wired on Metal1 to Metal4, because Metal5 is the ground sheet and the cmims' bottom plates. Gate-line islands are cut out of the sheet under the gate-line cmims and Ck, and smaller islands carry each top plate down through a TopMetal1 tab.
+The head and both mirrors fill the rest. Their cmims form the middle of the core: the four 73 um filter cmims (two over the head, two in the row above beside the second gate-line cmim) and both gate-line cmims share one TopMetal1 plate at vf. The right column holds mirror 2's two pole cmims over its mirror, the second gate-line cmim and the release-delay cmim. Mirror 2's bypass cmim and both C_B cmims stand in a column beside stage 2's stacked cascode-base cmim, and mirror 1's bypass cmim sits in the lower bank over its Qref pair, above stage 1's second cascode-base cmim, which is 40.4 um tall to leave it room, and Ck sits above the first gate-line cmim. The top left and top middle of the core hold no cmim and are left for the chip's fill. The devices lie under the cmims and are wired on Metal1 to Metal4, because Metal5 carries the cmims' bottom plates. The ground sheet on Metal5 covers the band under the stages' cmims, and straps carry it up to every cmim on vss above, so that Metal5 stays under its maximum density. Gate-line islands lie under the gate-line cmims and Ck, and smaller islands carry each top plate down through a TopMetal1 tab.
 
 | Block | Place (x, y in um) |
 |---|---|
@@ -150,10 +155,10 @@ The head and both mirrors fill the rest. Their cmims form the upper part of the 
 | output row: mirror 2's I_ref and I_pu outputs and I_pu switch, in a second vf well | x 242 to 313, y 95.5 to 106.5 |
 | mirror 1: R_C (25 segments, over an n-well tied to vb1) beside R_B, R_S, the follower, the I_ref switch and both clamps | x 20 to 126, y 33 to 84 |
 | mirror 2: R_C (over an n-well tied to vb2), R_S, the follower, the I_ref switch and both clamps | x 248 to 297, y 36 to 84 |
-| head: enable inverter, start-up sink and pull-down, charge cancellers, on tracks between an NMOS and a PMOS row, with XRf above | x 54 to 177, y 115 to 150 |
-| release delay: XRq and its two inverters | x 322 to 352, y 112 to 164 |
+| head: enable inverter, start-up sink and pull-down, charge cancellers, on tracks between an NMOS and a PMOS row, with XRf above (x 52 to 186, y 146 to 152) | x 52 to 186, y 115 to 152 |
+| release delay: XRq, its two inverters and XMant, the NMOS whose drain is enbd's antenna diode | x 322 to 352, y 112 to 164 |
 
-Each output array has a shorted dummy unit (11/1 um, every terminal on vf) at each end, and the diode stack and its replica sit between the two mirrors' arrays. The I_ref outputs and the stack are built of one 11 um by 1 um unit, and the I_pu outputs of 11 um by 0.5 um fingers. Every n-well has its own ntap1 tie, and ptap1 rows tie the substrate to vss beside every NMOS group and in twelve more places under the cmims.
+Each output array has a shorted dummy unit (11/1 um, every terminal on vf) at each end, and the diode stack and its replica sit between the two mirrors' arrays. The I_ref outputs and the stack are built of one 11 um by 1 um unit, and the I_pu outputs of 11 um by 0.5 um fingers. Every n-well has its own ntap1 tie, and ptap1 rows tie the substrate to vss beside every NMOS group and in six more places under the cmims.
 
 | Port | Metal | Place |
 |---|---|---|
@@ -168,7 +173,7 @@ Each output array has a shorted dummy unit (11/1 um, every terminal on vf) at ea
 | o2 | TopMetal2 | lower edge, x 314.5 to 319.5 um |
 | rfout | TopMetal1 | lower edge, x 333 to 351 um |
 | vcc | TopMetal2 | the bus at y 24.2 to 29 um, labelled at x 200 um |
-| vss | Metal5 | the ground sheet, everywhere above y 31.4 um |
+| vss | Metal5 | the ground sheet, from y 31.4 to 89.2 um and on up under every cmim on vss |
 | en | Metal3 | left edge, y 111.2 um |
 | iref | Metal3 | left edge, y 106.9 um (the gate line) |
 
@@ -182,12 +187,16 @@ The blocks meet at these places.
 | xm2_qc, xm2_qb | the same at x 277.55 and 280.55 um, the pole cmims reached through a drop at x 300 um |
 | vb1 | R_B's upper end at x 36, y 53 um, joined to R_C and on in Metal2 at y 63.5 to the follower, and from the I_pu switch in Metal3 at y 83.2 to the bypass cmim's bottom plate |
 | vb2 | the Metal3 line from the lower edge, along y 39.5 um to mirror 2 |
-| vcc | a TopMetal1 tab on stage 1's decoupling cmim, dropped at x 199, y 90.7 um to Metal4 and a Metal3 track at y 144 |
-| vf | three drops from the filter plate at y 91.4 um (x 60, 130 and 175) onto a Metal3 bus along the output row at y 97 |
+| vcc | a TopMetal1 tab on stage 1's decoupling cmim, dropped at x 199, y 90.7 um through a 4 by 4 stack to a 2.5 um Metal4 rise, and a 2.5 um Metal3 track at y 149 to R_f's vcc end at x 184 |
+| vf | R_f's vf end at x 53.2 um, straight down on 2.5 um of Metal4 onto a 2.6 um Metal3 bus along the output row at y 97, and three drops from the filter plate at y 91.4 um (x 60, 130 and 175) onto the same bus |
 | iref | a Metal2 and Metal3 bus along the output row at y 106.9, up to the gate-line islands at x 160 and 305 |
 | en, enb, enq | Metal3 tracks at y 111.2, 110.2 and 112.2 um over the output row, with Metal4 drops to each mirror's switches and clamps |
 
-The core passes the kit's DRC deck and matches spice/urbix_core.spice in LVS (109 devices after merging, 69 nets), both in `signoff run signoff/urbix_core.toml`. The extracted netlist holds 256 MOS instances (one for each finger), 56 npn13g2, 30 cmim, 50 rsil segments and 764 wiring capacitors. It also holds 50 nets that no device touches, one under each rsil segment, which signoff ties to ground through 1e15 ohm: the extraction keeps each resistor body's poly as a conductor of its own, and the kit's rsil model already carries the body's capacitance (note: rsil bodies as floating nets in the extracted core). Taking them out of the sparams deck at tt moved the least in-band S21 by 0.02 dB.
+The core passes the kit's DRC deck and matches spice/urbix_core.spice in LVS (110 devices after merging, 69 nets), both in `signoff run signoff/urbix_core.toml`. The layout's extraction holds 269 MOS instances (one for each finger), 56 npn13g2, 24 cmim and 50 rsil segments. It also holds 50 nets that no device touches, one under each rsil segment, which signoff ties to ground through 1e15 ohm: the extraction keeps each resistor body's poly as a conductor of its own, and the kit's rsil model already carries the body's capacitance (note: rsil bodies as floating nets in the extracted core). Taking them out of the sparams deck at tt moved the least in-band S21 by 0.02 dB.
+
+### Checks that signoff does not make
+
+`signoff` checks neither current density, antennas nor metal density, so the project checks them itself, and CI runs all three. The current-density pass of `layout/urbix_core.py --check` (`make layout-check`) measures every wire section and via stack that the script marks on a path carrying a stage, mirror or supply current, on the flattened drawing, and holds it to the SG13G2 Process Specification's maximum current densities (section 2.15, 11 years at 105 C) at the fast corner's currents. It fails on any use over 100%, and writes its table into Current density of the drawn core. The greatest use is 70%, in one strip of mirror 2's I_ref switch. `make antenna` runs the kit's antenna rules on one thread and fails on any violation. enbd, which XRq leaves with no diffusion, has the drain of XMant as its diode. `make density` runs the kit's density rules on the core alone and records every layer in Metal density of the core. Metal5 is 57.8% of the macro (M5.k, at most 60%) and TopMetal1 54.4% (TM1.d, at most 70%), and every other maximum holds as well, because the chip's fill can't lower a maximum. The minimum-density rules (AFil.g for Activ, GFil.g for GatPoly, M1.j to M4.j for Metal1 to Metal4, and TM2.c for TopMetal2) are not met by the macro alone and are met by the chip's fill, which fills the macro with the chip around it. The core holds 59,524 um2 of MIM, so two instances fit under the kit's recommended total for a chip (MIM.gR, 174,800 um2).
 
 Every bench takes two and a half to four times the CPU on the extracted core that it takes on the schematic. The times below are for one bench at tt, run with `signoff sim signoff/urbix.toml BENCH --corner tt --samples 0 -j 1` (and `--schematic` for the second column) under /usr/bin/time, one after another while other runs shared the machine, so they are user and system CPU and not wall time.
 
@@ -205,7 +214,7 @@ Every bench takes two and a half to four times the CPU on the extracted core tha
 
 The model bench's 447 s at tt is from its earlier power sweep of five levels. With the ten levels as built it took 505 s at fast and 525 s at slow, each run as `signoff sim signoff/urbix.toml model --corner C` under /usr/bin/time, and it was not run on the schematic.
 
-Magic extracts each MOS finger as an instance of its own, so the extracted core holds 256 MOS instances where the schematic holds 62. In a trial on the function deck, merging the parallel fingers back into one instance each cut the run from 193 s to 74 s. The 50 floating resistor-body nets, with their capacitors, cost about a third of the run, and the other wiring capacitors cost nothing measurable (the same trial). The outputs and followers keep the schematic's finger widths all the same, because wider fingers move the mirror currents in the kit's PSP card (by 2% for followers of 36 um fingers).
+Magic extracts each MOS finger as an instance of its own, so the extracted core holds 269 MOS instances where the schematic holds 63. In a trial on the function deck, merging the parallel fingers back into one instance each cut the run from 193 s to 74 s. The 50 floating resistor-body nets, with their capacitors, cost about a third of the run, and the other wiring capacitors cost nothing measurable (the same trial). The outputs and followers keep the schematic's finger widths all the same, because wider fingers move the mirror currents in the kit's PSP card (by 2% for followers of 36 um fingers).
 
 ## Files
 
@@ -218,15 +227,17 @@ Magic extracts each MOS finger as an instance of its own, so the extracted core 
 | spice/urbix_lna.spice | the top level: pads, lumped inductors, ground return and supply path around the core |
 | spice/passives.spice | lumped inductor and pad models, Q = 15 at 28 GHz |
 | benches/ | the benches named above, p1db.sp for `make p1db`, and core_sparams.sp, the sparams deck of the drawn core |
-| layout/urbix_core.py | the script that draws the core; with `--png` it writes doc/urbix_core.png, and with `--check` it probes the drawn nets |
+| layout/urbix_core.py | the script that draws the core; with `--png` it writes doc/urbix_core.png, and with `--check` it probes the drawn nets and their current density |
+| layout/current_density.py | the current-density pass: the kit's limits, and the measurement of sections and cuts on the flattened drawing |
 | measure/ | measurement code for the benches' post commands, tested in tests/ |
-| scripts/ | `make tables`, `make size`, `make corners`, `make mismatch`, `make p1db`, `make routes`, `make model-sweeps`, `make datasheet`, and results.py, the results table |
+| scripts/ | `make tables`, `make size`, `make corners`, `make mismatch`, `make p1db`, `make routes`, `make model-sweeps`, `make datasheet`, `make antenna` and `make density` (kit_rules.py), and results.py, the results table |
 | tables/ | generated by `make tables` (scripts/tables.py) |
 | signoff/ | urbix.toml and urbix_core.toml, the locked limits of each (copies) and the open items (pending) |
 | tests/faults/ | planted faults, each a deliberate bug applied to a copy by signoff |
 | model/urbix_lna.va | the Verilog-A model, for OpenVAF |
 | doc/design_review.rst | the design review's findings and how each is covered |
 | doc/corners.md, mismatch.md, p1db.md, routes.md, model-sweeps.md | generated by `make corners`, `make mismatch`, `make p1db`, `make routes` and `make model-sweeps`, each naming its runs |
+| doc/current-density.md, doc/density.md | generated by `make layout-check` and `make density` |
 | doc/model.md | the behavioural model, its fit and its limits |
 | doc/datasheet.md, doc/datasheet/, doc/touchstone/ | generated by `make datasheet`: the datasheet, its plots and the S-parameters of each corner as Touchstone files |
 | doc/notes/ | one note for each design failure met, with its cause and fix |

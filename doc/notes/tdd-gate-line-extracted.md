@@ -22,4 +22,6 @@ Taking charge back from the line brings the currents close to 1%. In test decks 
 
 With 41 fF the wakeup bench (a test deck, extracted core) gave a wake-up of 11.9 ns and a gain 30 ns after en 0.03 dB under its final value at tt, against 12.0 ns and 0.14 dB without it, and 13.9 ns and 0.02 dB at ss, 1.6 V and -40 C, against 14.2 ns and 0.19 dB (Crossed corners). Stage 1's wake-up overshoot was 9.7% and 12.1%, against 9.7% and 12.2%. With 63 fF at slow it gave 14.0 ns, a gain 30 ns after en 0.08 dB over its final value and an overshoot of 12.9%, against 14.5 ns, 0.15 dB under and 13.2% without it.
 
-The shortfall grows with the vf drop, and so with the stage currents from slow to fast, while Ck's charge follows the supply, so one value spreads the corners over about 2%. The best found, 63 fF from enb, holds the four corners tried within 1.05% at 100 ns. In the netlist that is Ck of about 10 fF instead of 88 fF, nearly none, with XMdum and XMdumv fitted again on the extracted core for the gain 30 ns after en. A gate-line bus shielded by vf instead of the ground sheet would remove the 164 fF at its source and leave the schematic's fit standing. Neither change is made, because the layout is being redrawn, and the shortfall stands as a budget in signoff/pending.
+The shortfall grows with the vf drop, and so with the stage currents from slow to fast, while Ck's charge follows the supply, so one value spreads the corners over about 2%. The best found, 63 fF from enb, holds the four corners tried within 1.05% at 100 ns. In the netlist that is Ck of about 10 fF instead of 88 fF, nearly none, with XMdum and XMdumv fitted again on the extracted core for the gain 30 ns after en. A gate-line bus shielded by vf instead of the ground sheet would remove the 164 fF at its source and leave the schematic's fit standing. Neither change is made, because either calls for fitting the cancellation again at every corner and crossing on the extracted core, and one value still leaves about 1% at the corners tried. The shortfall stands as a budget in signoff/pending.
+
+The runs in this note were made on the core as drawn before the head's filter was cut from 80 to 32 pF and its wires widened for current density (Metal5 and TopMetal1 over their maximum density). Time-domain records gives the same benches on the core as now drawn.
