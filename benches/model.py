@@ -14,6 +14,7 @@ from measure import model_fit
 from measure.base import db
 from measure.compression import input_p1db
 from measure.envelope import wake_up
+from measure.intermod import IP3_LEVEL_DBM, input_ip3, products
 from measure.noise import noise_figure_db
 from measure.sparams import from_port_voltages
 from measure.spice import read_wrdata
@@ -39,12 +40,22 @@ SMALL_EMF = 6.325e-3
 # first, and read over the last WINDOW. On the extracted core at tt the gain came within
 # 0.03 dB of its value 10 ns on within 2 ns of each step, as the bias loops took up the
 # rectified current, so each level reads a little low. The levels are 1 dB apart near the
-# knee, where the transistors' gain falls fastest.
-POWERS_DBM = (-40, -22, -20, -19, -18, -17, -16, -15, -14, -12)
+# knee, where the transistors' gain falls fastest. The levels at -30 and -26 dBm lie in the
+# cubic part of the compression and set the model's third-order term.
+POWERS_DBM = (-40, -30, -26, -22, -20, -19, -18, -17, -16, -15, -14, -12)
 FIRST = 2e-9
 STEP = 2e-9
 WINDOW = 1e-9
 RAMP = 0.1e-9
+
+# Two tones on the model alone, as in the two_tone bench: each level runs TWO_TONE_STOP and is
+# read over the last TWO_TONE_WINDOW, which holds whole periods of both tones and both products.
+TWO_TONES = (27.75e9, 28.25e9)
+TWO_TONE_DBM = (-35, -30, -25)
+TWO_TONE_STOP = 8e-9
+TWO_TONE_WINDOW = 4e-9
+# supply currents printed at these levels of the power sweep
+CURRENT_DBM = (-20, -12)
 
 TRANSISTORS = """.include {header}
 .include {netlist}
@@ -129,22 +140,46 @@ def power_steps(powers=POWERS_DBM):
 
 
 def power_sweep(folder, name, circuit, osdi, carrier=CARRIER, powers=POWERS_DBM):
-    """Gain at the carrier at each available input power, from one stepped run."""
+    """Gain at the carrier and mean supply current at each available input power, from one stepped run."""
     pairs, windows = power_steps(powers)
     envelope = " ".join(f"{t:.6g} {v:.6g}" for t, v in pairs)
-    body = f"save v(p2)\ntran 1p {pairs[-1][0]:.6g} 0 1p\nwrdata {name}_power.txt v(p2)"
+    body = (f"save v(p2) i(vsup)\ntran 1p {pairs[-1][0]:.6g} 0 1p\nlet icc = -i(vsup)\n"
+            f"wrdata {name}_power.txt v(p2) icc")
     deck = (f"Urbix model bench: {name}, power sweep at {carrier / 1e9:g} GHz\n{circuit}\n"
             f"Venv env 0 pwl({envelope})\nBcarrier s1 0 v = v(env)*sin(6.283185307179586*{carrier:.12g}*time)\n"
             + control(osdi, body))
     run_ngspice(deck, folder, f"{name}_power")
-    record = read_wrdata(folder / f"{name}_power.txt", "time", ["v(p2)"])
-    time, signal = np.real(record.scale), np.real(record["v(p2)"])
-    gains = []
+    record = read_wrdata(folder / f"{name}_power.txt", "time", ["v(p2)", "icc"])
+    return sweep_levels(record, powers, windows, carrier)
+
+
+def sweep_levels(record, powers, windows, carrier=CARRIER):
+    time, signal, current = np.real(record.scale), np.real(record["v(p2)"]), np.real(record["icc"])
+    gains, currents = [], []
     for power, (begin, end) in zip(powers, windows):
         inside = time <= end + 1e-15
         found = tone(time[inside], signal[inside], carrier, start=begin)
         gains.append(float(db(2 * found.amplitude / model_fit.source_amplitude(power))))
-    return np.array(powers, dtype=float), np.array(gains)
+        # the mean over whole carrier periods takes out the supply current's ripple
+        currents.append(tone(time[inside], current[inside], carrier, start=begin).mean)
+    return model_fit.Sweep(np.array(powers, dtype=float), np.array(gains), np.array(currents))
+
+
+def two_tone(folder, name, circuit, osdi, powers=TWO_TONE_DBM):
+    """Input IP3 at each tone power, from two tones of equal available power behind port 1."""
+    low, high = TWO_TONES
+    results = {}
+    for power in powers:
+        run = f"{name}_two_tone_m{-power}"
+        amplitude = model_fit.source_amplitude(power)
+        deck = (f"Urbix model bench: {name}, two tones of {power} dBm each\n{circuit}\n"
+                f"Vt1 s1 st dc 0 sin(0 {amplitude:.8g} {low:.12g})\nVt2 st 0 dc 0 sin(0 {amplitude:.8g} {high:.12g})\n"
+                + control(osdi, f"save v(p2)\ntran 1p {TWO_TONE_STOP:.6g} 0 1p\nwrdata {run}.txt v(p2)"))
+        run_ngspice(deck, folder, run)
+        record = read_wrdata(folder / f"{run}.txt", "time", ["v(p2)"])
+        found = products(np.real(record.scale), np.real(record["v(p2)"]), low, high, TWO_TONE_WINDOW)
+        results[power] = input_ip3(power, found.im3_dbc())
+    return results
 
 
 def wakeup(folder, name, circuit, osdi):
@@ -210,11 +245,12 @@ def main():
     final_db = value_at(frequency, s21_db, CARRIER)
     woken = wakeup(folder, "transistors", transistors + waking, None)
     wake_transistors = wake_time(woken, final_db)
-    powers, gains = power_sweep(folder, "transistors", transistors + enabled, None)
+    swept = power_sweep(folder, "transistors", transistors + enabled, None)
+    powers, gains = swept.power_dbm, swept.gain_db
     ip1db_transistors = input_p1db(powers, gains)
 
     # fit
-    params = model_fit.fit(frequency, measured, noise_frequency, noise, ip1db_transistors, wake_transistors, icc_on,
+    params = model_fit.fit(frequency, measured, noise_frequency, noise, swept, wake_transistors, icc_on,
                            off_current(woken))
     card = params.card()
     (folder / "urbix_lna.model").write_text(card + "\n")
@@ -231,8 +267,10 @@ def main():
     model_s21_db = db(modelled.s21)
     model_final_db = value_at(frequency, model_s21_db, CARRIER)
     wake_model = wake_time(wakeup(folder, "model", waking_model, osdi), model_final_db)
-    model_powers, model_gains = power_sweep(folder, "model", enabled_model, osdi)
+    model_swept = power_sweep(folder, "model", enabled_model, osdi)
+    model_powers, model_gains = model_swept.power_dbm, model_swept.gain_db
     ip1db_model = input_p1db(model_powers, model_gains)
+    iip3_model = two_tone(folder, "model", enabled_model, osdi)
 
     # tables for the datasheet
     write_table(folder / "sparams.txt",
@@ -242,8 +280,9 @@ def main():
                  db(modelled.s22)])
     write_table(folder / "noise.txt", ["frequency", "nf_transistors_db", "nf_model_db"],
                 [noise_frequency, noise_figure_db(noise), noise_figure_db(model_noise)])
-    write_table(folder / "compression.txt", ["input_dbm", "gain_transistors_db", "gain_model_db"],
-                [powers, gains, model_gains])
+    write_table(folder / "compression.txt",
+                ["input_dbm", "gain_transistors_db", "gain_model_db", "icc_transistors_ma", "icc_model_ma"],
+                [powers, gains, model_gains, 1000 * swept.icc, 1000 * model_swept.icc])
 
     nf_transistors = value_at(noise_frequency, noise_figure_db(noise), CARRIER)
     nf_model = value_at(model_noise_frequency, noise_figure_db(model_noise), CARRIER)
@@ -266,7 +305,17 @@ def main():
         ("tau_model_ns", params.tau * 1e9),
         ("icc_transistors_ma", icc_on * 1000),
         ("icc_model_ma", icc_model * 1000),
+        ("iip3_model_dbm", iip3_model[IP3_LEVEL_DBM]),
+        ("iip3_compression_dbm", model_fit.ip3_of_cubic(model_fit.cubic_term(powers, gains))),
+        ("iip3_less_p1db_model_db", iip3_model[IP3_LEVEL_DBM] - ip1db_model),
     ]
+    for power in TWO_TONE_DBM:
+        if power != IP3_LEVEL_DBM:
+            figures.append((f"iip3_m{-power}dbm_model_dbm", iip3_model[power]))
+    for power in CURRENT_DBM:
+        k = POWERS_DBM.index(power)
+        figures += [(f"icc_m{-power}dbm_transistors_ma", 1000 * swept.icc[k]),
+                    (f"icc_m{-power}dbm_model_ma", 1000 * model_swept.icc[k])]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

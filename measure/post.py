@@ -13,6 +13,7 @@ import numpy as np
 from .base import MeasureError, db
 from .compression import input_p1db
 from .envelope import gain_at, wake_up
+from .intermod import IP3_LEVEL_DBM, input_ip3, products
 from .noise import noise_figure_db
 from .sparams import from_port_voltages, rollett
 from .spice import read_params, read_wrdata
@@ -173,19 +174,26 @@ def function(folder):
     return figures
 
 
+def _levels(par, params):
+    """(power, EMF) of each emf_N line, N being the power below 0 dBm, from the lowest power up."""
+    levels = sorted((-int(name[4:]), value) for name, value in params.items()
+                    if name.startswith("emf_") and name[4:].isdigit())
+    if not levels:
+        raise MeasureError(f"{par}: no emf_N lines")
+    for power, emf in levels:
+        if emf <= 0:
+            raise MeasureError(f"{par}: the EMF at {power} dBm must be positive, not {emf:g}")
+    return levels
+
+
 def p1db(folder):
     par = folder / "p1db.par"
     params = read_params(par, ["frequency"])
     _positive(par, params, "frequency")
-    points = sorted((-int(name[4:]), value) for name, value in params.items()
-                    if name.startswith("emf_") and name[4:].isdigit())
-    if not points:
-        raise MeasureError(f"{par}: no emf_N lines")
+    points = _levels(par, params)
 
     power, gain = [], []
     for pin, emf in points:
-        if emf <= 0:
-            raise MeasureError(f"{par}: the EMF at {pin} dBm must be positive, not {emf:g}")
         record = read_wrdata(folder / f"p1db_{-pin}.txt", "time", ["v(rfout)"])
         carrier = tone(record.scale, _real(record, "v(rfout)"), params["frequency"])
         power.append(pin)
@@ -198,7 +206,35 @@ def p1db(folder):
     return figures
 
 
-BENCHES = {"sparams": sparams, "noise": noise, "wakeup": wakeup, "function": function, "p1db": p1db}
+def two_tone(folder):
+    par = folder / "two_tone.par"
+    params = read_params(par, ["low", "high", "window"])
+    _positive(par, params, "low", "high", "window")
+    levels = _levels(par, params)
+    if len(levels) < 2:
+        raise MeasureError(f"{par}: two tone levels at least are needed to show the IM3 slope")
+
+    figures, found = [], []
+    for power, emf in levels:
+        record = read_wrdata(folder / f"two_tone_{-power}.txt", "time", ["v(rfout)"])
+        result = products(record.scale, _real(record, "v(rfout)"), params["low"], params["high"], params["window"])
+        im3 = result.im3_dbc()
+        gain = float(db(2 * math.sqrt(result.low * result.high) / emf))
+        found.append((power, power + gain + im3, input_ip3(power, im3)))
+        figures += [(f"gain_m{-power}dbm_db", gain), (f"im3_m{-power}dbm_dbc", im3),
+                    (f"iip3_m{-power}dbm_dbm", found[-1][2])]
+
+    if IP3_LEVEL_DBM not in [power for power, _, _ in found]:
+        raise MeasureError(f"{par}: no level at {IP3_LEVEL_DBM} dBm a tone")
+    # output IM3 against the tone power from the lowest level to the next, 3 dB/dB for a cubic term
+    (low_power, low_im3, _), (next_power, next_im3, _) = found[:2]
+    slope = (next_im3 - low_im3) / (next_power - low_power)
+    return [("iip3_dbm", dict((power, ip3) for power, _, ip3 in found)[IP3_LEVEL_DBM]),
+            ("im3_slope_db_per_db", slope)] + figures
+
+
+BENCHES = {"sparams": sparams, "noise": noise, "wakeup": wakeup, "function": function, "p1db": p1db,
+           "two_tone": two_tone}
 
 
 def run_folder():

@@ -5,7 +5,7 @@
 module urbix_lna(rfin, rfout, vcc, vss, en);
     inout rfin, rfout, vcc, vss, en;
     electrical rfin, rfout, vcc, vss, en;
-    electrical nin, nres, x, xl, tank, ol, w;
+    electrical nin, nres, x, xl, tank, ol, w, r;
     branch (nin, nres) series;
 
     // input match: pad C in shunt, then series R, L and C to ground
@@ -14,12 +14,14 @@ module urbix_lna(rfin, rfout, vcc, vss, en);
     parameter real lin = 0.4e-9 from (0:inf);
     parameter real cin = 80e-15 from (0:inf);
 
-    // gain: a band-pass response of the series current, then tanh compression
+    // gain: a band-pass response of the series current, then a levelling cubic loss and a hard clip
     parameter real rt = 50 from (0:inf);
     parameter real f0 = 28e9 from (0:inf);
     parameter real q = 1 from (0:inf);
     parameter real gm = 0.1 from [0:inf);
     parameter real vsat = 0.1 from (0:inf);
+    parameter real soft = 0 from [0:1);
+    parameter real vsoft = 0.1 from (0:inf);
 
     // output: parallel G, C and L tank behind a series blocking C
     parameter real cb = 0.25e-12 from (0:inf);
@@ -39,7 +41,12 @@ module urbix_lna(rfin, rfout, vcc, vss, en);
     parameter real icc_on = 8e-3 from [0:inf);
     parameter real icc_off = 5e-6 from [0:inf);
 
-    real cx, lx, drive, on;
+    // supply current under drive, from the mean square of the limiter's output
+    parameter real idrive = 0 from [0:inf);
+    parameter real rdrive = 1e-3 from (0:inf);
+    parameter real taudrive = 0.2e-9 from (0:inf);
+
+    real cx, lx, drive, on, square, u, z, y;
 
     analog begin
         // Resonator in x and xl at 1 ohm: xl is a gyrator, so its node voltage is the
@@ -64,14 +71,21 @@ module urbix_lna(rfin, rfout, vcc, vss, en);
         I(w) <+ V(w) - drive + ddt(tau * V(w));
         on = V(w);
 
+        // limiter: a cubic loss that levels off at soft, then u / (1 + (u/vsat)^6)^(1/6)
+        square = (V(x) / vsoft) * (V(x) / vsoft);
+        u = V(x) * (1 - soft * square / pow(1 + square * square * square, 1.0 / 3));
+        z = (u / vsat) * (u / vsat);
+        y = on * u / pow(1 + z * z * z, 1.0 / 6);
+
         // output tank, same gyrator for lout
-        I(tank, vss) <+ -on * gm * vsat * tanh(V(x) / vsat);
+        I(tank, vss) <+ -gm * y;
         I(tank, vss) <+ gout * V(tank, vss) + ddt(cout * V(tank, vss)) + V(ol);
         I(ol) <+ -V(tank, vss) + ddt(lout * V(ol));
         I(tank, vss) <+ white_noise(in2, "output");
         I(tank, rfout) <+ ddt(cb * V(tank, rfout));
 
-        // supply
-        I(vcc, vss) <+ icc_off + (icc_on - icc_off) * on;
+        // supply, with a first-order detector of y squared over rdrive in r
+        I(r) <+ V(r) - y * y / rdrive + ddt(taudrive * V(r));
+        I(vcc, vss) <+ icc_off + (icc_on - icc_off) * on + idrive * (sqrt(1 + max(V(r), 0)) - 1);
     end
 endmodule

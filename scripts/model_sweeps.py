@@ -61,9 +61,9 @@ def p1db_against_frequency(folder, card, vdd, osdi, corner):
     for frequency in FREQUENCIES:
         name = f"{corner}_{frequency / 1e9:g}g".replace(".", "p")
         try:
-            powers, gains = bench.power_sweep(folder, name, circuit(card, vdd), osdi, frequency, POWERS_DBM)
-            results.append({"frequency": frequency, "ip1db_dbm": input_p1db(powers, gains),
-                            "gain_db": float(gains[0])})
+            swept = bench.power_sweep(folder, name, circuit(card, vdd), osdi, frequency, POWERS_DBM)
+            results.append({"frequency": frequency, "ip1db_dbm": input_p1db(swept.power_dbm, swept.gain_db),
+                            "gain_db": float(swept.gain_db[0])})
         except (MeasureError, kit.KitError) as error:
             results.append({"frequency": frequency, "failure": str(error)})
     return results
@@ -137,8 +137,8 @@ def render(record):
         f"{', '.join(str(power) for power in POWERS_DBM)} dBm of available power, each level held "
         f"{bench.STEP * 1e9:g} ns and read over its last {bench.WINDOW * 1e9:g} ns. Input P1dB is where the gain "
         "first falls 1 dB below its value at -40 dBm, interpolated between levels. The model compresses through a "
-        "tanh set by the transistors' input P1dB at 28 GHz, so away from 28 GHz the figure follows only the "
-        "band-pass and input network in front of the tanh.",
+        "limiter fitted to the transistors' power sweep at 28 GHz, so away from 28 GHz the figure follows only the "
+        "band-pass and input network in front of the limiter.",
         "",
         "| Frequency (GHz) | " + " | ".join(f"{corner} (dBm)" for corner in corners) + " |",
         "|---|" + "---|" * len(corners),
@@ -164,7 +164,7 @@ def render(record):
         f"the last {(TWO_TONE_STOP - TWO_TONE_START) * 1e9:g} ns, a whole number of periods of all four. IM3 is the "
         "larger product against the fundamental, and input IP3 is the tone power plus half the distance between "
         "them. A stage whose compression is purely cubic has its IP3 9.6 dB above its P1dB, and the last column "
-        "gives the tanh's own distance from the P1dB at 28 GHz above. The table checks the model's compression "
+        "gives the model's own distance from its P1dB at 28 GHz above. The table checks the model's compression "
         "and is no new fact about the transistors.",
         "",
         "| Corner | Tone power (dBm) | Gain (dB) | IM3 (dBc) | Input IP3 (dBm) | IP3 less P1dB (dB) |",

@@ -50,6 +50,12 @@ ROWS = [
     ("model", "nf_28g_model_db", "Noise figure at 28 GHz of the model", "dB", 2),
     ("model", "ip1db_transistors_dbm", "Input P1dB of the transistors, model bench's sweep", "dBm", 1),
     ("model", "ip1db_dbm", "Input P1dB of the model", "dBm", 1),
+    ("model", "iip3_compression_dbm", "Input IP3 of the transistors from their compression at low drive, model bench",
+     "dBm", 1),
+    ("model", "iip3_model_dbm", "Input IP3 of the model, two tones of -30 dBm", "dBm", 1),
+    ("model", "icc_m12dbm_transistors_ma", "Supply current of the transistors under a -12 dBm carrier, model bench",
+     "mA", 2),
+    ("model", "icc_m12dbm_model_ma", "Supply current of the model under a -12 dBm carrier", "mA", 2),
     ("model", "wakeup_transistors_ns", "Wake-up of the transistors, model bench", "ns", 1),
     ("model", "wakeup_model_ns", "Wake-up of the model", "ns", 1),
 ]

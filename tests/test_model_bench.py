@@ -62,7 +62,34 @@ def test_compile_without_openvaf_fails(tmp_path, monkeypatch):
         bench.compile_model(tmp_path)
 
 
-def test_tanh_swing_constant_is_the_textbook_value():
-    # tanh's fundamental is 1 dB down near 0.713 of vsat
-    assert model_fit.TANH_P1DB == pytest.approx(0.7127, abs=2e-4)
+def test_wake_constant_is_the_textbook_value():
     assert model_fit.WAKE_TIME_CONSTANTS == pytest.approx(math.log(1 / (1 - 10 ** -0.05)))
+
+
+def test_sweep_levels_read_gain_and_mean_current_of_each_level(tmp_path):
+    powers = (-40, -20, -10)
+    pairs, windows = bench.power_steps(powers)
+    time = np.arange(0, pairs[-1][0] + 1e-16, 1e-12)
+    gains = (18.0, 17.0, 15.0)
+    currents = (8e-3, 11e-3, 16e-3)
+    signal = np.zeros_like(time)
+    icc = np.zeros_like(time)
+    for power, gain, current, (begin, end) in zip(powers, gains, currents, windows):
+        inside = (time > end - bench.STEP) & (time <= end + 1e-15)
+        amplitude = model_fit.source_amplitude(power) / 2 * 10 ** (gain / 20)
+        signal[inside] = amplitude * np.sin(2 * np.pi * bench.CARRIER * time[inside] + 0.4)
+        # the supply current carries a ripple at twice the carrier, which the mean drops
+        icc[inside] = current + 2e-3 * np.sin(4 * np.pi * bench.CARRIER * time[inside])
+    path = tmp_path / "power.txt"
+    path.write_text("time v(p2) icc\n" + "\n".join(f"{t:.6e} {v:.9e} {i:.9e}" for t, v, i in zip(time, signal, icc))
+                    + "\n")
+    swept = bench.sweep_levels(read_wrdata(path, "time", ["v(p2)", "icc"]), powers, windows)
+    assert swept.gain_db == pytest.approx(gains, abs=0.01)
+    assert swept.icc == pytest.approx(currents, rel=1e-3)
+
+
+def test_sweep_without_supply_current_fails(tmp_path):
+    path = tmp_path / "power.txt"
+    path.write_text("time v(p2)\n0 0\n1e-12 1e-3\n")
+    with pytest.raises(MeasureError, match="icc"):
+        bench.sweep_levels(read_wrdata(path, "time", ["v(p2)"]), (-40,), [(0, 1e-12)])
