@@ -39,10 +39,10 @@ SMALL_EMF = 6.325e-3
 # Power sweep: one run, the carrier's available power held for STEP at each level after the
 # first, and read over the last WINDOW. On the extracted core at tt the gain came within
 # 0.03 dB of its value 10 ns on within 2 ns of each step, as the bias loops took up the
-# rectified current, so each level reads a little low. The levels are 1 dB apart near the
+# rectified current, so each level reads a little low. The levels are 1 dB apart up to the
 # knee, where the transistors' gain falls fastest. The levels at -30 and -26 dBm lie in the
 # cubic part of the compression and set the model's third-order term.
-POWERS_DBM = (-40, -30, -26, -22, -20, -19, -18, -17, -16, -15, -14, -12)
+POWERS_DBM = (-40, -30, -26, -22, -20, -19, -18, -17, -16, -14, -12)
 FIRST = 2e-9
 STEP = 2e-9
 WINDOW = 1e-9

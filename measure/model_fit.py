@@ -20,10 +20,11 @@ ENABLE_WIDTH = 50e-3
 
 # Levels whose compression stays under CUBIC_LIMIT_DB set the cubic term, and the limiter's
 # shape follows the gain down to SHAPE_LIMIT_DB. SOFT_SCAN is the share of the gain that the
-# cubic loss can take away, tried in turn.
+# cubic loss can take away, tried in turn. Its steps are fine because the transistors' loss at
+# slow levels off close to 1 dB, where the share that can meet their IP3 is narrow.
 CUBIC_LIMIT_DB = 0.5
 SHAPE_LIMIT_DB = 2.0
-SOFT_SCAN = np.linspace(0.02, 0.5, 13)
+SOFT_SCAN = np.linspace(0.02, 0.3, 57)
 VSOFT_SCAN = np.geomspace(10, 0.03, 40)
 VSOFT_STEPS = 16
 IP3_TOLERANCE_DB = 0.05

@@ -18,7 +18,7 @@ KNOWN = model_fit.ModelParameters(
     soft=0.1, vsoft=0.0268, cb=0.25e-12, gout=0.01, cout=117e-15, lout=0.17e-9, vn2=2.4e-19, vnr2=3.2e-19,
     fnoise=28e9, in2=3e-21, tau=5.4e-9, ven=0.05, icc_on=8.8e-3, icc_off=5e-6, idrive=9.7e-3, rdrive=1.12e-3,
     taudrive=model_fit.DRIVE_TAU)
-POWERS_DBM = np.array([-40, -30, -26, -22, -20, -19, -18, -17, -16, -15, -14, -12], dtype=float)
+POWERS_DBM = np.array([-40, -30, -26, -22, -20, -19, -18, -17, -16, -14, -12], dtype=float)
 
 
 def known_sweep(p, powers=POWERS_DBM):
@@ -137,8 +137,9 @@ def test_sweep_3_db_later_moves_the_p1db_and_ip3_3_db():
     sweep = known_sweep(KNOWN)
     later = model_fit.Sweep(sweep.power_dbm + 3, sweep.gain_db, sweep.icc)
     results = []
-    for p in (fitted(sweep=sweep), fitted(sweep=later)):
-        own = known_sweep(p)
+    for given in (sweep, later):
+        p = fitted(sweep=given)
+        own = known_sweep(p, given.power_dbm)
         tone = model_fit.swing_per_emf(p) * model_fit.source_amplitude(-30)
         results.append((input_p1db(own.power_dbm, own.gain_db), model_fit.limiter_ip3(-30, tone, p.soft, p.vsoft,
                                                                                       p.vsat)))
