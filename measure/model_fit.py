@@ -21,20 +21,21 @@ ENABLE_WIDTH = 50e-3
 # Levels whose compression stays under CUBIC_LIMIT_DB set the cubic term, and the limiter's
 # shape follows the gain down to SHAPE_LIMIT_DB. SOFT_SCAN is the share of the gain that the
 # cubic loss can take away, tried in turn. Its steps are fine because the transistors' loss at
-# slow levels off close to 1 dB, where the share that can meet their IP3 is narrow.
+# slow levels off close to 1 dB, where the share that can meet their IP3 is narrow. The IP3 may
+# miss by IP3_TOLERANCE_DB where that buys a closer gain beyond the P1dB.
 CUBIC_LIMIT_DB = 0.5
 SHAPE_LIMIT_DB = 2.0
 SOFT_SCAN = np.linspace(0.02, 0.3, 57)
 VSOFT_SCAN = np.geomspace(10, 0.03, 40)
 VSOFT_STEPS = 16
-IP3_TOLERANCE_DB = 0.05
+IP3_TOLERANCE_DB = 0.5
 VSAT_SCAN = np.geomspace(0.1, 10, 61)
 PHASE = np.linspace(0, 2 * np.pi, 64, endpoint=False)
 TWO_TONE_SAMPLES = 512
 
 # The drive detector's time constant passes 1.4% of the squared carrier's 56 GHz ripple.
 DRIVE_TAU = 0.2e-9
-DRIVE_SCAN = np.geomspace(1e-4, 1e4, 161)
+DRIVE_SCAN = np.geomspace(1e-4, 10, 101)
 
 # Trial values of the two capacitors found by scanning; the rest of each network is
 # then linear in its parameters.
@@ -424,12 +425,12 @@ def _hard_limit(power_dbm, swing, soft, vsoft, target):
 
 def fit_compression(p, power_dbm, gain_db):
     """soft, vsoft and vsat: the limiter whose P1dB on the sweep's levels is the transistors', whose
-    two-tone IP3 at IP3_LEVEL_DBM is the one that their compression at low drive implies, and whose
-    soft share follows their gain most closely.
+    two-tone IP3 at IP3_LEVEL_DBM lies within IP3_TOLERANCE_DB of the one that their compression at
+    low drive implies, and whose gain follows theirs most closely.
 
     For each soft share and trial vsoft, vsat is set by the P1dB. The IP3 then falls as vsoft
     falls, and the first vsoft on a falling scan where it reaches the transistors' is refined by
-    bisection."""
+    bisection. A share whose IP3 never gets there offers its closest vsoft instead."""
     power_dbm = np.asarray(power_dbm, dtype=float)
     gain_db = np.asarray(gain_db, dtype=float)
     target = input_p1db(power_dbm, gain_db)
@@ -450,9 +451,11 @@ def fit_compression(p, power_dbm, gain_db):
     for soft in SOFT_SCAN:
         # a vsoft with no trial compresses by 1 dB before the P1dB on the cubic loss alone, so it
         # counts as one with too low an IP3
-        previous = None
+        previous, closest = None, None
         for vsoft in VSOFT_SCAN * swing[-1]:
-            excess, _ = trial(soft, vsoft)
+            excess, vsat = trial(soft, vsoft)
+            if excess is not None and (closest is None or abs(excess) < abs(closest[0])):
+                closest = (excess, vsoft, vsat)
             if excess is not None and excess > 0:
                 previous = vsoft
                 continue
@@ -467,16 +470,19 @@ def fit_compression(p, power_dbm, gain_db):
                 else:
                     high = middle
             excess, vsat = trial(soft, high)
-            if abs(excess) > IP3_TOLERANCE_DB:
-                break
-            gain = 20 * np.log10(limiter_gain(swing, soft, high, vsat))
-            error = float(np.sqrt(np.mean((gain - gain[0] - loss)[judged] ** 2)))
-            if best is None or error < best[0]:
-                best = (error, (soft, high, vsat))
+            if abs(excess) <= abs(closest[0]):
+                closest = (excess, high, vsat)
             break
+        if closest is None or abs(closest[0]) > IP3_TOLERANCE_DB:
+            continue
+        _, vsoft, vsat = closest
+        gain = 20 * np.log10(limiter_gain(swing, soft, vsoft, vsat))
+        error = float(np.sqrt(np.mean((gain - gain[0] - loss)[judged] ** 2)))
+        if best is None or error < best[0]:
+            best = (error, (soft, vsoft, vsat))
     if best is None:
-        raise MeasureError(f"no limiter has the IP3 of {wanted:.1f} dBm that the transistors' compression implies "
-                           f"together with their P1dB of {target:.1f} dBm")
+        raise MeasureError(f"no limiter comes within {IP3_TOLERANCE_DB} dB of the IP3 of {wanted:.1f} dBm that the "
+                           f"transistors' compression implies together with their P1dB of {target:.1f} dBm")
     return tuple(float(value) for value in best[1])
 
 

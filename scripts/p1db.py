@@ -32,7 +32,7 @@ def run():
     write_config()
     record = {"config": simrun.relative(CONFIG), "runs": []}
     # both corners side by side, and both benches of a corner side by side within its command:
-    # on the extracted core the sweep takes about an hour of one core and the two tones a quarter of that
+    # on the extracted core the sweep takes over an hour of one core and the two tones about 15 minutes
     record["runs"] = simrun.sims(CONFIG, [(["p1db", "two_tone"], corner, 0) for corner in CORNERS], FOLDER, "p1db")
     RECORD.write_text(json.dumps(record, indent=1))
 

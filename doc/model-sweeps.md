@@ -10,13 +10,13 @@ Each point is one transient of the model with a carrier from a 50 ohm source, st
 
 | Frequency (GHz) | tt (dBm) | slow (dBm) | fast (dBm) |
 |---|---|---|---|
-| 26.5 | -17.2 | -19.0 | -17.8 |
-| 27 | -17.2 | -19.0 | -17.8 |
-| 27.5 | -17.2 | -19.0 | -17.9 |
-| 28 | -17.2 | -19.0 | -17.9 |
-| 28.5 | -17.2 | -18.9 | -17.9 |
-| 29 | -17.1 | -18.9 | -17.9 |
-| 29.5 | -17.0 | -18.8 | -17.9 |
+| 26.5 | -17.2 | -18.8 | -17.8 |
+| 27 | -17.2 | -18.9 | -17.8 |
+| 27.5 | -17.2 | -18.8 | -17.9 |
+| 28 | -17.2 | -18.8 | -17.9 |
+| 28.5 | -17.2 | -18.7 | -17.9 |
+| 29 | -17.1 | -18.6 | -17.9 |
+| 29.5 | -17.0 | -18.5 | -17.9 |
 
 ## Two tones
 
@@ -27,9 +27,9 @@ Two tones of equal available power at 28 and 28.1 GHz drive the model for 20 ns,
 | tt | -40 | 18.69 | -54.6 | -12.7 | 4.5 |
 | tt | -35 | 18.58 | -44.6 | -12.7 | 4.5 |
 | tt | -30 | 18.31 | -36.8 | -11.6 | 5.6 |
-| slow | -40 | 16.66 | -51.2 | -14.4 | 4.6 |
-| slow | -35 | 16.51 | -41.1 | -14.4 | 4.5 |
-| slow | -30 | 16.12 | -33.8 | -13.1 | 5.9 |
+| slow | -40 | 16.66 | -51.0 | -14.5 | 4.3 |
+| slow | -35 | 16.50 | -41.0 | -14.5 | 4.3 |
+| slow | -30 | 16.13 | -34.4 | -12.8 | 6.0 |
 | fast | -40 | 20.28 | -59.0 | -10.5 | 7.4 |
 | fast | -35 | 20.22 | -48.9 | -10.5 | 7.4 |
 | fast | -30 | 20.03 | -39.3 | -10.4 | 7.5 |
@@ -46,9 +46,9 @@ Two tones of equal available power at 28 and 28.1 GHz drive the model for 20 ns,
 | f0 | 2.748e+10 | 2.706e+10 | 2.766e+10 |
 | q | 1.392 | 1.637 | 1.047 |
 | gm | 0.2079 | 0.1693 | 0.2465 |
-| vsat | 0.05757 | 0.08254 | 0.05174 |
-| soft | 0.085 | 0.115 | 0.085 |
-| vsoft | 0.02266 | 0.02199 | 0.02903 |
+| vsat | 0.05757 | 0.05743 | 0.05174 |
+| soft | 0.085 | 0.105 | 0.085 |
+| vsoft | 0.02266 | 0.0208 | 0.02903 |
 | cb | 2.567e-13 | 2.798e-13 | 2.294e-13 |
 | gout | 0.009955 | 0.01107 | 0.009496 |
 | cout | 1.168e-13 | 1.13e-13 | 1.174e-13 |
@@ -61,16 +61,16 @@ Two tones of equal available power at 28 and 28.1 GHz drive the model for 20 ns,
 | ven | 0.05 | 0.05 | 0.05 |
 | icc_on | 0.008767 | 0.006383 | 0.01142 |
 | icc_off | 3.712e-06 | 2.904e-06 | 5.003e-06 |
-| idrive | 0.0385 | 0.001569 | 178 |
-| rdrive | 0.00502 | 0.000132 | 18.93 |
+| idrive | 0.0385 | 0.009392 | 0.1813 |
+| rdrive | 0.00502 | 0.001282 | 0.01893 |
 | taudrive | 2e-10 | 2e-10 | 2e-10 |
 
 ## Runs
 
 | Corner | Command | Wall (s) | CPU (s) |
 |---|---|---|---|
-| tt | `signoff sim signoff/urbix.toml model --corner tt --samples 0 -j 1 --out build/model-sweeps/runs/model_tt` | 595 | 531 |
-| slow | `signoff sim signoff/urbix.toml model --corner slow --samples 0 -j 1 --out build/model-sweeps/runs/model_slow` | 585 | 516 |
-| fast | `signoff sim signoff/urbix.toml model --corner fast --samples 0 -j 1 --out build/model-sweeps/runs/model_fast` | 625 | 554 |
+| tt | `signoff sim signoff/urbix.toml model --corner tt --samples 0 -j 1 --out build/model-sweeps/runs/model_tt` | 730 | 727 |
+| slow | `signoff sim signoff/urbix.toml model --corner slow --samples 0 -j 1 --out build/model-sweeps/runs/model_slow` | 720 | 719 |
+| fast | `signoff sim signoff/urbix.toml model --corner fast --samples 0 -j 1 --out build/model-sweeps/runs/model_fast` | 765 | 761 |
 
-The model runs took 10.8 min of wall time in all, one ngspice at a time.
+The model runs took 13.2 min of wall time in all, one ngspice at a time.
