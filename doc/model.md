@@ -20,7 +20,7 @@ Noise is three sources whose densities are fitted to the transistors' noise figu
 
 The compression has two parts. At low drive the loss is soft (v_x / vsoft)^2, a pure cubic term, and it levels off at the share soft of the gain once v_x nears vsoft. The form x / (1 + x^3)^(1/3) has no fifth- or seventh-order term, so two tones see a cubic term up to the same swing as one tone does (note: fifth-order term of the model's limiter). The clip has no cubic term and sets where the gain falls away, near the P1dB. Both act on the swing of the resonator, so the compression follows the band-pass and the input network away from 28 GHz.
 
-The supply current rises with drive as the transistors' does, mostly in stage 2. r is a first-order detector of the clip's output power, with taudrive = 0.2 ns, which follows a carrier's envelope within a nanosecond and passes 1.4% of the 56 GHz ripple of y squared. The rise above the idle current grows with the output power at low drive and with its square root, so with the amplitude, at high drive. rdrive is held to at most ten times the output power at the sweep's top level, where the rise is linear in the power within 2.5% over the whole sweep, because at fast the transistors' current rises at least that steeply and the fit would otherwise run off to an idrive of amperes.
+The supply current rises with drive as the transistors' does. r is a first-order detector of the clip's output power, with taudrive = 0.2 ns, which follows a carrier's envelope within a nanosecond and passes 1.4% of the 56 GHz ripple of y squared. The rise above the idle current grows with the output power at low drive and with its square root, so with the amplitude, at high drive. rdrive is held to at most ten times the output power at the sweep's top level, where the rise is linear in the power within 2.5% over the whole sweep, because at fast the transistors' current rises at least that steeply and the fit would otherwise run off to an idrive of amperes.
 
 The wake-up is a continuous first-order state w, with tau dw/dt = d(en) - w, where d(en) = (1 + tanh((V(en) - V(vcc)/2) / ven)) / 2 with ven = 50 mV. The output current and the supply current above icc_off follow w, so the gain wakes as 1 - exp(-t/tau). Nothing in the model is an event: there is no cross, timer, transition, idtmod or absdelay, because OpenVAF compiles them and ngspice then gives wrong results. Without a carrier the supply draws icc_off + (icc_on - icc_off) w from vcc.
 
