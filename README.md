@@ -86,7 +86,8 @@ A new user needs two commands. `make bench` draws the core and runs every bench 
 | `make extract` | the core's extracted netlist, into build/extracted/urbix_core.spice |
 | `make corners` | outside CI: each block's shortest bench at six crossings of process, supply, temperature and passives, and at the three corners, into doc/corners.md |
 | `make mismatch` | outside CI: 20 fixed-seed mismatch samples of function, noise and sparams at tt and of powerdown at fast, and 6 of wakeup at the crossing with the longest wake-up, into doc/mismatch.md |
-| `make p1db` | outside CI: input P1dB of the transistors from a power sweep at tt and slow, into doc/p1db.md |
+| `make p1db` | outside CI: input P1dB and IP3 of the transistors from a power sweep and two tones at tt and slow, into doc/p1db.md |
+| `make time-domain` | outside CI: the supply tone as a transient envelope at the three corners, a square wave on the supply, TDD cycling at tt and at ss, 1.6 V and -40 C, short power-downs, the receive slot and the power-down entry at fast, on the drawn core, into doc/time-domain.md |
 | `make model` | compiles the Verilog-A model into build/model/ and runs the model bench at tt |
 | `make model-sweeps` | outside CI: input P1dB against frequency and a two-tone test on the model at each corner, into doc/model-sweeps.md |
 | `make datasheet` | doc/datasheet.md, its plots in doc/datasheet/ and the Touchstone files in doc/touchstone/, from the last `signoff run signoff/urbix.toml`, or from the run folder given as `RESULTS=` |
@@ -98,7 +99,7 @@ CI runs `make layout`, `make layout-check`, `make antenna` and `make density` (t
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/, except `supply` and `model`, which are Python command benches. Stage currents are always read as the currents of Ld1 and Ld2. p1db runs only from `make p1db`.
+Each bench is a plain ngspice deck in benches/, except `supply`, `model` and `receive_slot`, which are Python command benches. Stage currents are always read as the currents of Ld1 and Ld2. p1db and two_tone run only from `make p1db`, and the time-domain benches only from `make time-domain`.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -112,12 +113,19 @@ Each bench is a plain ngspice deck in benches/, except `supply` and `model`, whi
 | bias_loop | AC current into each Qref collector, stage current over its DC value; a 2 ns kick there must ring down to 1% within 40 ns, or no figure | peaking_db |
 | model | on the transistors: S-parameters and `.noise`, a wake-up transient of 33 ns and a stepped power sweep of 20 ns at 28 GHz; the Verilog-A model's fit; then the model in the same bench (Behavioural model) | s21_error_db, ip1db_dbm, and the transistors' and model's S21, S11, noise figure, input P1dB and wake-up |
 | p1db | twelve transients of 20 ns from the operating point at 28 GHz, -40 to -14 dBm available, the gain from the fundamental of the last 2 ns of each | ip1db_dbm, gain_small_db, compression_20dbm_db |
+| two_tone | three transients of 22 ns from the operating point, two tones at 27.75 and 28.25 GHz of -35, -30 and -25 dBm each from 50 ohm, the products over the last 4 ns | iip3_dbm (at -30 dBm a tone), im3_slope_db_per_db, and the gain, IM3 and IP3 at each level |
+| supply_envelope | 50 and then 100 mV at 50 MHz on vcc under a -40 dBm carrier, 30 ns each at 2 ps steps, the sidebands over the last 20 ns | upper and lower sidebands, gain change and phase modulation at each amplitude |
+| supply_square | a +-50 mV square wave at 100 MHz with 100 ps edges on vcc, 23.5 ns with and without the carrier | the gain step after each edge and its duration, the spike in the first 0.5 ns, the 100 MHz sidebands |
+| tdd | en 200 ns on and 200 ns off for ten edges from the en-low operating point, against the en-high operating point | each stage current at the end of each on-period, the creep per cycle, stage 1's overshoot at each edge, the gate line's Vsg error |
+| enable_glitch | en low for 10 ns without carrier, then for 2 ns under the carrier | stage 1's overshoot after the 10 ns power-down, stage 2's peak current and the gain's excursion and recovery after the glitch |
+| powerdown_entry | en falling from the en-high operating point at fast, 405 ns | the time until the supply current stays under 10 uA, its mean over the first 200 ns |
+| receive_slot | a 10 us transient after en rises, then AC at the stage currents of six times, as the supply bench does | the stage currents and the gain at each time, the gain's drift over the slot |
 
 `.ci/run` on a clean clone with an empty HOME, with the measurement tests, the whole `signoff run` of both configurations with all three planted faults, and `make datasheet`, took 21.1 minutes of wall time and 152 minutes of CPU on 8 cores; the spec check of signoff/urbix.toml took 1182 s of it. That run was of commit ceab483, and the commit that wrote this sentence changed only the README.
 
 ## Behavioural model
 
-model/urbix_lna.va models the whole amplifier for runs that are too long on transistors and for system simulation: a shunt pad capacitance and a series R, L and C at the input, a band-pass gain driven by the input's series current, tanh compression, a parallel tank behind a blocking capacitor at the output, three noise sources, and a wake-up that is a first-order state driven by en. The model bench fits every parameter to the transistors at the corner that signoff gives and then runs the model in the same 50 ohm bench, so the row model_s21 compares the model with the extracted core at tt, slow and fast in every CI run. The model, its fit and its limits are described in Behavioural model, and `make model-sweeps` records input P1dB against frequency and a two-tone test on the model (Model sweeps).
+model/urbix_lna.va models the whole amplifier for runs that are too long on transistors and for system simulation: a shunt pad capacitance and a series R, L and C at the input, a band-pass gain driven by the input's series current, a cubic loss that levels off and a clip, fitted to the transistors' P1dB and to the IP3 that their compression at low drive implies, a supply current that follows the drive, a parallel tank behind a blocking capacitor at the output, three noise sources, and a wake-up that is a first-order state driven by en. The model bench fits every parameter to the transistors at the corner that signoff gives and then runs the model in the same 50 ohm bench, so the row model_s21 compares the model with the extracted core at tt, slow and fast in every CI run. The model, its fit and its limits are described in Behavioural model, and `make model-sweeps` records input P1dB against frequency and a two-tone test on the model (Model sweeps).
 
 Urbix has no digital logic. en comes from the bench, and its inverter is a transistor part of the core, so there is no logic bench, OpenROAD flow or logic fault.
 
