@@ -12,18 +12,18 @@ The supply_envelope bench (benches/supply_envelope.sp) puts 50 mV and then 100 m
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Sideband, supply bench at 50 mV (dBc) | -62.8 | -59.1 | -63.1 |
-| S21 change, supply bench at 50 mV (dB) | 0.013 | 0.017 | 0.010 |
-| Stage 1 cascode-base ripple, supply bench (mV) | 18.0 | 18.1 | 19.4 |
-| Stage 2 cascode-base ripple, supply bench (mV) | 15.8 | 15.9 | 17.1 |
-| Upper sideband at 50 mV (dBc) | -53.1 | -50.6 | -54.2 |
-| Lower sideband at 50 mV (dBc) | -47.4 | -46.6 | -47.8 |
-| Gain change at 50 mV (dB) | 0.021 | 0.028 | 0.021 |
-| Phase modulation at 50 mV (+- deg) | 0.37 | 0.42 | 0.35 |
-| Upper sideband at 100 mV (dBc) | -47.1 | -44.5 | -48.2 |
-| Lower sideband at 100 mV (dBc) | -41.3 | -40.4 | -41.6 |
-| Gain change at 100 mV (dB) | 0.043 | 0.057 | 0.041 |
-| Phase modulation at 100 mV (+- deg) | 0.74 | 0.84 | 0.70 |
+| Sideband, supply bench at 50 mV (dBc) | -54.6 | -52.3 | -55.3 |
+| S21 change, supply bench at 50 mV (dB) | 0.029 | 0.039 | 0.026 |
+| Stage 1 cascode-base ripple, supply bench (mV) | 9.7 | 9.7 | 10.5 |
+| Stage 2 cascode-base ripple, supply bench (mV) | 8.4 | 8.4 | 9.1 |
+| Upper sideband at 50 mV (dBc) | -55.2 | -50.7 | -58.1 |
+| Lower sideband at 50 mV (dBc) | -47.9 | -46.8 | -48.5 |
+| Gain change at 50 mV (dB) | 0.031 | 0.046 | 0.024 |
+| Phase modulation at 50 mV (+- deg) | 0.29 | 0.32 | 0.28 |
+| Upper sideband at 100 mV (dBc) | -49.1 | -44.5 | -52.0 |
+| Lower sideband at 100 mV (dBc) | -41.8 | -40.6 | -42.4 |
+| Gain change at 100 mV (dB) | 0.064 | 0.097 | 0.048 |
+| Phase modulation at 100 mV (+- deg) | 0.59 | 0.65 | 0.58 |
 
 ## Square wave on the supply
 
@@ -31,14 +31,14 @@ The supply_square bench (benches/supply_square.sp) puts a +-50 mV square wave at
 
 | Figure | tt |
 |---|---|
-| Gain step after the rising edge (dB) | -0.136 |
-| Its duration (ns) | 2.71 |
-| Gain step after the falling edge (dB) | 0.127 |
-| Its duration (ns) | 2.75 |
-| Spike after the rising edge (dB) | 0.64 |
-| Spike after the falling edge (dB) | -1.07 |
-| Upper sideband at 100 MHz (dBc) | -47.7 |
-| Lower sideband at 100 MHz (dBc) | -46.2 |
+| Gain step after the rising edge (dB) | -0.154 |
+| Its duration (ns) | 2.78 |
+| Gain step after the falling edge (dB) | 0.143 |
+| Its duration (ns) | 2.90 |
+| Spike after the rising edge (dB) | 0.63 |
+| Spike after the falling edge (dB) | -1.06 |
+| Upper sideband at 100 MHz (dBc) | -50.1 |
+| Lower sideband at 100 MHz (dBc) | -46.8 |
 
 ## TDD
 
@@ -46,28 +46,28 @@ The tdd bench (benches/tdd.sp) starts with en low at the operating point and swi
 
 | Figure | tt | ss_1v6_cold |
 |---|---|---|
-| Stage 1 current, end of on-period 1 (%) | -2.42 | -2.77 |
-| Stage 2 current, end of on-period 1 (%) | -2.48 | -2.85 |
-| Stage 1 current, end of on-period 2 (%) | -2.30 | -2.62 |
-| Stage 2 current, end of on-period 2 (%) | -2.36 | -2.70 |
-| Stage 1 current, end of on-period 3 (%) | -2.17 | -2.48 |
-| Stage 2 current, end of on-period 3 (%) | -2.23 | -2.55 |
-| Stage 1 current, end of on-period 4 (%) | -2.05 | -2.35 |
-| Stage 2 current, end of on-period 4 (%) | -2.11 | -2.42 |
-| Stage 1 current, end of on-period 5 (%) | -1.96 | -2.24 |
-| Stage 2 current, end of on-period 5 (%) | -2.01 | -2.31 |
-| Stage 1 creep (% a cycle) | 0.118 | 0.134 |
-| Stage 2 creep (% a cycle) | 0.121 | 0.137 |
-| Stage 1 overshoot, rising edge 1 (%) | 10.5 | 12.4 |
-| Stage 1 overshoot, rising edge 2 (%) | 9.9 | 13.1 |
-| Stage 1 overshoot, rising edge 3 (%) | 9.8 | 12.8 |
-| Stage 1 overshoot, rising edge 4 (%) | 9.9 | 12.9 |
-| Stage 1 overshoot, rising edge 5 (%) | 9.6 | 12.2 |
-| Gate-line error, end of on-period 1 (mV) | -3.11 | -2.71 |
-| Gate-line error, end of on-period 2 (mV) | -2.96 | -2.57 |
-| Gate-line error, end of on-period 3 (mV) | -2.79 | -2.43 |
-| Gate-line error, end of on-period 4 (mV) | -2.64 | -2.30 |
-| Gate-line error, end of on-period 5 (mV) | -2.51 | -2.19 |
+| Stage 1 current, end of on-period 1 (%) | -2.33 | -2.69 |
+| Stage 2 current, end of on-period 1 (%) | -2.39 | -2.77 |
+| Stage 1 current, end of on-period 2 (%) | -2.22 | -2.56 |
+| Stage 2 current, end of on-period 2 (%) | -2.28 | -2.63 |
+| Stage 1 current, end of on-period 3 (%) | -2.10 | -2.41 |
+| Stage 2 current, end of on-period 3 (%) | -2.15 | -2.48 |
+| Stage 1 current, end of on-period 4 (%) | -1.99 | -2.29 |
+| Stage 2 current, end of on-period 4 (%) | -2.04 | -2.35 |
+| Stage 1 current, end of on-period 5 (%) | -1.89 | -2.17 |
+| Stage 2 current, end of on-period 5 (%) | -1.94 | -2.23 |
+| Stage 1 creep (% a cycle) | 0.112 | 0.131 |
+| Stage 2 creep (% a cycle) | 0.115 | 0.135 |
+| Stage 1 overshoot, rising edge 1 (%) | 7.3 | 10.4 |
+| Stage 1 overshoot, rising edge 2 (%) | 7.7 | 10.8 |
+| Stage 1 overshoot, rising edge 3 (%) | 7.8 | 11.3 |
+| Stage 1 overshoot, rising edge 4 (%) | 7.3 | 11.4 |
+| Stage 1 overshoot, rising edge 5 (%) | 7.7 | 11.0 |
+| Gate-line error, end of on-period 1 (mV) | -3.00 | -2.63 |
+| Gate-line error, end of on-period 2 (mV) | -2.85 | -2.50 |
+| Gate-line error, end of on-period 3 (mV) | -2.70 | -2.36 |
+| Gate-line error, end of on-period 4 (mV) | -2.55 | -2.23 |
+| Gate-line error, end of on-period 5 (mV) | -2.43 | -2.12 |
 
 ## Short power-downs
 
@@ -76,14 +76,14 @@ The enable_glitch bench (benches/enable_glitch.sp) starts at the en-high operati
 | Figure | tt |
 |---|---|
 | Power-down (ns) | 10.0 |
-| Stage 1 overshoot after it (%) | 10.2 |
-| Stage 2 overshoot after it (%) | 0.3 |
+| Stage 1 overshoot after it (%) | 9.0 |
+| Stage 2 overshoot after it (%) | -0.1 |
 | Glitch (ns) | 1.99 |
-| Stage 2 peak current after the glitch (mA) | 10.99 |
-| The same over its current before (ratio) | 3.73 |
-| Greatest gain over its final value after en rises (dB) | 1.47 |
-| Least gain against its final value after en rises (dB) | -90.4 |
-| Recovery to within 0.1 dB (ns) | 14.32 |
+| Stage 2 peak current after the glitch (mA) | 10.90 |
+| The same over its current before (ratio) | 3.70 |
+| Greatest gain over its final value after en rises (dB) | 1.44 |
+| Least gain against its final value after en rises (dB) | -105.8 |
+| Recovery to within 0.1 dB (ns) | 14.03 |
 
 ## Receive slot
 
@@ -91,25 +91,25 @@ The receive_slot bench (benches/receive_slot.py) runs a 10 us transient from the
 
 | Figure | tt |
 |---|---|
-| Stage 1 current at 30 ns (%) | -2.43 |
-| Stage 2 current at 30 ns (%) | -2.61 |
-| Gain at 30 ns (dB) | -0.148 |
-| Stage 1 current at 100 ns (%) | -2.80 |
-| Stage 2 current at 100 ns (%) | -2.96 |
-| Gain at 100 ns (dB) | -0.170 |
-| Stage 1 current at 200 ns (%) | -2.12 |
-| Stage 2 current at 200 ns (%) | -2.06 |
-| Gain at 200 ns (dB) | -0.123 |
-| Stage 1 current at 1 us (%) | -1.58 |
-| Stage 2 current at 1 us (%) | -1.57 |
-| Gain at 1 us (dB) | -0.092 |
-| Stage 1 current at 3 us (%) | -0.50 |
-| Stage 2 current at 3 us (%) | -0.64 |
-| Gain at 3 us (dB) | -0.033 |
-| Stage 1 current at 10 us (%) | 0.33 |
-| Stage 2 current at 10 us (%) | -0.18 |
-| Gain at 10 us (dB) | 0.006 |
-| Gain drift over the slot, greatest less least (dB) | 0.176 |
+| Stage 1 current at 30 ns (%) | -2.87 |
+| Stage 2 current at 30 ns (%) | -2.99 |
+| Gain at 30 ns (dB) | -0.173 |
+| Stage 1 current at 100 ns (%) | -2.43 |
+| Stage 2 current at 100 ns (%) | -2.47 |
+| Gain at 100 ns (dB) | -0.144 |
+| Stage 1 current at 200 ns (%) | -2.30 |
+| Stage 2 current at 200 ns (%) | -2.37 |
+| Gain at 200 ns (dB) | -0.137 |
+| Stage 1 current at 1 us (%) | -1.82 |
+| Stage 2 current at 1 us (%) | -1.88 |
+| Gain at 1 us (dB) | -0.108 |
+| Stage 1 current at 3 us (%) | -0.87 |
+| Stage 2 current at 3 us (%) | -0.90 |
+| Gain at 3 us (dB) | -0.051 |
+| Stage 1 current at 10 us (%) | -0.05 |
+| Stage 2 current at 10 us (%) | -0.05 |
+| Gain at 10 us (dB) | -0.003 |
+| Gain drift over the slot, greatest less least (dB) | 0.170 |
 
 ## Power-down entry
 
@@ -117,19 +117,19 @@ The powerdown_entry bench (benches/powerdown_entry.sp) starts at the en-high ope
 
 | Figure | fast |
 |---|---|
-| Time after en falls until the supply current stays under 10 uA (ns) | 71 |
-| Mean supply current over the first 200 ns (uA) | 174 |
-| Supply current 400 ns after en falls (uA) | 5.10 |
+| Time after en falls until the supply current stays under 10 uA (ns) | 40 |
+| Mean supply current over the first 200 ns (uA) | 93 |
+| Supply current 400 ns after en falls (uA) | 5.06 |
 
 ## Runs
 
 | Corner | Command | Netlists | Wall (s) | CPU (s) |
 |---|---|---|---|---|
-| tt | `signoff sim build/time-domain/time_domain.toml supply_envelope supply --corner tt --samples 0 -j 1 --out build/time-domain/runs/tone_tt` | Schematic of urbix_ref | 615 | 569 |
-| slow | `signoff sim build/time-domain/time_domain.toml supply_envelope supply --corner slow --samples 0 -j 1 --out build/time-domain/runs/tone_slow` | Schematic of urbix_ref | 610 | 557 |
-| fast | `signoff sim build/time-domain/time_domain.toml supply_envelope supply powerdown_entry --corner fast --samples 0 -j 1 --out build/time-domain/runs/tone_fast` | Schematic of urbix_ref | 630 | 572 |
-| tt | `signoff sim build/time-domain/time_domain.toml tdd enable_glitch --corner tt --samples 0 -j 1 --out build/time-domain/runs/enable_tt` | Schematic of urbix_ref | 180 | 169 |
-| ss_1v6_cold | `signoff sim build/time-domain/time_domain.toml tdd --corner ss_1v6_cold --samples 0 -j 1 --out build/time-domain/runs/enable_ss_1v6_cold` | Schematic of urbix_ref | 60 | 51 |
-| tt | `signoff sim build/time-domain/time_domain.toml supply_square receive_slot --corner tt --samples 0 -j 1 --out build/time-domain/runs/square_tt` | Schematic of urbix_ref | 375 | 364 |
+| tt | `signoff sim build/time-domain/time_domain.toml supply_envelope supply --corner tt --samples 0 -j 1 --out build/time-domain/runs/tone_tt` | Schematic of urbix_ref | 1190 | 869 |
+| slow | `signoff sim build/time-domain/time_domain.toml supply_envelope supply --corner slow --samples 0 -j 1 --out build/time-domain/runs/tone_slow` | Schematic of urbix_ref | 1150 | 834 |
+| fast | `signoff sim build/time-domain/time_domain.toml supply_envelope supply powerdown_entry --corner fast --samples 0 -j 1 --out build/time-domain/runs/tone_fast` | Schematic of urbix_ref | 1405 | 1025 |
+| tt | `signoff sim build/time-domain/time_domain.toml tdd enable_glitch --corner tt --samples 0 -j 1 --out build/time-domain/runs/enable_tt` | Schematic of urbix_ref | 450 | 244 |
+| ss_1v6_cold | `signoff sim build/time-domain/time_domain.toml tdd --corner ss_1v6_cold --samples 0 -j 1 --out build/time-domain/runs/enable_ss_1v6_cold` | Schematic of urbix_ref | 75 | 51 |
+| tt | `signoff sim build/time-domain/time_domain.toml supply_square receive_slot --corner tt --samples 0 -j 1 --out build/time-domain/runs/square_tt` | Schematic of urbix_ref | 970 | 484 |
 
-The 6 runs took 16.8 min of wall time and 38.0 min of CPU, with 1 core for each signoff command, in 2 waves of 3 runs side by side.
+The 6 runs took 39.6 min of wall time and 58.4 min of CPU, with 1 core for each signoff command, in 2 waves of 3 runs side by side.
