@@ -102,6 +102,10 @@ FAST_MA = {"supply": 2.42, "stage1": 5.02, "stage2": 3.84, "iref1": 0.62, "iref2
            "ipu1": 0.35, "ipu2": 0.44}
 
 
+def around(x, y, half):
+    return db.DBox(x - half, y - half, x + half, y + half)
+
+
 def snap(value):
     return round(value / GRID) * GRID
 
@@ -161,9 +165,8 @@ class Drawing:
         """A cross-section of a wire that carries a share of a path's current along axis."""
         self.sections.append(em.Section(path, name, snap(x), snap(y), axis, share, what))
 
-    def carry_cuts(self, path, x, y, share=1.0, what="", half=1.0, layers=None, box=None):
-        """The cuts inside a box (half wide about (x, y) unless given) that carry a share of a path's current."""
-        box = box or db.DBox(x - half, y - half, x + half, y + half)
+    def carry_cuts(self, path, box, share=1.0, what="", layers=None):
+        """The cuts inside a box that carry a share of a path's current."""
         self.stacks.append(em.Cuts(path, box, share, what, layers))
 
     def device(self, name, **params):
@@ -354,13 +357,13 @@ def stage(d, x0, kinds, cascodes, o_drop, rises, qref, qb_top, ground=(2.5, 7.5)
         top = Y_CAS if x in cas else Y_IN + 2.8
         d.box("Metal2", x - 0.6, Y_IN + 1.03, x + 0.6, top)
         d.via("Metal1", "Metal2", x, Y_IN + 2.4, vn=(3, 2))
-        d.carry_cuts(path, x, Y_IN, cell, "input cell's emitter stack", half=0.8,
+        d.carry_cuts(path, around(x, Y_IN, 0.8), cell, "input cell's emitter stack",
                      layers=("Via2", "Via3", "Via4", "TopVia1", "TopVia2"))
-        d.carry_cuts(path, x, Y_IN + 1.13, cell, "input cell's collector vias", layers=("Via1",),
-                     box=db.DBox(x - 0.7, Y_IN + 0.85, x + 0.7, Y_IN + 1.45))
+        d.carry_cuts(path, db.DBox(x - 0.7, Y_IN + 0.85, x + 0.7, Y_IN + 1.45), cell, "input cell's collector vias",
+                     layers=("Via1",))
         if shared:
-            d.carry_cuts(path, x, Y_IN + 2.4, 2 * cell, "collector bar vias", layers=("Via1",),
-                         box=db.DBox(x - 0.7, Y_IN + 1.95, x + 0.7, Y_IN + 2.85))
+            d.carry_cuts(path, db.DBox(x - 0.7, Y_IN + 1.95, x + 0.7, Y_IN + 2.85), 2 * cell, "collector bar vias",
+                         layers=("Via1",))
         if x in cas:
             d.carry(path, "Metal2", x, Y_IN + 4.5, "y", cascode, "cascode's emitter")
     d.box("Metal1", inputs[0] - 0.6, Y_IN + 2.0, inputs[-1] + 0.6, Y_IN + (4.0 if shared else 2.8))
@@ -385,7 +388,7 @@ def stage(d, x0, kinds, cascodes, o_drop, rises, qref, qb_top, ground=(2.5, 7.5)
         d.box("Metal1", x + COLLECTOR[0], Y_CAS + COLLECTOR[1], x + COLLECTOR[2], Y_CAS + 2.7)
         d.via("Metal1", "TopMetal2", x, Y_CAS + 2.2, vn=(3, 2))
         d.carry(path, "Metal1", x, Y_CAS + 1.6, "y", cascode, "cascode's collector")
-        d.carry_cuts(path, x, Y_CAS + 2.2, cascode, "cascode's collector stack", half=0.7)
+        d.carry_cuts(path, around(x, Y_CAS + 2.2, 0.7), cascode, "cascode's collector stack")
     joints = sorted({x + s * PITCH / 2 for x in cas for s in (-1, 1)})
     for x in joints:
         d.via("Metal1", "Metal4", x, Y_CAS - 1.51)
@@ -426,11 +429,11 @@ def stage(d, x0, kinds, cascodes, o_drop, rises, qref, qb_top, ground=(2.5, 7.5)
     d.via("Metal1", "Metal2", qb, Y_IN - 1.14, vn=(1, 1))
     d.box("Metal2", qc - 0.5, Y_IN + 1.03, qc + 0.5, SWITCH_Y + 1.0)
     d.box("Metal2", qc - 0.2, Y_IN + 1.03, qc + 0.2, QC_TOP)
-    d.carry_cuts(iref, qc, Y_IN + 1.4, 1.0, "Qref collector vias", half=0.6, layers=("Via1",))
+    d.carry_cuts(iref, around(qc, Y_IN + 1.4, 0.6), 1.0, "Qref collector vias", layers=("Via1",))
     d.carry(iref, "Metal1", (qc + right_ref) / 2, Y_IN + 1.4, "x", 0.5, "Qref collector bar")
     d.carry(iref, "Metal2", qc, 30.0, "y", 1.0, "Qref collector line")
     for x in refs:
-        d.carry_cuts(iref, x, Y_IN, 0.5, "Qref emitter stack", half=0.8, layers=("Via2", "Via3", "Via4"))
+        d.carry_cuts(iref, around(x, Y_IN, 0.8), 0.5, "Qref emitter stack", layers=("Via2", "Via3", "Via4"))
     d.box("Metal2", qb - 0.2, Y_IN - 1.26, qb + 0.2, qb_top)
     d.label(qref + "_qc", "Metal2", qc, 24.0)
     d.label(qref + "_qb", "Metal2", qb, 24.0)
@@ -686,8 +689,8 @@ def output_row(d):
             m.join(list(range(0, m.ng + 1, 2)), VF_BUS, "vf")
             path = ("ipu" if name.startswith("pu") else "iref") + name[-1]
             span = db.DBox(m.x, VF_BUS - 0.6, m.right, VF_BUS + 0.6)
-            d.carry_cuts(path, 0, 0, 1.0, f"{name}'s sources, Via1", layers=("Via1",), box=span)
-            d.carry_cuts(path, 0, 0, 1.0, f"{name}'s sources, Via2", layers=("Via2",), box=span)
+            d.carry_cuts(path, span, 1.0, f"{name}'s sources, Via1", layers=("Via1",))
+            d.carry_cuts(path, span, 1.0, f"{name}'s sources, Via2", layers=("Via2",))
             d.carry(path, "Metal2", m.strip(1), VF_BUS, "x", 1.0, f"{name}'s source bar")
             d.carry(path, "Metal1", m.strip(2), m.y + m.wf / 2, "y", 1.0 / m.ng, f"{name}'s source strip")
         elif name in ("diode", "replica"):
@@ -747,8 +750,8 @@ def output_row(d):
         m.join(list(range(1, m.ng + 1, 2)), DREF_Y, net)
         d.via("Metal2", "Metal4", vx, DREF_Y, vn=(4, 2))
         path = "iref" + ref[-1]
-        d.carry_cuts(path, 0, 0, 1.0, f"{ref}'s drains, Via1", layers=("Via1",),
-                     box=db.DBox(m.x, DREF_Y - 0.6, m.right, DREF_Y + 0.6))
+        d.carry_cuts(path, db.DBox(m.x, DREF_Y - 0.6, m.right, DREF_Y + 0.6), 1.0, f"{ref}'s drains, Via1",
+                     layers=("Via1",))
         d.carry(path, "Metal2", (vx + m.strip(m.ng - 1)) / 2, DREF_Y, "x", 1.0, f"{ref}'s drain bar")
     for pu, swp, net in (("pu1", "swp1", "xm1_dpu"), ("pu2", "swp2", "xm2_dpu")):
         p, s = dev[pu], dev[swp]
@@ -759,10 +762,8 @@ def output_row(d):
         x1, x2 = min(p.strip(1), s.strip(0)), max(p.strip(p.ng), s.strip(4))
         d.box("Metal2", x1 - 0.15, 104.0, x2 + 0.15, 105.0)
         path = "ipu" + pu[-1]
-        d.carry_cuts(path, 0, 0, 1.0, f"{pu}'s drains, Via1", layers=("Via1",),
-                     box=db.DBox(p.x, 103.9, p.right, 105.1))
-        d.carry_cuts(path, 0, 0, 1.0, f"{swp}'s inputs, Via1", layers=("Via1",),
-                     box=db.DBox(s.x, 103.9, s.right, 105.1))
+        d.carry_cuts(path, db.DBox(p.x, 103.9, p.right, 105.1), 1.0, f"{pu}'s drains, Via1", layers=("Via1",))
+        d.carry_cuts(path, db.DBox(s.x, 103.9, s.right, 105.1), 1.0, f"{swp}'s inputs, Via1", layers=("Via1",))
         gap = (p.right + s.x) / 2 if s.x > p.x else (s.right + p.x) / 2
         d.carry(path, "Metal2", gap, 104.5, "x", 1.0, f"{pu} to {swp}")
         d.carry(path, "Metal1", s.strip(2), 102.5, "y", 0.5, f"{swp}'s strip")
@@ -773,9 +774,8 @@ def output_row(d):
         s.join([1, 3], 100.0, net)
         d.via("Metal2", "Metal4", s.strip(2), 100.0)
         path = "ipu" + swp[-1]
-        d.carry_cuts(path, 0, 0, 1.0, f"{swp}'s outputs, Via1", layers=("Via1",),
-                     box=db.DBox(s.x, 99.4, s.right, 100.6))
-        d.carry_cuts(path, s.strip(2), 100.0, 1.0, "I_pu rise, upper stack", half=0.8, layers=("Via2", "Via3"))
+        d.carry_cuts(path, db.DBox(s.x, 99.4, s.right, 100.6), 1.0, f"{swp}'s outputs, Via1", layers=("Via1",))
+        d.carry_cuts(path, around(s.strip(2), 100.0, 0.8), 1.0, "I_pu rise, upper stack", layers=("Via2", "Via3"))
         vx = s.x - 0.6 if side < 0 else s.right + 0.6
         gy = s.gate("enb", via_x=vx)
         d.wire("Metal2", vx, gy, vx, TRACK_Y["enb"], 0.3)
@@ -815,17 +815,19 @@ def iref_switch(d, x, qc, qref):
     d.via("Metal2", "Metal4", up, SWITCH_Y + 2.3, vn=(3, 2))
     d.wire("Metal4", up, SWITCH_Y + 2.3, up, DREF_Y, 1.0)
 
-    d.carry_cuts(path, x, 0, 1.0, "switch source vias", layers=("Via1",),
-                 box=db.DBox(sw.strip(0) - 0.3, SWITCH_Y + 0.2, sw.strip(8) + 0.3, SWITCH_Y + 1.0))
-    d.carry_cuts(path, x, 0, 1.0, "switch drain vias", layers=("Via1",),
-                 box=db.DBox(sw.strip(1) - 0.3, SWITCH_Y + 1.5, sw.strip(7) + 0.3, SWITCH_Y + 2.3))
+    sources = db.DBox(sw.strip(0) - 0.3, SWITCH_Y + 0.2, sw.strip(8) + 0.3, SWITCH_Y + 1.0)
+    drains = db.DBox(sw.strip(1) - 0.3, SWITCH_Y + 1.5, sw.strip(7) + 0.3, SWITCH_Y + 2.3)
+    d.carry_cuts(path, sources, 1.0, "switch source vias",
+                 layers=("Via1",))
+    d.carry_cuts(path, drains, 1.0, "switch drain vias",
+                 layers=("Via1",))
     d.carry(path, "Metal1", sw.strip(3), SWITCH_Y + 1.25, "y", 0.25, "switch drain strip")
     d.carry(path, "Metal1", sw.strip(4), SWITCH_Y + 1.25, "y", 0.25, "switch source strip")
     d.carry(path, "Metal2", sw.strip(2), SWITCH_Y + 2.3, "x", 0.5, "switch drain bar")
     d.carry(path, "Metal2", (sw.strip(8) + qc) / 2, SWITCH_Y, "x", 1.0, "switch source bar")
-    d.carry_cuts(path, up, SWITCH_Y + 2.3, 1.0, "drain rise, lower stack", half=0.9, layers=("Via2", "Via3"))
+    d.carry_cuts(path, around(up, SWITCH_Y + 2.3, 0.9), 1.0, "drain rise, lower stack", layers=("Via2", "Via3"))
     d.carry(path, "Metal4", up, 75.0, "y", 1.0, "drain rise")
-    d.carry_cuts(path, up, DREF_Y, 1.0, "drain rise, upper stack", half=1.0, layers=("Via2", "Via3"))
+    d.carry_cuts(path, around(up, DREF_Y, 1.0), 1.0, "drain rise, upper stack", layers=("Via2", "Via3"))
     return sw, up
 
 
@@ -864,7 +866,8 @@ def mirror_one(d, vb1, pull_up):
     f.join(list(range(1, 61, 2)), 72.5, "vss")
     for x in (82.0, 86.0, 92.0, 96.0):
         d.ground(x, 72.5, "Metal2")
-        d.carry_cuts("ipu1", x, 72.5, 0.25, "follower's ground stack", half=0.8, layers=("Via2", "Via3", "Via4"))
+        d.carry_cuts("ipu1", around(x, 72.5, 0.8), 0.25, "follower's ground stack",
+                     layers=("Via2", "Via3", "Via4"))
     d.carry("ipu1", "Metal2", 100.0, 72.5, "x", 1.0, "follower's drain bar")
     d.carry("ipu1", "Metal2", 100.0, 63.5, "x", 1.0, "follower's source bar")
     f.gate("xm1_qc", via_x=119.05)
@@ -932,7 +935,7 @@ def mirror_one(d, vb1, pull_up):
     # bias from the I_pu switch, and on to the bypass cmim
     rise(d, pull_up, 63.5, 100.0, bottom="Metal2", top_via="Metal2")
     d.carry("ipu1", "Metal4", pull_up, 80.0, "y", 1.0, "I_pu rise")
-    d.carry_cuts("ipu1", pull_up, 63.5, 1.0, "I_pu rise, lower stack", half=0.8, layers=("Via2", "Via3"))
+    d.carry_cuts("ipu1", around(pull_up, 63.5, 0.8), 1.0, "I_pu rise, lower stack", layers=("Via2", "Via3"))
     d.via("Metal3", "Metal4", pull_up, 83.2, vn=(1, 1))
     d.wire("Metal3", pull_up, 83.2, 130.0, 83.2)
 
@@ -949,7 +952,7 @@ def mirror_two(d, pull_up):
     f.join(list(range(1, 45, 2)), 72.5, "vss")
     for x in (252.0, 256.0):
         d.ground(x, 72.5, "Metal2")
-        d.carry_cuts("ipu2", x, 72.5, 0.5, "follower's ground stack", half=0.8, layers=("Via2", "Via3", "Via4"))
+        d.carry_cuts("ipu2", around(x, 72.5, 0.8), 0.5, "follower's ground stack", layers=("Via2", "Via3", "Via4"))
     d.carry("ipu2", "Metal2", 254.0, 72.5, "x", 1.0, "follower's drain bar")
     f.gate("xm2_qc", via_x=277.55)
     d.ntap(249.5, 59.8, 26, 1)
@@ -961,7 +964,7 @@ def mirror_two(d, pull_up):
     d.wire("Metal2", 250.0, 39.5, 250.0, 63.5, 0.8)
     d.via("Metal2", "Metal3", 250.0, 39.5, vn=(2, 2))
     d.carry("ipu2", "Metal2", 250.0, 50.0, "y", 1.0, "vb2 up to the follower")
-    d.carry_cuts("ipu2", 250.0, 39.5, 1.0, "vb2 up to the follower, stack", half=0.6, layers=("Via2",))
+    d.carry_cuts("ipu2", around(250.0, 39.5, 0.6), 1.0, "vb2 up to the follower, stack", layers=("Via2",))
 
     cb = Mos(d, "nmos", 262.0, 44.0, 2, 0.13)
     cq = Mos(d, "nmos", 266.0, 44.0, 5, 0.13)
@@ -1024,7 +1027,7 @@ def mirror_two(d, pull_up):
     # bias from the I_pu switch, and up to the bypass cmim's bottom plate
     rise(d, pull_up, 39.5, 100.0, top_via="Metal2")
     d.carry("ipu2", "Metal4", pull_up, 80.0, "y", 1.0, "I_pu rise")
-    d.carry_cuts("ipu2", pull_up, 39.5, 1.0, "I_pu rise, lower stack", half=0.8, layers=("Via3",))
+    d.carry_cuts("ipu2", around(pull_up, 39.5, 0.8), 1.0, "I_pu rise, lower stack", layers=("Via3",))
     yc = ROWS[0] + 2 * (SMALL + 2.0) + SMALL / 2
     rise(d, 214.5, 39.5, yc, top_via="Metal5")
 
@@ -1149,20 +1152,21 @@ def head(d):
     d.wire("Metal3", 114.5, 144.0, 199.0, 144.0)
     d.via("Metal3", "Metal4", 199.0, 144.0, vn=(1, 1))
 
-    d.carry_cuts("supply", 199.0, 90.65, 1.0, "vcc drop from the decoupling cmim", half=1.2)
+    d.carry_cuts("supply", around(199.0, 90.65, 1.2), 1.0, "vcc drop from the decoupling cmim")
     d.carry("supply", "Metal4", 199.0, 120.0, "y", 1.0, "vcc rise")
-    d.carry_cuts("supply", 199.0, y + 3.0, 1.0, "vcc rise onto the track", half=1.2, layers=("Via3",))
+    d.carry_cuts("supply", around(199.0, y + 3.0, 1.2), 1.0, "vcc rise onto the track", layers=("Via3",))
     d.carry("supply", "Metal3", 191.0, y + 3.0, "x", 1.0, "vcc track to R_f")
-    d.carry_cuts("supply", 184.3, y + 3.0, 1.0, "R_f's vcc end, stack", half=1.2, layers=("Via1", "Via2"))
+    d.carry_cuts("supply", around(184.3, y + 3.0, 1.2), 1.0, "R_f's vcc end, stack", layers=("Via1", "Via2"))
     d.carry("supply", "Metal1", 184.0, y + 3.0, "x", 1.0, "R_f's vcc end, Metal1")
-    d.carry_cuts("supply", right[0], y + 3.0, 1.0, "R_f's vcc end, slot contact", layers=("Cont",),
-                 box=db.DBox(right[0] - 0.3, y - 0.2, right[0] + 0.3, y + 6.2))
-    d.carry_cuts("supply", left[0], y + 3.0, 1.0, "R_f's vf end, slot contact", layers=("Cont",),
-                 box=db.DBox(left[0] - 0.3, y - 0.2, left[0] + 0.3, y + 6.2))
+    slot = db.DBox(-0.3, y - 0.2, 0.3, y + 6.2)
+    d.carry_cuts("supply", slot.moved(db.DVector(right[0], 0)), 1.0, "R_f's vcc end, slot contact",
+                 layers=("Cont",))
+    d.carry_cuts("supply", slot.moved(db.DVector(left[0], 0)), 1.0, "R_f's vf end, slot contact",
+                 layers=("Cont",))
     d.carry("supply", "Metal1", 53.5, y + 3.0, "x", 1.0, "R_f's vf end, Metal1")
-    d.carry_cuts("supply", 53.2, y + 3.0, 1.0, "R_f's vf end, stack", half=1.2, layers=("Via1", "Via2", "Via3"))
+    d.carry_cuts("supply", around(53.2, y + 3.0, 1.2), 1.0, "R_f's vf end, stack", layers=("Via1", "Via2", "Via3"))
     d.carry("supply", "Metal4", 53.2, 120.0, "y", 1.0, "vf drop to the bus")
-    d.carry_cuts("supply", 53.2, VF_BUS, 1.0, "vf drop onto the bus", half=1.2, layers=("Via3",))
+    d.carry_cuts("supply", around(53.2, VF_BUS, 1.2), 1.0, "vf drop onto the bus", layers=("Via3",))
     d.carry("supply", "Metal3", 70.0, VF_BUS, "x", 1.0, "vf bus")
 
 
