@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
 Second round
 ------------
 
-The first cut was then measured by an independent reviewer with code that is not the project's, outside the three corners and under wider mismatch, and a second reviewer read the revised plan and floorplan against the netlists. Findings 11 to 20 are theirs. Findings 21 to 23 were met while the fixes were built. The figures quoted for the fixes are from `signoff run signoff/urbix.toml` on the extracted core at the three corners unless a row names another run.
+The first cut was then measured by an independent reviewer with code that is not the project's, outside the three corners and under wider mismatch, and a second reviewer read the revised plan and floorplan against the netlists. Findings 11 to 20 are theirs. Findings B1 to B3 were met while the fixes were built, and are numbered apart from the review's own, whose third round (findings 21 to 25) is the T/R switch's plan. The figures quoted for the fixes are from `signoff run signoff/urbix.toml` on the extracted core at the three corners unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -127,18 +127,78 @@ The first cut was then measured by an independent reviewer with code that is not
      - moderate
      - The NaN comes from the self-heating node of the VBIC model behind npn13G2, in the first Newton steps of the operating point, and the vmax warnings from r3_cmc's check on the rppd instances that the core no longer uses. sparams and noise started again from their own converged operating point printed no NaN and agreed within 2e-6 dB (note: NaN from the HBT's thermal node).
      - the note, and the sparams and noise runs it names
-   * - 21
+   * - B1
      - ngspice renames every node called gnd to node 0, subcircuit ports included, so the core's ground port was the bench's ground and the ground return carried only the emitter inductors' current.
      - serious
      - The ground port of every subcircuit is vss. The core returns through eight bumps of 32 pH in parallel, and stage 1's emitter inductor through a bump of its own, because with one shared return K fell to 1.4 at fast.
      - sparams bench (k_min at every corner)
-   * - 22
+   * - B2
      - With both passives at bcs (ss, 1.4 V, -40 C) the first clamp-release delay let qc go before the bias node had risen, and stage 1's current overshot by 17.8% at wake-up.
      - moderate
-     - The release delay is 5 kohm of rsil and 1.2 pF with two inverters, set so that its shortest value still outlasts the bias node's rise. At that crossing on the extracted core (`make corners`) the wake-up takes 9.3 ns and the gain overshoots by 0.44 dB, while stage 1's current still overshoots by 18.7%, for the reason in finding 23.
+     - The release delay is 5 kohm of rsil and 1.2 pF with two inverters, set so that its shortest value still outlasts the bias node's rise. At that crossing on the extracted core (`make corners`) the wake-up takes 9.3 ns and the gain overshoots by 0.44 dB, while stage 1's current still overshoots by 18.7%, for the reason in finding B3.
      - wakeup at the crossings in `make corners`
-   * - 23
+   * - B3
      - On the extracted core stage 1's current overshot by 19 to 24% at wake-up against 10% planned, because the Qref base's wiring to ground (35 fF as first drawn) sits behind the 9 kohm R_C. Moving that capacitance onto vb1 in a test deck brought it to 0.9%, while a bypass cmim twice as large made it worse (22%).
      - moderate
      - Mirror 1's bypass cmim now sits over its Qref pair, with its bottom plate on vb1, which leaves 18 fF from the Qref base to other nets. The overshoot is now 9.7% at tt, 13.2% at slow, 8.9% at fast and 18.7% at ss with both passives at bcs (`make corners`), so it is still open at slow and at that crossing. Guards on vb1 under the old route moved only 2 fF in the extraction and were not kept (note: stage 1's wake-up overshoot from the Qref base's wiring).
      - wakeup.ic1_overshoot_pct at every corner; budget_wake_overshoot in signoff/pending
+
+Fourth round
+------------
+
+The landed amplifier was measured again with code that is not the project's. Every printed S-parameter, K, mu and noise figure on the extracted core was reproduced within 0.01 dB, and the rows held at six further crossings. The findings below lie outside what `signoff` checks or outside what its benches run, and they carry the review's own numbers. Figures quoted for the fixes are from the runs each row names, on the core as now drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 38 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 26
+     - Against the SG13G2 Process Specification's maximum current densities (section 2.15) at the fast corner's currents, 32 sections of the core were over their limit: the mirrors' 2.4 mA supply through R_f on 0.4 um of Metal3 and 0.5 um of Metal4 and into the middle of R_f's contact strip (359%), each Qref collector on one Via1 (247%), and stage 2's collector bar (120%).
+     - serious
+     - R_f is 6 by 127.5 um with each slot contact fully covered, the supply runs on 2.5 um of Metal3 and Metal4 with 4 by 4 stacks and drops from R_f straight onto a 2.6 um vf bus, the I_ref switch has eight 2.5 um fingers between a source bar and a drain bar, the drain rise is 1 um of Metal4, the Qref collector strip is 0.79 um tall with a 3 by 2 Via1 array on a 1 um collector line, and stage 2's collector bar is 2 um tall. The pass measures every marked section and stack on the drawing, and the greatest use is now 70% (note: wires too narrow for their current).
+     - `make layout-check` in CI (Current density of the drawn core); LVS of the drawn core
+   * - 27
+     - The kit's antenna rules failed Ant.b on enbd, whose inverter gates see XCq's plate and the Metal4 route with no diffusion on the net (cumulative ratio 4587 against 200).
+     - serious
+     - The drain of XMant, a 3 by 2 um NMOS held off, is enbd's diode, in the netlist and the layout alike. The kit's dantenna passed the rules but stalled the wakeup transient, and a smaller NMOS failed Ant.e on its own vss gate (note: antenna ratio on the release-delay inverter).
+     - `make antenna` in CI, on one thread; LVS; powerdown and wakeup at every corner
+   * - 28
+     - Over the macro Metal5 was 90.3% (M5.k, at most 60%) and TopMetal1 82.8% (TM1.d, at most 70%), and the core's 91,500 um2 of MIM was 52% of the kit's recommended total for a chip (MIM.gR).
+     - serious
+     - The head's filter is 32 pF (four cmims) instead of 80 pF, and the ground sheet lies only under the stages' cmim bank, with straps up to each cmim on vss. Metal5 is 57.8% and TopMetal1 54.4%, and the 59,524 um2 of MIM lets two instances fit under MIM.gR. The smaller filter passes more of the tone to vf: the supply bench gives 0.029, 0.039 and 0.026 dB of S21 change and -54.6, -52.3 and -55.3 dBc at tt, slow and fast, and 0.056 dB and -49.5 dBc at the worst crossing, against 0.17 dB and -40 dBc, while the plan's ripple budgets are missed at more corners (signoff/pending). Every row of the specification still holds at the three corners and the six crossings (`make corners`), and in the mismatch runs (`make mismatch`: power 11.63 to 14.28 mW and the least in-band S21 17.52 dB in 20 samples at tt, 5.21 uA in power-down at fast, a 15.0 ns wake-up at ss, 1.6 V and -40 C). (note: Metal5 and TopMetal1 over their maximum density).
+     - `make density` in CI (Metal density of the core); supply at every corner; `make corners` and `make mismatch`
+   * - 29
+     - Two tones of -30 dBm gave an input IP3 of -11.4 dBm on the transistors at tt and -8.2 dBm on the model, whose tanh put IP3 9 dB above P1dB against 5.3 to 5.9 dB on the transistors, and the model's supply current did not follow the drive.
+     - moderate
+     - The model's tanh is replaced by a cubic loss that levels off at a share of the gain, followed by a clip, with no fifth- or seventh-order term. Its three parameters hold the transistors' P1dB from the model bench's power sweep and a two-tone IIP3 within 0.5 dB of the one that the sweep's compression at low drive implies. A first-order detector of the output power sets the supply current, fitted to the transistors' current at each sweep level. At tt the model's IIP3 is -11.6 dBm against -11.4 dBm from the transistors' two tones, and its P1dB -17.2 against -17.3 dBm, and at slow -12.8 against -12.5 dBm (`signoff sim signoff/urbix.toml model` and the two_tone bench, on the core as drawn before this round's layout changes). Above -24 dBm the transistors' bias currents rise under the carrier, a memory effect that the model folds into its memoryless shape (note: the model's IP3 and supply current under drive).
+     - model bench at every corner (model.iip3_model_dbm, model.ip1db_dbm, model_s21 and p1db_model); `make p1db` (Input P1dB and IP3 of the transistors)
+   * - 30
+     - On a fresh clone `make bench` failed on every row, because it did not draw the core first.
+     - moderate
+     - Every target that simulates (`make bench`, `make sim`, `make corners`, `make mismatch`, `make p1db`, `make model`, `make model-sweeps`, `make routes`, `make size`, `make time-domain`) depends on `make layout`, and the README opens its usage with `make bench` and `make test`.
+     - `make sim BENCH=sparams` on a fresh clone, which drew the core and ran the bench; `make -n bench` there, which draws the core first
+   * - 31
+     - The supply bench takes the gain from AC at the rippled currents, so the tone's direct path and phase modulation were left out. A transient envelope at tt gave -53.0 and -47.4 dBc at 50 mV, and the cascode bases moved by 18 mV against 10 mV.
+     - moderate
+     - The supply_envelope bench records both sidebands, the gain change and the phase modulation at 50 and 100 mV at tt, slow and fast, beside the supply bench's figure. At 50 mV the worse sideband is -47.9, -46.8 and -48.5 dBc and the gain change 0.031, 0.046 and 0.024 dB, so supply_sideband and supply_tone hold with the direct path included, and at 100 mV the worse sideband is -41.8, -40.6 and -42.4 dBc. R_cas is now 2 kohm (a pole near 10 MHz), so the cascode bases move by 9.7, 9.7 and 10.5 mV (stage 1) and 8.4, 8.4 and 9.1 mV (stage 2) at tt, slow and fast, against 18.0 to 19.4 mV before. The MIM cut of finding 28 left no room for more cmim (note: ripple on the cascode bases).
+     - `make time-domain` (Time-domain records, supply_envelope at tt, slow and fast); supply bench at every corner (supply.cb1_ripple_mv, supply.cb2_ripple_mv); budget_cascode_ripple in signoff/pending
+   * - 32
+     - A 100 MHz square wave of 50 mV with 100 ps edges on vcc stepped the gain by 0.16 dB after each edge, and no bench ran it.
+     - moderate
+     - The supply_square bench subtracts what the edges put on rfout without the carrier, and records a gain step of -0.154 and +0.143 dB lasting 2.8 and 2.9 ns, a spike of up to 1.06 dB within 0.5 ns of each edge and 100 MHz sidebands of -50.1 and -46.8 dBc at tt. The design is unchanged.
+     - `make time-domain` (Time-domain records)
+   * - 33
+     - With en toggled every 200 ns the stage currents at the end of each on-period sat 1.8 to 2.9% under the operating point that the benches call final, and a 2 ns low pulse on en lifted stage 2 to 3.75 times its current.
+     - moderate
+     - The tdd, enable_glitch, receive_slot and powerdown_entry benches record it. At the end of each on-period both stage currents sit 1.9 to 2.4% under the en-high operating point at tt and 2.2 to 2.8% at ss, 1.6 V and -40 C, creeping up by 0.11 to 0.14% a cycle, and stage 1 overshoots by 7.3 to 7.8% and 10.4 to 11.4%. After a 2 ns glitch stage 2 peaks at 10.9 mA and the gain at 1.44 dB over its final value, within 0.1 dB again 14.0 ns after en rises. Over a 10 us receive slot the gain drifts by 0.17 dB. Power-down entry at fast takes 40 ns to under 10 uA, with 93 uA on average over the first 200 ns, and the datasheet gives it. The shortfall comes from the extracted gate line's 164 fF to vss, which the schematic's kick cancellation does not return. A smaller Ck would bring it to about 1% at the corners tried and is not built, because the cancellation would have to be fitted again at every corner (note: stage currents short of their final value in TDD).
+     - `make time-domain` (Time-domain records); budget_tdd_bias in signoff/pending
+   * - 34
+     - Two layout builds at once deleted each other's preprocessed PCell module in the temporary folder, so a planted fault counted as a failed build (2 of 12 tries with four builds side by side).
+     - serious
+     - Every run of layout/urbix_core.py makes a temporary folder of its own and points TMPDIR and tempfile.tempdir at it before it imports the kit's PCell library, and every run of the kit's DRC decks gets its own TMPDIR (note: layout builds that deleted each other's PCell module).
+     - six layout builds started together; `signoff run` building the planted faults side by side in CI

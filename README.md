@@ -19,54 +19,60 @@ Outside the core, the top level (spice/urbix_lna.spice) holds the pads, the lump
 
 ## Results
 
-Every figure below is from `signoff run signoff/urbix.toml` with the core as drawn and extracted (capacitance only, by `signoff extract`) and the reference from its schematic. The corners are tt (1.5 V, 27 C), slow (ss, 1.4 V, -40 C, passives and HBT at wcs) and fast (ff, 1.6 V, 85 C, bcs). The table is printed by `scripts/results.py` from that run's folders. Power is held to the specification at tt only.
+Every figure below is from `signoff run signoff/urbix.toml`, as `.ci/run` ran it on a clean clone of commit ddb0531, with the core as drawn and extracted (capacitance only, by `signoff extract`) and the reference from its schematic. The corners are tt (1.5 V, 27 C), slow (ss, 1.4 V, -40 C, passives and HBT at wcs) and fast (ff, 1.6 V, 85 C, bcs). The table is printed by `scripts/results.py` from that run's folders. Power is held to the specification at tt only.
 
 | Figure | Unit | tt | slow | fast |
 |---|---|---|---|---|
-| Gain at 28 GHz after a supply ramp (function.gain_db) | dB | 18.70 | 16.71 | 20.28 |
-| Power, amplifying (function.power_mw) | mW | 13.19 | 8.97 | 18.31 |
-| Bias settled to 1% after a 1 us supply ramp (function.powerup_us) | us | 11.7 | 3.4 | 12.7 |
-| S21, least in 26.5 to 29.5 GHz (sparams.s21_min_db) | dB | 18.36 | 16.50 | 19.85 |
-| S21 at 28 GHz (sparams.s21_28g_db) | dB | 18.74 | 16.75 | 20.31 |
-| Frequency of the S21 peak, 1 to 60 GHz (sparams.s21_peak_ghz) | GHz | 28.9 | 28.2 | 29.5 |
-| S11, greatest in band (sparams.s11_max_db) | dB | -13.7 | -14.6 | -11.4 |
-| S22, greatest in band (sparams.s22_max_db) | dB | -8.3 | -9.3 | -7.9 |
-| Rollett K, least in 1 to 60 GHz (sparams.k_min) |  | 4.92 | 7.66 | 3.11 |
+| Gain at 28 GHz after a supply ramp (function.gain_db) | dB | 18.73 | 16.72 | 20.32 |
+| Power, amplifying (function.power_mw) | mW | 13.18 | 8.97 | 18.31 |
+| Bias settled to 1% after a 1 us supply ramp (function.powerup_us) | us | 12.0 | 3.0 | 12.5 |
+| S21, least in 26.5 to 29.5 GHz (sparams.s21_min_db) | dB | 18.40 | 16.52 | 19.91 |
+| S21 at 28 GHz (sparams.s21_28g_db) | dB | 18.77 | 16.76 | 20.36 |
+| Frequency of the S21 peak, 1 to 60 GHz (sparams.s21_peak_ghz) | GHz | 28.8 | 28.2 | 29.5 |
+| S11, greatest in band (sparams.s11_max_db) | dB | -13.6 | -14.6 | -11.4 |
+| S22, greatest in band (sparams.s22_max_db) | dB | -8.4 | -9.4 | -7.9 |
+| Rollett K, least in 1 to 60 GHz (sparams.k_min) |  | 4.91 | 7.65 | 3.10 |
 | Rollett delta, greatest in 1 to 60 GHz (sparams.delta_max) |  | 0.865 | 0.860 | 0.868 |
-| Stage 1 current (Ld1) (sparams.ic1_ma) | mA | 3.88 | 2.83 | 5.02 |
-| Stage 2 current (Ld2) (sparams.ic2_ma) | mA | 2.93 | 2.13 | 3.84 |
-| Noise figure at 28 GHz (noise.nf_28g_db) | dB | 2.87 | 2.81 | 2.83 |
-| Wake-up to within 1 dB (wakeup.wakeup_ns) | ns | 12.0 | 14.5 | 10.2 |
-| Gain before the en edge (wakeup.gain_before_db) | dB | -37.1 | -37.7 | -36.5 |
-| Gain 30 ns after en rises, less its final value (wakeup.gain_error_30ns_db) | dB | -0.14 | -0.15 | -0.18 |
-| Stage 1 current overshoot at wake-up (wakeup.ic1_overshoot_pct) | % | 9.7 | 13.2 | 8.9 |
-| Stage 2 current overshoot at wake-up (wakeup.ic2_overshoot_pct) | % | 0.7 | 0.8 | 0.2 |
-| Supply current in power-down (powerdown.idd_ua) | uA | 3.72 | 2.91 | 5.01 |
-| S21 change under the supply tone (supply.s21_ripple_db) | dB | 0.013 | 0.017 | 0.010 |
-| Sidebands under the supply tone (supply.sideband_dbc) | dBc | -62.8 | -59.1 | -63.1 |
-| Stage 1 current ripple under the tone (supply.ic1_ripple_pct) | % | 0.40 | 0.56 | 0.31 |
-| Stage 2 current ripple under the tone (supply.ic2_ripple_pct) | % | 0.03 | 0.16 | 0.11 |
-| Q3's Vbe ripple under the tone (supply.q3_vbe_ripple_mv) | mV | 0.046 | 0.047 | 0.080 |
-| Stage 1 cascode-base ripple under the tone (supply.cb1_ripple_mv) | mV | 18.0 | 18.1 | 19.4 |
-| Stage 2 cascode-base ripple under the tone (supply.cb2_ripple_mv) | mV | 15.8 | 15.9 | 17.1 |
+| Stage 1 current (Ld1) (sparams.ic1_ma) | mA | 3.87 | 2.83 | 5.01 |
+| Stage 2 current (Ld2) (sparams.ic2_ma) | mA | 2.93 | 2.13 | 3.83 |
+| Noise figure at 28 GHz (noise.nf_28g_db) | dB | 2.87 | 2.82 | 2.83 |
+| Wake-up to within 1 dB (wakeup.wakeup_ns) | ns | 12.7 | 15.0 | 11.0 |
+| Gain before the en edge (wakeup.gain_before_db) | dB | -37.1 | -37.7 | -36.6 |
+| Gain 30 ns after en rises, less its final value (wakeup.gain_error_30ns_db) | dB | -0.16 | -0.16 | -0.19 |
+| Stage 1 current overshoot at wake-up (wakeup.ic1_overshoot_pct) | % | 7.5 | 11.4 | 6.5 |
+| Stage 2 current overshoot at wake-up (wakeup.ic2_overshoot_pct) | % | 0.0 | 0.0 | 0.0 |
+| Supply current in power-down (powerdown.idd_ua) | uA | 3.72 | 2.91 | 4.97 |
+| S21 change under the supply tone (supply.s21_ripple_db) | dB | 0.029 | 0.039 | 0.026 |
+| Sidebands under the supply tone (supply.sideband_dbc) | dBc | -54.6 | -52.3 | -55.3 |
+| Stage 1 current ripple under the tone (supply.ic1_ripple_pct) | % | 0.61 | 0.80 | 0.56 |
+| Stage 2 current ripple under the tone (supply.ic2_ripple_pct) | % | 0.46 | 0.48 | 0.49 |
+| Q3's Vbe ripple under the tone (supply.q3_vbe_ripple_mv) | mV | 0.208 | 0.176 | 0.252 |
+| Stage 1 cascode-base ripple under the tone (supply.cb1_ripple_mv) | mV | 9.7 | 9.7 | 10.5 |
+| Stage 2 cascode-base ripple under the tone (supply.cb2_ripple_mv) | mV | 8.4 | 8.4 | 9.1 |
 | Reference after a ramp over .ic start (startup.iref_ratio) |  | 0.9996 | 0.9996 | 0.9996 |
 | Reference current (startup.iref_ua) | uA | 0.944 | 0.671 | 1.249 |
 | Bias-loop peaking (bias_loop.peaking_db) | dB | 0.00 | 0.00 | 0.01 |
-| S21 at 28 GHz of the transistors, model bench (model.s21_28g_transistors_db) | dB | 18.74 | 16.75 | 20.31 |
-| S21 at 28 GHz of the model (model.s21_28g_model_db) | dB | 18.73 | 16.74 | 20.30 |
-| Model less transistors, S21 at 28 GHz (model.s21_error_db) | dB | -0.010 | -0.011 | -0.008 |
-| Noise figure at 28 GHz of the transistors, model bench (model.nf_28g_transistors_db) | dB | 2.87 | 2.81 | 2.83 |
-| Noise figure at 28 GHz of the model (model.nf_28g_model_db) | dB | 2.87 | 2.81 | 2.83 |
-| Input P1dB of the transistors, model bench's sweep (model.ip1db_transistors_dbm) | dBm | -17.3 | -18.9 | -18.0 |
-| Input P1dB of the model (model.ip1db_dbm) | dBm | -17.2 | -18.8 | -17.9 |
-| Wake-up of the transistors, model bench (model.wakeup_transistors_ns) | ns | 12.0 | 14.5 | 10.2 |
-| Wake-up of the model (model.wakeup_model_ns) | ns | 12.0 | 14.5 | 10.2 |
+| S21 at 28 GHz of the transistors, model bench (model.s21_28g_transistors_db) | dB | 18.77 | 16.76 | 20.36 |
+| S21 at 28 GHz of the model (model.s21_28g_model_db) | dB | 18.76 | 16.75 | 20.35 |
+| Model less transistors, S21 at 28 GHz (model.s21_error_db) | dB | -0.011 | -0.011 | -0.008 |
+| Noise figure at 28 GHz of the transistors, model bench (model.nf_28g_transistors_db) | dB | 2.87 | 2.82 | 2.83 |
+| Noise figure at 28 GHz of the model (model.nf_28g_model_db) | dB | 2.87 | 2.82 | 2.83 |
+| Input P1dB of the transistors, model bench's sweep (model.ip1db_transistors_dbm) | dBm | -17.2 | -18.7 | -17.9 |
+| Input P1dB of the model (model.ip1db_dbm) | dBm | -17.1 | -18.7 | -17.9 |
+| Input IP3 of the transistors from their compression at low drive, model bench (model.iip3_compression_dbm) | dBm | -11.7 | -13.1 | -10.5 |
+| Input IP3 of the model, two tones of -30 dBm (model.iip3_model_dbm) | dBm | -11.7 | -12.8 | -10.5 |
+| Supply current of the transistors under a -12 dBm carrier, model bench (model.icc_m12dbm_transistors_ma) | mA | 16.68 | 12.64 | 21.18 |
+| Supply current of the model under a -12 dBm carrier (model.icc_m12dbm_model_ma) | mA | 16.46 | 12.45 | 20.34 |
+| Wake-up of the transistors, model bench (model.wakeup_transistors_ns) | ns | 12.7 | 15.0 | 11.0 |
+| Wake-up of the model (model.wakeup_model_ns) | ns | 12.8 | 15.2 | 11.0 |
 
-The project's own rows hold on the extracted core as well: power at tt in all 20 fixed-seed mismatch samples of the function bench lay from 11.95 to 14.22 mW (power_mismatch), and the noise figure at slow process, 1.4 V and 85 C is 3.93 dB (nf_28g_slow_hot). The least in-band S21 over 20 samples at tt was 17.66 dB (s21_band_mismatch), and the stretch row on noise (3.5 dB at tt) is met at 2.87 dB. The model's S21 at 28 GHz lies within 0.011 dB of the extracted transistors' at every corner (model_s21, within 1 dB), and its input P1dB is -17.2 dBm at tt, -18.8 at slow and -17.9 at fast (stretch row p1db_model, at least -20 dBm).
+The project's own rows hold on the extracted core as well: power at tt in all 20 fixed-seed mismatch samples of the function bench lay from 11.63 to 14.28 mW (power_mismatch), and the noise figure at slow process, 1.4 V and 85 C is 3.95 dB (nf_28g_slow_hot). The least in-band S21 over 20 samples at tt was 17.52 dB (s21_band_mismatch), and the stretch row on noise (3.5 dB at tt) is met at 2.87 dB. The model's S21 at 28 GHz lies within 0.012 dB of the extracted transistors' at every corner (model_s21, within 1 dB), its input P1dB is -17.1 dBm at tt, -18.7 at slow and -17.9 at fast (stretch row p1db_model, at least -20 dBm), and its input IP3 from two tones of -30 dBm is -11.7, -12.8 and -10.5 dBm, where the transistors' compression at low drive implies -11.7, -13.1 and -10.5 dBm.
 
-Outside the three corners, `make corners` ran each block's shortest bench at six crossings on the extracted core (doc/corners.md): slow process at 1.6 V and -40 C and at 1.4 V and 85 C, fast process at 1.4 V and 85 C and at 1.6 V and -40 C, and MOS and HBT at ss with both passives at bcs, and at ff with both at wcs. Every row of the specification is met at every crossing. The weakest cases are the noise figure of 3.93 dB at ss, 1.4 V and 85 C, the least in-band S21 of 16.0 dB and a peak at 27.5 GHz with the passives at bcs, S11 of -10.1 dB at ff, 1.6 V and -40 C, and the gain 30 ns after en within 0.19 dB of its final value at ss, 1.6 V and -40 C. `make mismatch` (doc/mismatch.md) drew 20 fixed-seed samples at tt of function, noise and sparams (gain 18.06 to 19.24 dB, power 11.95 to 14.22 mW, noise figure 2.76 to 2.99 dB, stage currents 3.33 to 4.43 mA and 2.49 to 3.47 mA, a sigma of 7.1 and 9.4%), 20 of powerdown at fast (4.83 to 5.12 uA) and 6 of wakeup at ss, 1.6 V and -40 C (13.5 to 15.2 ns). `make p1db` (doc/p1db.md) gives an input P1dB of the transistors of -17.2 dBm at tt and -18.8 dBm at slow, with 0.73 and 0.90 dB of compression at -20 dBm.
+Outside the three corners, `make corners` ran each block's shortest bench at six crossings on the extracted core (doc/corners.md): slow process at 1.6 V and -40 C and at 1.4 V and 85 C, fast process at 1.4 V and 85 C and at 1.6 V and -40 C, and MOS and HBT at ss with both passives at bcs, and at ff with both at wcs. Every row of the specification is met at every crossing. The weakest cases are the noise figure of 3.95 dB at ss, 1.4 V and 85 C, the least in-band S21 of 16.0 dB and a peak at 27.5 GHz with the passives at bcs, S11 of -10.1 dB at ff, 1.6 V and -40 C, the gain 30 ns after en within 0.20 dB of its final value at ss, 1.6 V and -40 C, and sidebands of -49.5 dBc under the supply tone with the passives at bcs. `make mismatch` (doc/mismatch.md) drew 20 fixed-seed samples at tt of function, noise and sparams (gain 17.93 to 19.24 dB, power 11.63 to 14.28 mW, noise figure 2.79 to 2.98 dB, least in-band S21 17.52 to 18.93 dB, stage currents 3.33 to 4.55 mA and 2.53 to 3.21 mA, a sigma of 7.0 and 6.5%), 20 of powerdown at fast (4.85 to 5.21 uA) and 6 of wakeup at ss, 1.6 V and -40 C (14.5 to 15.0 ns).
 
-Five of the plan's budgets are missed and listed in signoff/pending: the bias settles to 1% 3.4 to 12.7 us after a supply ramp against 5 us, stage 1's current ripple under the supply tone reaches 0.56% at slow and 0.61% at one crossing against 0.5%, stage 1's current overshoots at wake-up by 13.2% at slow and 18.7% at one crossing against 10%, Q3's Vbe ripple under the tone reaches 0.20 mV at one crossing against 0.1 mV, and the cascode bases move by 15.8 to 19.4 mV under the tone against 10 mV, because each is fed from vcc through 1 kohm with 8.2 pF, a pole near 19 MHz.
+Seven of the plan's budgets are missed and listed in signoff/pending: the bias settles to 1% 3.0 to 12.5 us after a supply ramp against 5 us, the stage currents' ripple under the supply tone reaches 0.80% (stage 1) and 0.49% (stage 2) at the three corners and 1.13% and 1.06% at the crossings against 0.5%, and Q3's Vbe ripple 0.25 mV and 0.52 mV against 0.1 mV, because the head's filter is now 32 pF to keep the macro under its Metal5 maximum, the cascode bases move by 8.4 to 10.5 mV at the three corners and up to 15.2 mV at two crossings against 10 mV, stage 1's current overshoots at wake-up by 11.4% at slow and 16.7% at one crossing against 10%, and in TDD use both stage currents sit 1.9 to 2.8% under their final value at the end of each 200 ns on-period and 2.4% under it 100 ns after en rises, against 1% by 100 ns.
+
+`make time-domain` (doc/time-domain.md) records on the extracted core what the benches leave out. Under the specification's 50 mV at 50 MHz on vcc the envelope of a -40 dBm carrier has sidebands of -55.2 and -47.9 dBc at tt, -50.7 and -46.8 dBc at slow and -58.1 and -48.5 dBc at fast, against -54.6, -52.3 and -55.3 dBc from the supply bench, because the tone also reaches the carrier directly and moves its phase by 0.29 degrees at tt. At 100 mV the worse sideband is -41.8, -40.6 and -42.4 dBc. A 50 mV, 100 MHz square wave with 100 ps edges steps the gain by -0.15 and +0.14 dB for about 2.9 ns after each edge, after a spike of up to 1.06 dB in the first 0.5 ns, with 100 MHz sidebands of -46.8 dBc. In TDD use (200 ns on, 200 ns off) both stage currents end each on-period 1.9 to 2.4% under the en-high operating point at tt and 2.2 to 2.8% at ss, 1.6 V and -40 C, and over a 10 us receive slot the gain stays within 0.17 dB of its final value. After a 2 ns glitch on en, stage 2 peaks at 10.9 mA and the gain at 1.44 dB above its final value. After en falls at fast the supply current is under 10 uA within 40 ns and averages 93 uA over the first 200 ns.
 
 ## Running it
 
@@ -220,7 +226,7 @@ Every bench takes two and a half to four times the CPU on the extracted core tha
 | bias_loop | 58 s | 17 s |
 | model | 447 s | not run |
 
-The model bench's 447 s at tt is from its earlier power sweep of five levels. With the ten levels as built it took 505 s at fast and 525 s at slow, each run as `signoff sim signoff/urbix.toml model --corner C` under /usr/bin/time, and it was not run on the schematic.
+The model bench's 447 s at tt is from its earlier power sweep of five levels. With the transistors' sweep as now built and the model's two-tone transient it took 516 to 761 s a corner in three repeats of `signoff sim signoff/urbix.toml model --corner C --samples 0 -j 1` on a shared machine, and it was not run on the schematic.
 
 Magic extracts each MOS finger as an instance of its own, so the extracted core holds 269 MOS instances where the schematic holds 63. In a trial on the function deck, merging the parallel fingers back into one instance each cut the run from 193 s to 74 s. The 50 floating resistor-body nets, with their capacitors, cost about a third of the run, and the other wiring capacitors cost nothing measurable (the same trial). The outputs and followers keep the schematic's finger widths all the same, because wider fingers move the mirror currents in the kit's PSP card (by 2% for followers of 36 um fingers).
 
