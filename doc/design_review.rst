@@ -175,7 +175,7 @@ The landed amplifier was measured again with code that is not the project's. Eve
    * - 29
      - Two tones of -30 dBm gave an input IP3 of -11.4 dBm on the transistors at tt and -8.2 dBm on the model, whose tanh put IP3 9 dB above P1dB against 5.3 to 5.9 dB on the transistors, and the model's supply current did not follow the drive.
      - moderate
-     - The model's tanh is replaced by a cubic loss that levels off at a share of the gain, followed by a clip, with no fifth- or seventh-order term. Its three parameters hold the transistors' P1dB from the model bench's power sweep and a two-tone IIP3 within 0.5 dB of the one that the sweep's compression at low drive implies. A first-order detector of the output power sets the supply current, fitted to the transistors' current at each sweep level. At tt the model's IIP3 is -11.6 dBm against -11.4 dBm from the transistors' two tones, and its P1dB -17.2 against -17.3 dBm, and at slow -12.8 against -12.5 dBm (`signoff sim signoff/urbix.toml model` and the two_tone bench, on the core as drawn before this round's layout changes). Above -24 dBm the transistors' bias currents rise under the carrier, a memory effect that the model folds into its memoryless shape (note: the model's IP3 and supply current under drive).
+     - The model's tanh is replaced by a cubic loss that levels off at a share of the gain, followed by a clip, with no fifth- or seventh-order term. Its three parameters hold the transistors' P1dB from the model bench's power sweep and a two-tone IIP3 within 0.5 dB of the one that the sweep's compression at low drive implies. A first-order detector of the output power sets the supply current, fitted to the transistors' current at each sweep level. The model's IIP3 from two tones of -30 dBm is -11.7 dBm at tt and -12.8 dBm at slow (model bench, `signoff run signoff/urbix.toml`), against -11.4 and -12.5 dBm from the transistors' two tones (`make p1db`), and its P1dB is -17.1 and -18.7 dBm against -17.1 and -18.6 dBm from the transistors' sweep in `make p1db`. Above -24 dBm the transistors' bias currents rise under the carrier, a memory effect that the model folds into its memoryless shape (note: the model's IP3 and supply current under drive).
      - model bench at every corner (model.iip3_model_dbm, model.ip1db_dbm, model_s21 and p1db_model); `make p1db` (Input P1dB and IP3 of the transistors)
    * - 30
      - On a fresh clone `make bench` failed on every row, because it did not draw the core first.

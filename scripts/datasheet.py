@@ -726,8 +726,9 @@ def document(inputs, out):
 
     # model
     text = ("The Verilog-A model (model/urbix_lna.va) covers gain, input match, noise, compression with its "
-            "third-order intermodulation, and the supply current under drive, with a first-order wake-up. The model bench fits it to the transistors at each corner and then "
-            "runs the model in the same testbench, so both columns of each figure come from one bench.")
+            "third-order intermodulation, and the supply current under drive, with a first-order wake-up. The "
+            "model bench fits it to the transistors at each corner and then runs the model in the same testbench, "
+            "so both columns of each figure come from one bench.")
     if models:
         described = dict.fromkeys(f"the run in {found['model', corner].run}, with {found['model', corner].netlists}"
                                   for corner in models)

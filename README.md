@@ -19,7 +19,7 @@ Outside the core, the top level (spice/urbix_lna.spice) holds the pads, the lump
 
 ## Results
 
-Every figure below is from `signoff run signoff/urbix.toml`, as `.ci/run` ran it on a clean clone of commit ddb0531, with the core as drawn and extracted (capacitance only, by `signoff extract`) and the reference from its schematic. The corners are tt (1.5 V, 27 C), slow (ss, 1.4 V, -40 C, passives and HBT at wcs) and fast (ff, 1.6 V, 85 C, bcs). The table is printed by `scripts/results.py` from that run's folders. Power is held to the specification at tt only.
+Every figure below is from `signoff run signoff/urbix.toml`, as `.ci/run` ran it on a clean clone of commit 3db2f7b, with the core as drawn and extracted (capacitance only, by `signoff extract`) and the reference from its schematic. The corners are tt (1.5 V, 27 C), slow (ss, 1.4 V, -40 C, passives and HBT at wcs) and fast (ff, 1.6 V, 85 C, bcs). The table is printed by `scripts/results.py` from that run's folders. Power is held to the specification at tt only.
 
 | Figure | Unit | tt | slow | fast |
 |---|---|---|---|---|
@@ -68,7 +68,7 @@ Every figure below is from `signoff run signoff/urbix.toml`, as `.ci/run` ran it
 
 The project's own rows hold on the extracted core as well: power at tt in all 20 fixed-seed mismatch samples of the function bench lay from 11.63 to 14.28 mW (power_mismatch), and the noise figure at slow process, 1.4 V and 85 C is 3.95 dB (nf_28g_slow_hot). The least in-band S21 over 20 samples at tt was 17.52 dB (s21_band_mismatch), and the stretch row on noise (3.5 dB at tt) is met at 2.87 dB. The model's S21 at 28 GHz lies within 0.012 dB of the extracted transistors' at every corner (model_s21, within 1 dB), its input P1dB is -17.1 dBm at tt, -18.7 at slow and -17.9 at fast (stretch row p1db_model, at least -20 dBm), and its input IP3 from two tones of -30 dBm is -11.7, -12.8 and -10.5 dBm, where the transistors' compression at low drive implies -11.7, -13.1 and -10.5 dBm.
 
-Outside the three corners, `make corners` ran each block's shortest bench at six crossings on the extracted core (doc/corners.md): slow process at 1.6 V and -40 C and at 1.4 V and 85 C, fast process at 1.4 V and 85 C and at 1.6 V and -40 C, and MOS and HBT at ss with both passives at bcs, and at ff with both at wcs. Every row of the specification is met at every crossing. The weakest cases are the noise figure of 3.95 dB at ss, 1.4 V and 85 C, the least in-band S21 of 16.0 dB and a peak at 27.5 GHz with the passives at bcs, S11 of -10.1 dB at ff, 1.6 V and -40 C, the gain 30 ns after en within 0.20 dB of its final value at ss, 1.6 V and -40 C, and sidebands of -49.5 dBc under the supply tone with the passives at bcs. `make mismatch` (doc/mismatch.md) drew 20 fixed-seed samples at tt of function, noise and sparams (gain 17.93 to 19.24 dB, power 11.63 to 14.28 mW, noise figure 2.79 to 2.98 dB, least in-band S21 17.52 to 18.93 dB, stage currents 3.33 to 4.55 mA and 2.53 to 3.21 mA, a sigma of 7.0 and 6.5%), 20 of powerdown at fast (4.85 to 5.21 uA) and 6 of wakeup at ss, 1.6 V and -40 C (14.5 to 15.0 ns).
+Outside the three corners, `make corners` ran each block's shortest bench at six crossings on the extracted core (doc/corners.md): slow process at 1.6 V and -40 C and at 1.4 V and 85 C, fast process at 1.4 V and 85 C and at 1.6 V and -40 C, and MOS and HBT at ss with both passives at bcs, and at ff with both at wcs. Every row of the specification is met at every crossing. The weakest cases are the noise figure of 3.95 dB at ss, 1.4 V and 85 C, the least in-band S21 of 16.0 dB and a peak at 27.5 GHz with the passives at bcs, S11 of -10.1 dB at ff, 1.6 V and -40 C, the gain 30 ns after en within 0.20 dB of its final value at ss, 1.6 V and -40 C, and sidebands of -49.5 dBc under the supply tone with the passives at bcs. `make mismatch` (doc/mismatch.md) drew 20 fixed-seed samples at tt of function, noise and sparams (gain 17.93 to 19.24 dB, power 11.63 to 14.28 mW, noise figure 2.79 to 2.98 dB, least in-band S21 17.52 to 18.93 dB, stage currents 3.33 to 4.55 mA and 2.53 to 3.21 mA, a sigma of 7.0 and 6.5%), 20 of powerdown at fast (4.85 to 5.21 uA) and 6 of wakeup at ss, 1.6 V and -40 C (14.5 to 15.0 ns). `make p1db` (doc/p1db.md) gives an input P1dB of the transistors of -17.1 dBm at tt and -18.6 dBm at slow, with 0.72 and 0.88 dB of compression at -20 dBm, and an input IP3 from two tones of -30 dBm of -11.4 and -12.5 dBm, 5.7 and 6.2 dB above the P1dB.
 
 Seven of the plan's budgets are missed and listed in signoff/pending: the bias settles to 1% 3.0 to 12.5 us after a supply ramp against 5 us, the stage currents' ripple under the supply tone reaches 0.80% (stage 1) and 0.49% (stage 2) at the three corners and 1.13% and 1.06% at the crossings against 0.5%, and Q3's Vbe ripple 0.25 mV and 0.52 mV against 0.1 mV, because the head's filter is now 32 pF to keep the macro under its Metal5 maximum, the cascode bases move by 8.4 to 10.5 mV at the three corners and up to 15.2 mV at two crossings against 10 mV, stage 1's current overshoots at wake-up by 11.4% at slow and 16.7% at one crossing against 10%, and in TDD use both stage currents sit 1.9 to 2.8% under their final value at the end of each 200 ns on-period and 2.4% under it 100 ns after en rises, against 1% by 100 ns.
 
@@ -76,7 +76,7 @@ Seven of the plan's budgets are missed and listed in signoff/pending: the bias s
 
 ## Running it
 
-A new user needs two commands. `make bench` draws the core and runs every bench of signoff/urbix.toml at tt, slow and fast on the extracted core, which takes about 20 minutes on 8 cores. `make test` is the test command that CI runs: the measurement tests, the layout's own checks, `signoff run` on every configuration with its planted faults, the datasheet and the open items, about 25 minutes on 8 cores. Both need the tools listed under the table, and both end with signoff's last line, where only SIGNOFF PASS is signed off.
+A new user needs two commands. `make bench` draws the core and runs every bench of signoff/urbix.toml at tt, slow and fast on the extracted core, which takes about 25 minutes on 8 cores. `make test` is the test command that CI runs: the measurement tests, the layout's own checks, `signoff run` on every configuration with its planted faults, the datasheet and the open items, about 28 minutes on 8 cores. Both need the tools listed under the table, and both end with signoff's last line, where only SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
@@ -127,7 +127,7 @@ Each bench is a plain ngspice deck in benches/, except `supply`, `model` and `re
 | powerdown_entry | en falling from the en-high operating point at fast, 405 ns | the time until the supply current stays under 10 uA, its mean over the first 200 ns |
 | receive_slot | a 10 us transient after en rises, then AC at the stage currents of six times, as the supply bench does | the stage currents and the gain at each time, the gain's drift over the slot |
 
-`.ci/run` on a clean clone with an empty HOME, with the measurement tests, the whole `signoff run` of both configurations with all three planted faults, and `make datasheet`, took 21.1 minutes of wall time and 152 minutes of CPU on 8 cores; the spec check of signoff/urbix.toml took 1182 s of it. That run was of commit ceab483, and the commit that wrote this sentence changed only the README.
+`.ci/run` on a clean clone with an empty HOME and nothing beside it, with the measurement tests, the layout's current-density, antenna and density checks, the whole `signoff run` of both configurations with all three planted faults, and `make datasheet`, took 28.3 minutes of wall time and 175 minutes of CPU on 8 cores, while `make p1db` shared the machine for its first 20 minutes. The spec check of signoff/urbix.toml took 1519 s of it. That run was of commit 3db2f7b, and the commits after it changed only the documents, the records and the datasheet's wording.
 
 ## Behavioural model
 
@@ -250,7 +250,7 @@ Magic extracts each MOS finger as an instance of its own, so the extracted core 
 | tests/faults/ | planted faults, each a deliberate bug applied to a copy by signoff |
 | model/urbix_lna.va | the Verilog-A model, for OpenVAF |
 | doc/design_review.rst | the design review's findings and how each is covered |
-| doc/corners.md, mismatch.md, p1db.md, routes.md, model-sweeps.md | generated by `make corners`, `make mismatch`, `make p1db`, `make routes` and `make model-sweeps`, each naming its runs |
+| doc/corners.md, mismatch.md, p1db.md, routes.md, model-sweeps.md, time-domain.md | generated by `make corners`, `make mismatch`, `make p1db`, `make routes`, `make model-sweeps` and `make time-domain`, each naming its runs |
 | doc/current-density.md, doc/density.md | generated by `make layout-check` and `make density` |
 | doc/model.md | the behavioural model, its fit and its limits |
 | doc/datasheet.md, doc/datasheet/, doc/touchstone/ | generated by `make datasheet`: the datasheet, its plots and the S-parameters of each corner as Touchstone files |

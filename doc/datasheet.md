@@ -47,19 +47,19 @@ Each figure is printed by its bench at each corner. Every figure comes from the 
 
 | Figure | Unit | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| Gain at 28 GHz after a supply ramp (function.gain_db) | dB | 18.70 | 16.71 | 20.28 | at least 13 |
-| Power, amplifying (function.power_mw) | mW | 13.19 | 8.97 | 18.31 | at most 16 at tt |
-| Bias settled to 1% after a 1 us supply ramp (function.powerup_us) | us | 11.7 | 3.4 | 12.7 |  |
-| S21, least in 26.5 to 29.5 GHz (sparams.s21_min_db) | dB | 18.36 | 16.50 | 19.85 | at least 13 |
-| S21 at 28 GHz (sparams.s21_28g_db) | dB | 18.74 | 16.75 | 20.31 |  |
-| Frequency of the S21 peak, 1 to 60 GHz (sparams.s21_peak_ghz) | GHz | 28.9 | 28.2 | 29.5 |  |
-| S11, greatest in band (sparams.s11_max_db) | dB | -13.7 | -14.6 | -11.4 | at most -7 |
-| S22, greatest in band (sparams.s22_max_db) | dB | -8.3 | -9.3 | -7.9 |  |
-| Rollett K, least in 1 to 60 GHz (sparams.k_min) |  | 4.92 | 7.66 | 3.11 | at least 1 |
+| Gain at 28 GHz after a supply ramp (function.gain_db) | dB | 18.73 | 16.72 | 20.32 | at least 13 |
+| Power, amplifying (function.power_mw) | mW | 13.18 | 8.97 | 18.31 | at most 16 at tt |
+| Bias settled to 1% after a 1 us supply ramp (function.powerup_us) | us | 12.0 | 3.0 | 12.5 |  |
+| S21, least in 26.5 to 29.5 GHz (sparams.s21_min_db) | dB | 18.40 | 16.52 | 19.91 | at least 13 |
+| S21 at 28 GHz (sparams.s21_28g_db) | dB | 18.77 | 16.76 | 20.36 |  |
+| Frequency of the S21 peak, 1 to 60 GHz (sparams.s21_peak_ghz) | GHz | 28.8 | 28.2 | 29.5 |  |
+| S11, greatest in band (sparams.s11_max_db) | dB | -13.6 | -14.6 | -11.4 | at most -7 |
+| S22, greatest in band (sparams.s22_max_db) | dB | -8.4 | -9.4 | -7.9 |  |
+| Rollett K, least in 1 to 60 GHz (sparams.k_min) |  | 4.91 | 7.65 | 3.10 | at least 1 |
 | Rollett delta, greatest in 1 to 60 GHz (sparams.delta_max) |  | 0.865 | 0.860 | 0.868 | at most 1 |
-| Stage 1 current (Ld1) (sparams.ic1_ma) | mA | 3.88 | 2.83 | 5.02 |  |
-| Stage 2 current (Ld2) (sparams.ic2_ma) | mA | 2.93 | 2.13 | 3.84 |  |
-| Noise figure at 28 GHz (noise.nf_28g_db) | dB | 2.87 | 2.81 | 2.83 | at most 4.5, at most 3.5 at tt (stretch) |
+| Stage 1 current (Ld1) (sparams.ic1_ma) | mA | 3.87 | 2.83 | 5.01 |  |
+| Stage 2 current (Ld2) (sparams.ic2_ma) | mA | 2.93 | 2.13 | 3.83 |  |
+| Noise figure at 28 GHz (noise.nf_28g_db) | dB | 2.87 | 2.82 | 2.83 | at most 4.5, at most 3.5 at tt (stretch) |
 
 The S-parameters below are those of the sparams bench (build/signoff/urbix), with 50 ohm ports and the band shaded. The same data is in [urbix_tt.s2p](touchstone/urbix_tt.s2p), [urbix_slow.s2p](touchstone/urbix_slow.s2p), [urbix_fast.s2p](touchstone/urbix_fast.s2p) (Touchstone 1.1, 50 ohm).
 
@@ -83,12 +83,19 @@ With en low, each mirror's series switches cut its stage current and clamps hold
 
 | Figure | Unit | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| Wake-up to within 1 dB (wakeup.wakeup_ns) | ns | 12.0 | 14.5 | 10.2 | at most 30 |
-| Gain before the en edge (wakeup.gain_before_db) | dB | -37.1 | -37.7 | -36.5 |  |
-| Gain 30 ns after en rises, less its final value (wakeup.gain_error_30ns_db) | dB | -0.14 | -0.15 | -0.18 |  |
-| Stage 1 current overshoot at wake-up (wakeup.ic1_overshoot_pct) | % | 9.7 | 13.2 | 8.9 |  |
-| Stage 2 current overshoot at wake-up (wakeup.ic2_overshoot_pct) | % | 0.7 | 0.8 | 0.2 |  |
-| Supply current in power-down (powerdown.idd_ua) | uA | 3.72 | 2.91 | 5.01 | at most 10 |
+| Wake-up to within 1 dB (wakeup.wakeup_ns) | ns | 12.7 | 15.0 | 11.0 | at most 30 |
+| Gain before the en edge (wakeup.gain_before_db) | dB | -37.1 | -37.7 | -36.6 |  |
+| Gain 30 ns after en rises, less its final value (wakeup.gain_error_30ns_db) | dB | -0.16 | -0.16 | -0.19 |  |
+| Stage 1 current overshoot at wake-up (wakeup.ic1_overshoot_pct) | % | 7.5 | 11.4 | 6.5 |  |
+| Stage 2 current overshoot at wake-up (wakeup.ic2_overshoot_pct) | % | 0.0 | 0.0 | 0.0 |  |
+| Supply current in power-down (powerdown.idd_ua) | uA | 3.72 | 2.91 | 4.97 | at most 10 |
+
+Power-down entry is taken from the record Time-domain records (`make time-domain`, extracted core), which lets en fall from the en-high operating point at fast, where the power-down current is largest.
+
+| Figure | fast |
+|---|---|
+| Time after en falls until the supply current stays under 10 uA (ns) | 40 |
+| Mean supply current over the first 200 ns (uA) | 93 |
 
 The plot shows the wake-up at tt (build/signoff/urbix, urbix_core extracted by Magic, urbix_ref from its schematic). The gain is the carrier envelope of v(rfout), the final gain is dashed with 1 dB either side dotted, and the stage currents ic1 and ic2 (in Ld1 and Ld2) are averaged over each carrier period.
 
@@ -100,13 +107,13 @@ Urbix shares its rail with the beam-steering registers. The supply bench puts a 
 
 | Figure | Unit | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| S21 change under the supply tone (supply.s21_ripple_db) | dB | 0.013 | 0.017 | 0.010 | at most 0.17 |
-| Sidebands under the supply tone (supply.sideband_dbc) | dBc | -62.8 | -59.1 | -63.1 | at most -40 |
-| Stage 1 current ripple under the tone (supply.ic1_ripple_pct) | % | 0.40 | 0.56 | 0.31 |  |
-| Stage 2 current ripple under the tone (supply.ic2_ripple_pct) | % | 0.03 | 0.16 | 0.11 |  |
-| Q3's Vbe ripple under the tone (supply.q3_vbe_ripple_mv) | mV | 0.046 | 0.047 | 0.080 |  |
-| Stage 1 cascode-base ripple under the tone (supply.cb1_ripple_mv) | mV | 18.0 | 18.1 | 19.4 |  |
-| Stage 2 cascode-base ripple under the tone (supply.cb2_ripple_mv) | mV | 15.8 | 15.9 | 17.1 |  |
+| S21 change under the supply tone (supply.s21_ripple_db) | dB | 0.029 | 0.039 | 0.026 | at most 0.17 |
+| Sidebands under the supply tone (supply.sideband_dbc) | dBc | -54.6 | -52.3 | -55.3 | at most -40 |
+| Stage 1 current ripple under the tone (supply.ic1_ripple_pct) | % | 0.61 | 0.80 | 0.56 |  |
+| Stage 2 current ripple under the tone (supply.ic2_ripple_pct) | % | 0.46 | 0.48 | 0.49 |  |
+| Q3's Vbe ripple under the tone (supply.q3_vbe_ripple_mv) | mV | 0.208 | 0.176 | 0.252 |  |
+| Stage 1 cascode-base ripple under the tone (supply.cb1_ripple_mv) | mV | 9.7 | 9.7 | 10.5 |  |
+| Stage 2 cascode-base ripple under the tone (supply.cb2_ripple_mv) | mV | 8.4 | 8.4 | 9.1 |  |
 
 ## Reference and bias loops
 
@@ -120,38 +127,42 @@ The startup bench powers the whole amplifier up from a supply ramp and compares 
 
 ## Model
 
-The Verilog-A model (model/urbix_lna.va) covers gain, input match, noise and tanh compression, with a first-order wake-up. The model bench fits it to the transistors at each corner and then runs the model in the same testbench, so both columns of each figure come from one bench. At tt, slow, fast it is the run in build/signoff/urbix, with urbix_core extracted by Magic, urbix_ref from its schematic.
+The Verilog-A model (model/urbix_lna.va) covers gain, input match, noise, compression with its third-order intermodulation, and the supply current under drive, with a first-order wake-up. The model bench fits it to the transistors at each corner and then runs the model in the same testbench, so both columns of each figure come from one bench. At tt, slow, fast it is the run in build/signoff/urbix, with urbix_core extracted by Magic, urbix_ref from its schematic.
 
 | Figure | Unit | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| S21 at 28 GHz of the transistors, model bench (model.s21_28g_transistors_db) | dB | 18.74 | 16.75 | 20.31 |  |
-| S21 at 28 GHz of the model (model.s21_28g_model_db) | dB | 18.73 | 16.74 | 20.30 |  |
-| Model less transistors, S21 at 28 GHz (model.s21_error_db) | dB | -0.010 | -0.011 | -0.008 | -1 to 1 |
-| Noise figure at 28 GHz of the transistors, model bench (model.nf_28g_transistors_db) | dB | 2.87 | 2.81 | 2.83 |  |
-| Noise figure at 28 GHz of the model (model.nf_28g_model_db) | dB | 2.87 | 2.81 | 2.83 |  |
-| Input P1dB of the transistors, model bench's sweep (model.ip1db_transistors_dbm) | dBm | -17.3 | -18.9 | -18.0 |  |
-| Input P1dB of the model (model.ip1db_dbm) | dBm | -17.2 | -18.8 | -17.9 | at least -20 (stretch) |
-| Wake-up of the transistors, model bench (model.wakeup_transistors_ns) | ns | 12.0 | 14.5 | 10.2 |  |
-| Wake-up of the model (model.wakeup_model_ns) | ns | 12.0 | 14.5 | 10.2 |  |
+| S21 at 28 GHz of the transistors, model bench (model.s21_28g_transistors_db) | dB | 18.77 | 16.76 | 20.36 |  |
+| S21 at 28 GHz of the model (model.s21_28g_model_db) | dB | 18.76 | 16.75 | 20.35 |  |
+| Model less transistors, S21 at 28 GHz (model.s21_error_db) | dB | -0.011 | -0.011 | -0.008 | -1 to 1 |
+| Noise figure at 28 GHz of the transistors, model bench (model.nf_28g_transistors_db) | dB | 2.87 | 2.82 | 2.83 |  |
+| Noise figure at 28 GHz of the model (model.nf_28g_model_db) | dB | 2.87 | 2.82 | 2.83 |  |
+| Input P1dB of the transistors, model bench's sweep (model.ip1db_transistors_dbm) | dBm | -17.2 | -18.7 | -17.9 |  |
+| Input P1dB of the model (model.ip1db_dbm) | dBm | -17.1 | -18.7 | -17.9 | at least -20 (stretch) |
+| Input IP3 of the transistors from their compression at low drive, model bench (model.iip3_compression_dbm) | dBm | -11.7 | -13.1 | -10.5 |  |
+| Input IP3 of the model, two tones of -30 dBm (model.iip3_model_dbm) | dBm | -11.7 | -12.8 | -10.5 |  |
+| Supply current of the transistors under a -12 dBm carrier, model bench (model.icc_m12dbm_transistors_ma) | mA | 16.68 | 12.64 | 21.18 |  |
+| Supply current of the model under a -12 dBm carrier (model.icc_m12dbm_model_ma) | mA | 16.46 | 12.45 | 20.34 |  |
+| Wake-up of the transistors, model bench (model.wakeup_transistors_ns) | ns | 12.7 | 15.0 | 11.0 |  |
+| Wake-up of the model (model.wakeup_model_ns) | ns | 12.8 | 15.2 | 11.0 |  |
 
 ![Model against transistors at tt](datasheet/model_sparams.png)
 
 The fitted card at tt:
 
 ```
-.model urbix urbix_lna cpin=4.265e-14 rin=31.566206 lin=3.7450906e-10 cin=1.0881416e-13 rt=50 f0=2.7475562e+10 q=1.3924055 gm=0.20794205 vsat=0.074815 cb=2.5665705e-13 gout=0.0099551689 cout=1.1675529e-13 lout=1.6915502e-10 vn2=2.4718873e-19 vnr2=3.1438573e-19 fnoise=2.8e+10 in2=3.1331796e-21 tau=5.4189806e-09 ven=0.05 icc_on=0.0087668958 icc_off=3.7120912e-06
+.model urbix urbix_lna cpin=4.32e-14 rin=31.444092 lin=3.7627528e-10 cin=1.0861175e-13 rt=50 f0=2.7383973e+10 q=1.4229031 gm=0.20878042 vsat=0.058340762 soft=0.085 vsoft=0.022055389 cb=2.5879187e-13 gout=0.010015006 cout=1.1796704e-13 lout=1.6863496e-10 vn2=2.540577e-19 vnr2=3.1229156e-19 fnoise=2.8e+10 in2=3.1081118e-21 tau=5.7165208e-09 ven=0.05 icc_on=0.0087638215 icc_off=3.7117907e-06 idrive=0.023832239 rdrive=0.0030065989 taudrive=2e-10
 ```
 
 The fitted card at slow:
 
 ```
-.model urbix urbix_lna cpin=4.938e-14 rin=30.335774 lin=3.666156e-10 cin=1.2660373e-13 rt=50 f0=2.705993e+10 q=1.6368723 gm=0.16929753 vsat=0.06351006 cb=2.7983743e-13 gout=0.011067704 cout=1.1299672e-13 lout=1.7624866e-10 vn2=2.8924227e-19 vnr2=2.6864707e-19 fnoise=2.8e+10 in2=1.9513054e-21 tau=6.5140696e-09 ven=0.05 icc_on=0.0063833934 icc_off=2.9038155e-06
+.model urbix urbix_lna cpin=4.987e-14 rin=30.210806 lin=3.6734041e-10 cin=1.2667124e-13 rt=50 f0=2.6990971e+10 q=1.6631655 gm=0.16957662 vsat=0.058804984 soft=0.105 vsoft=0.020815438 cb=2.8185918e-13 gout=0.011121668 cout=1.1381476e-13 lout=1.76073e-10 vn2=2.9367802e-19 vnr2=2.6731325e-19 fnoise=2.8e+10 in2=1.9451342e-21 tau=6.7726253e-09 ven=0.05 icc_on=0.0063809868 icc_off=2.9037957e-06 idrive=0.006927481 rdrive=0.00090077009 taudrive=2e-10
 ```
 
 The fitted card at fast:
 
 ```
-.model urbix urbix_lna cpin=3.502e-14 rin=31.580947 lin=3.6877436e-10 cin=9.5997779e-14 rt=50 f0=2.7660624e+10 q=1.0468792 gm=0.24651004 vsat=0.068806785 cb=2.2940593e-13 gout=0.0094959678 cout=1.1742426e-13 lout=1.645345e-10 vn2=1.846054e-19 vnr2=3.2109478e-19 fnoise=2.8e+10 in2=5.2932223e-21 tau=4.6196712e-09 ven=0.05 icc_on=0.011419944 icc_off=5.0030022e-06
+.model urbix urbix_lna cpin=3.561e-14 rin=31.493634 lin=3.7168936e-10 cin=9.5574466e-14 rt=50 f0=2.7539233e+10 q=1.0814885 gm=0.2480315 vsat=0.052048918 soft=0.085 vsoft=0.028653751 cb=2.3115456e-13 gout=0.0095539696 cout=1.1894333e-13 lout=1.6378404e-10 vn2=1.9558443e-19 vnr2=3.1800092e-19 fnoise=2.8e+10 in2=5.2065312e-21 tau=4.9431173e-09 ven=0.05 icc_on=0.011416063 icc_off=4.9680498e-06 idrive=0.18276362 rdrive=0.019110947 taudrive=2e-10
 ```
 
 ## Mismatch and crossed corners
@@ -160,26 +171,26 @@ These rows are taken from the records Mismatch (`make mismatch`) and Crossed cor
 
 | Figure | Corner | Samples | Nominal | Least | Greatest | Sigma |
 |---|---|---|---|---|---|---|
-| function.gain_db | tt | 20 | 18.704 | 18.059 | 19.239 | 0.338 |
-| function.power_mw | tt | 20 | 13.185 | 11.948 | 14.218 | 0.676 |
-| noise.nf_28g_db | tt | 20 | 2.8702 | 2.7606 | 2.9883 | 0.0566 |
-| sparams.s21_min_db | tt | 20 | 18.358 | 17.66 | 18.953 | 0.371 |
-| powerdown.idd_ua | fast | 20 | 5.0078 | 4.8264 | 5.1178 | 0.0866 |
-| wakeup.wakeup_ns | ss_1v6_cold | 6 | 14.214 | 13.485 | 15.196 | 0.693 |
+| function.gain_db | tt | 20 | 18.734 | 17.932 | 19.235 | 0.34 |
+| function.power_mw | tt | 20 | 13.181 | 11.634 | 14.275 | 0.653 |
+| noise.nf_28g_db | tt | 20 | 2.8738 | 2.7853 | 2.9839 | 0.0526 |
+| sparams.s21_min_db | tt | 20 | 18.399 | 17.515 | 18.931 | 0.372 |
+| powerdown.idd_ua | fast | 20 | 4.9729 | 4.8489 | 5.2137 | 0.0834 |
+| wakeup.wakeup_ns | ss_1v6_cold | 6 | 14.695 | 14.451 | 15.018 | 0.202 |
 
 From Crossed corners, the least and greatest of each figure over the crossed corners that ran it (6 in all):
 
 | Figure | Least | At | Greatest | At | Crossings |
 |---|---|---|---|---|---|
-| sparams.s21_min_db | 15.998 | ss_bcs_passives | 19.602 | ff_1v4_hot | 6 |
-| sparams.s11_max_db | -14.699 | ss_1v6_cold | -10.126 | ff_1v6_cold | 6 |
-| sparams.k_min | 3.3566 | ff_1v4_hot | 7.2534 | ss_1v6_cold | 6 |
-| noise.nf_28g_db | 2.0346 | ff_1v6_cold | 3.9333 | ss_1v4_hot | 6 |
-| wakeup.wakeup_ns | 9.2509 | ss_bcs_passives | 14.214 | ss_1v6_cold | 2 |
-| wakeup.gain_error_30ns_db | -0.18754 | ss_1v6_cold | -0.044004 | ss_bcs_passives | 2 |
-| supply.ic1_ripple_pct | 0.2972 | ff_wcs_passives | 0.61287 | ss_bcs_passives | 6 |
-| supply.sideband_dbc | -63.592 | ff_wcs_passives | -56.177 | ss_bcs_passives | 6 |
-| powerdown.idd_ua | 3.1856 | ss_1v6_cold | 4.6833 | ff_1v4_hot | 6 |
+| sparams.s21_min_db | 15.987 | ss_bcs_passives | 19.652 | ff_1v4_hot | 6 |
+| sparams.s11_max_db | -14.672 | ss_1v6_cold | -10.119 | ff_1v6_cold | 6 |
+| sparams.k_min | 3.3467 | ff_1v4_hot | 7.2459 | ss_1v6_cold | 6 |
+| noise.nf_28g_db | 2.0356 | ff_1v6_cold | 3.9481 | ss_1v4_hot | 6 |
+| wakeup.wakeup_ns | 9.6086 | ss_bcs_passives | 14.695 | ss_1v6_cold | 2 |
+| wakeup.gain_error_30ns_db | -0.20217 | ss_1v6_cold | -0.044265 | ss_bcs_passives | 2 |
+| supply.ic1_ripple_pct | 0.33899 | ff_wcs_passives | 1.1314 | ss_bcs_passives | 6 |
+| supply.sideband_dbc | -60.716 | ff_wcs_passives | -49.486 | ff_1v4_hot | 6 |
+| powerdown.idd_ua | 3.1856 | ss_1v6_cold | 4.6527 | ff_1v4_hot | 6 |
 
 The crossed corners are these.
 
@@ -204,11 +215,13 @@ These are the rows of signoff/pending when the datasheet was made.
 
 | Item | State |
 |---|---|
-| budget_power_up | budget missed: both stage currents settle to 1% 3.4 us (slow) to 12.7 us (fast) after the start of a 1 us ramp (function.powerup_us, extracted core) against 5 us planned, because the 22 pF gate line settles through the 1 uA diode alone; the function bench waits 20 us |
-| budget_stage1_ripple | budget missed: stage-1 current ripple under the 50 mV tone is 0.31 (fast) to 0.56% (slow) against 0.5% planned (supply.ic1_ripple_pct, extracted core, make corners), and 0.61% at ss with both passives at bcs; most of it is the stage's own, since with both bias nodes held still in a test deck it was still 0.48% at slow on the schematic. supply_tone and supply_sideband are met at every corner and crossing |
-| budget_wake_overshoot | budget missed (five attempts recorded): on the extracted core stage 1's current overshoots at wake-up by 9.7% at tt, 8.9% at fast, 13.2% at slow and 18.7% at ss with both passives at bcs (wakeup.ic1_overshoot_pct, make corners) against 10% planned. Moving mirror 1's bypass cmim over its Qref pair, bottom plate on vb1, brought it down from 19.4% at tt and 24.4% at slow; what is left is the Qref base's 18 fF of wiring to other nets behind the 9 kohm R_C. wakeup and the gain 30 ns after en are met everywhere |
-| budget_q3_vbe_ripple | budget missed at crossings: Q3's Vbe ripple under the 50 mV tone is 0.046 to 0.080 mV at the three corners but 0.13 mV at ss, 1.4 V, 85 C, 0.15 mV at ss with both passives at bcs and 0.20 mV at ff, 1.4 V, 85 C (supply.q3_vbe_ripple_mv, make corners) against 0.1 mV planned; the sidebands stay at -56.2 dBc or less there |
-| budget_cascode_ripple | budget missed: under the 50 mV tone the cascode bases move by 18.0 mV (stage 1) and 15.8 mV (stage 2) at tt (supply.cb1_ripple_mv and cb2_ripple_mv, extracted core) against 10 mV planned, because each base is fed from vcc through 1 kohm of R_cas with its 8.2 pF cmim, a pole near 19 MHz. The gain barely follows them, so supply_tone is met at 0.013 dB |
+| budget_power_up | budget missed: both stage currents settle to 1% 3.0 us (slow) to 12.5 us (fast) after the start of a 1 us ramp (function.powerup_us, extracted core) against 5 us planned, because the 22 pF gate line settles through the 1 uA diode alone; the function bench waits 20 us |
+| budget_stage1_ripple | budget missed: stage-1 current ripple under the 50 mV tone is 0.56 (fast) to 0.80% (slow) at the three corners and 0.34 to 1.13% at the six crossings (supply.ic1_ripple_pct, extracted core, make corners) against 0.5% planned. The head's supply filter is 32 pF, down from 80 pF, so that Metal5 and TopMetal1 stay under their maximum densities, and vf now carries about twice the tone; supply_tone and supply_sideband are met at every corner and crossing (0.056 dB and -49.5 dBc at worst) |
+| budget_stage2_ripple | budget missed: stage-2 current ripple under the 50 mV tone is 0.46 to 0.49% at the three corners and 0.14 to 1.06% at the six crossings (supply.ic2_ripple_pct, extracted core, make corners) against 0.5% planned, for the same reason as budget_stage1_ripple |
+| budget_wake_overshoot | budget missed (five attempts recorded): on the extracted core stage 1's current overshoots at wake-up by 7.5% at tt, 6.5% at fast, 11.4% at slow, 10.6% at ss, 1.6 V, -40 C and 16.7% at ss with both passives at bcs (wakeup.ic1_overshoot_pct, make corners) against 10% planned. What is left is the Qref base's wiring to other nets behind the 9 kohm R_C; wakeup and the gain 30 ns after en are met everywhere |
+| budget_q3_vbe_ripple | budget missed: Q3's Vbe ripple under the 50 mV tone is 0.18 to 0.25 mV at the three corners and 0.09 to 0.52 mV at the six crossings (supply.q3_vbe_ripple_mv, make corners) against 0.1 mV planned, with the 32 pF filter of budget_stage1_ripple; the sidebands stay at -49.5 dBc or less there |
+| budget_cascode_ripple | budget missed at some corners: with R_cas at 2 kohm (a pole near 10 MHz) the cascode bases move by 9.7, 9.7 and 10.5 mV (stage 1) and 8.4, 8.4 and 9.1 mV (stage 2) at tt, slow and fast, and by up to 15.2 mV at ff, 1.6 V, -40 C and at ss with both passives at bcs (supply.cb1_ripple_mv and cb2_ripple_mv, extracted core, make corners), against 10 mV planned. More cmim would break the macro's Metal5 maximum, and R_cas is at the rsil's least width |
+| budget_tdd_bias | budget missed: with en 200 ns on and 200 ns off both stage currents end each on-period 1.9 to 2.4% (tt) and 2.2 to 2.8% (ss, 1.6 V, -40 C) under the en-high operating point, and sit 2.4% under it 100 ns after en rises in a 10 us receive slot at tt (tdd and receive_slot, make time-domain, extracted core), against 1% by 100 ns planned. The gate-line kick cancellation was fitted on the schematic, and the extracted gate line has 164 fF to vss; in test decks about 78 fF less Ck held tt, slow, fast and ss, 1.6 V, -40 C within 1.05% at 100 ns, which calls for fitting XMdum and XMdumv again at every corner, and a gate line shielded by vf would remove the cause |
 
 ## Runs
 

@@ -8,4 +8,4 @@ The fixes, by path:
 - Stage 2: the collector bar is 2 um tall, and each cascode's collector pad covers the cell's whole collector strip with a 3 by 2 stack.
 - I_pu: vb2 reaches the follower through 0.8 um of Metal2 and a four-cut stack.
 
-`layout/urbix_core.py --check` now measures every section and stack that the script marks on these paths, on the flattened drawing, and fails on any over its limit. `make layout-check` writes the table into Current density of the drawn core. The greatest use is now 80% (an I_ref switch strip at fast, counted with a quarter of I_ref along its whole length).
+`layout/urbix_core.py --check` now measures every section and stack that the script marks on these paths, on the flattened drawing, and fails on any over its limit. `make layout-check` writes the table into Current density of the drawn core. The greatest use is now 70% (a strip of mirror 2's I_ref switch at fast, counted with a quarter of I_ref along its whole length).
