@@ -127,7 +127,7 @@ Each bench is a plain ngspice deck in benches/, except `supply`, `model` and `re
 | powerdown_entry | en falling from the en-high operating point at fast, 405 ns | the time until the supply current stays under 10 uA, its mean over the first 200 ns |
 | receive_slot | a 10 us transient after en rises, then AC at the stage currents of six times, as the supply bench does | the stage currents and the gain at each time, the gain's drift over the slot |
 
-`.ci/run` on a clean clone with an empty HOME and nothing beside it, with the measurement tests, the layout's current-density, antenna and density checks, the whole `signoff run` of both configurations with all three planted faults, and `make datasheet`, took 28.3 minutes of wall time and 175 minutes of CPU on 8 cores, while `make p1db` shared the machine for its first 20 minutes. The spec check of signoff/urbix.toml took 1519 s of it. That run was of commit 3db2f7b, and the commits after it changed only the documents, the records and the datasheet's wording.
+`.ci/run` on a clean clone with an empty HOME and nothing beside it, with the measurement tests, the layout's current-density, antenna and density checks, the whole `signoff run` of both configurations with all three planted faults, and `make datasheet`, took 28.7 minutes of wall time and 196 minutes of CPU on 8 cores with nothing else running. The spec check of signoff/urbix.toml took 1548 s of it. That run was of commit 6149d8d, and the commit that wrote this sentence changed only the README.
 
 ## Behavioural model
 
