@@ -202,3 +202,8 @@ The landed amplifier was measured again with code that is not the project's. Eve
      - serious
      - Every run of layout/urbix_core.py makes a temporary folder of its own and points TMPDIR and tempfile.tempdir at it before it imports the kit's PCell library, and every run of the kit's DRC decks gets its own TMPDIR (note: layout builds that deleted each other's PCell module).
      - six layout builds started together; `signoff run` building the planted faults side by side in CI
+   * - 35
+     - The wakeup bench's gain before the en edge (-37.1 dB at tt) took in the edge; with en held low the greatest window is -45.4 dB.
+     - moderate
+     - Withdrawn from the results, the datasheet and the crossings' record.
+     - `make unit`

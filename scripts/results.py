@@ -28,7 +28,6 @@ ROWS = [
     ("sparams", "ic2_ma", "Stage 2 current (Ld2)", "mA", 2),
     ("noise", "nf_28g_db", "Noise figure at 28 GHz", "dB", 2),
     ("wakeup", "wakeup_ns", "Wake-up to within 1 dB", "ns", 1),
-    ("wakeup", "gain_before_db", "Gain before the en edge", "dB", 1),
     ("wakeup", "gain_error_30ns_db", "Gain 30 ns after en rises, less its final value", "dB", 2),
     ("wakeup", "ic1_overshoot_pct", "Stage 1 current overshoot at wake-up", "%", 1),
     ("wakeup", "ic2_overshoot_pct", "Stage 2 current overshoot at wake-up", "%", 1),

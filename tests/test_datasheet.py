@@ -80,6 +80,7 @@ def test_datasheet_from_the_case(tmp_path, capsys):
     assert "| Power, amplifying (function.power_mw) | mW | not run | not run | not run |" in sheet
     assert "| Wake-up of the model (model.wakeup_model_ns) | ns | not run | not run | not run |" in sheet
     assert "| Input P1dB of the model (model.ip1db_dbm) | dBm | -17.0 | not run | not run |" in sheet
+    assert "gain_before_db" not in sheet
     assert "not run" in capsys.readouterr().err
 
     for name in ("s21", "s11", "s22", "noise", "wakeup", "compression", "model_sparams"):

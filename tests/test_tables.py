@@ -52,6 +52,15 @@ def test_corners_table_shows_failures_and_runs_left_out(tmp_path):
     assert "Schematic of urbix_core, urbix_ref" in text
 
 
+def test_corners_table_leaves_out_the_gain_before_the_edge(tmp_path):
+    folder, record = copy_case("corners", tmp_path)
+    assert "gain_before_db=-47.8" in (folder / "logs" / "benches_tt.log").read_text()
+    text = corners.render(record, folder)
+    assert table_row(text, "wakeup.wakeup_ns")[1] == "11.1"
+    assert "| wakeup.gain_before_db |" not in text
+    assert "but for wakeup.gain_before_db, which is left out because it is no powered-down gain" in text
+
+
 def test_corners_table_fails_on_a_garbled_line(tmp_path):
     folder, record = copy_case("corners", tmp_path)
     log = folder / "logs" / "benches_tt.log"

@@ -37,7 +37,6 @@ Every figure below is from `signoff run signoff/urbix.toml`, as `.ci/run` ran it
 | Stage 2 current (Ld2) (sparams.ic2_ma) | mA | 2.93 | 2.13 | 3.83 |
 | Noise figure at 28 GHz (noise.nf_28g_db) | dB | 2.87 | 2.82 | 2.83 |
 | Wake-up to within 1 dB (wakeup.wakeup_ns) | ns | 12.7 | 15.0 | 11.0 |
-| Gain before the en edge (wakeup.gain_before_db) | dB | -37.1 | -37.7 | -36.6 |
 | Gain 30 ns after en rises, less its final value (wakeup.gain_error_30ns_db) | dB | -0.16 | -0.16 | -0.19 |
 | Stage 1 current overshoot at wake-up (wakeup.ic1_overshoot_pct) | % | 7.5 | 11.4 | 6.5 |
 | Stage 2 current overshoot at wake-up (wakeup.ic2_overshoot_pct) | % | 0.0 | 0.0 | 0.0 |

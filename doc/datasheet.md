@@ -84,7 +84,6 @@ With en low, each mirror's series switches cut its stage current and clamps hold
 | Figure | Unit | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
 | Wake-up to within 1 dB (wakeup.wakeup_ns) | ns | 12.7 | 15.0 | 11.0 | at most 30 |
-| Gain before the en edge (wakeup.gain_before_db) | dB | -37.1 | -37.7 | -36.6 |  |
 | Gain 30 ns after en rises, less its final value (wakeup.gain_error_30ns_db) | dB | -0.16 | -0.16 | -0.19 |  |
 | Stage 1 current overshoot at wake-up (wakeup.ic1_overshoot_pct) | % | 7.5 | 11.4 | 6.5 |  |
 | Stage 2 current overshoot at wake-up (wakeup.ic2_overshoot_pct) | % | 0.0 | 0.0 | 0.0 |  |
