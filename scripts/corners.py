@@ -25,10 +25,9 @@ CROSSINGS = [
 ]
 BENCHES = ["sparams", "noise", "powerdown", "startup", "bias_loop", "supply", "wakeup"]
 WAKEUP_CROSSINGS = 2
-# printed by a bench but left out of the record: the wakeup bench prints gain_before_db for its check that
-# the gain is 20 dB down before en rises, and its last window takes in the start of the en edge, so it is
-# no powered-down gain
-LEFT_OUT = {"wakeup.gain_before_db"}
+# figures a bench prints that the record leaves out, each with the reason that the record gives
+LEFT_OUT = {"wakeup.gain_before_db": "its last carrier window takes in the start of the en edge, so it is no "
+                                     "powered-down gain"}
 
 
 def write_config():
@@ -127,8 +126,8 @@ def render(record, folder=kit.ROOT):
         "Each bench ran once at every corner through `signoff sim` with the configuration that the script "
         f"writes ({record['config']}), which adds the crossed corners to signoff/urbix.toml. Mismatch rows are "
         "left out (`--samples 0`). The wake-up bench runs at the two crossings with the least reference "
-        "current (startup.iref_ua) and at the locked corners. Figures are as the benches printed them, but for "
-        f"{', '.join(sorted(LEFT_OUT))}, which is left out because it is no powered-down gain. A cell "
+        "current (startup.iref_ua) and at the locked corners. Figures are as the benches printed them, except "
+        + "; ".join(f"{name}, left out because {why}" for name, why in LEFT_OUT.items()) + ". A cell "
         "that names a row of signoff/urbix.limits.toml is a figure that misses that row at that corner.",
         "",
         simrun.EXTRACTED_NOTE,

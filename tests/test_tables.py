@@ -58,7 +58,8 @@ def test_corners_table_leaves_out_the_gain_before_the_edge(tmp_path):
     text = corners.render(record, folder)
     assert table_row(text, "wakeup.wakeup_ns")[1] == "11.1"
     assert "| wakeup.gain_before_db |" not in text
-    assert "but for wakeup.gain_before_db, which is left out because it is no powered-down gain" in text
+    assert ("except wakeup.gain_before_db, left out because its last carrier window takes in the start of the "
+            "en edge, so it is no powered-down gain. A cell") in text
 
 
 def test_corners_table_fails_on_a_garbled_line(tmp_path):
