@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # configurations whose rows are all built: only SIGNOFF PASS will do for these
 SIGNED := signoff/urbix.toml signoff/urbix_core.toml
 
-.PHONY: tables size corners mismatch p1db time-domain routes bench sim test unit signoff pending layout layout-check extract model model-sweeps datasheet antenna density clean
+.PHONY: tables size corners mismatch p1db time-domain routes bench sim test unit signoff pending layout layout-check extract model model-sweeps datasheet antenna density spacing clean
 
 tables:
 	$(PYTHON) scripts/tables.py
@@ -44,7 +44,7 @@ sim: layout
 	signoff sim signoff/urbix.toml $(BENCH) --corner $(CORNER)
 
 # README's test command: measurement tests, the layout's own checks, every configuration, the open items
-test: unit layout-check antenna density signoff datasheet pending
+test: unit layout-check antenna density spacing signoff datasheet pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -103,6 +103,11 @@ antenna: layout
 # the kit's density rules on the drawn core, into doc/density.md
 density: layout
 	$(LAYOUT_PYTHON) scripts/kit_rules.py density
+
+# the kit's rules on the space beside wide lines (M1.e, M1.f, M2.e to M5.f, TM2.bR), measured unshielded
+# on the drawn core, in CI; the kit's decks shield these checks and pass two wide lines side by side
+spacing: layout
+	$(LAYOUT_PYTHON) scripts/kit_rules.py spacing
 
 clean:
 	rm -rf build

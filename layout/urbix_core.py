@@ -423,7 +423,9 @@ def stage(d, x0, kinds, cascodes, o_drop, rises, qref, qb_top, ground=(2.5, 7.5)
     left, right_ref = refs
     qc, qb = mid - 1.5, mid + 1.5
     iref = "iref" + qref[-1]
-    d.box("Metal1", left + COLLECTOR[0], Y_IN + COLLECTOR[1], right_ref + COLLECTOR[2], Y_IN + 1.8)
+    # the collector bar stops M1.e's 0.22 um below the input cells' collector bar at Y_IN + 2.0,
+    # because both bars are wider than 0.3 um and run side by side for 9 um
+    d.box("Metal1", left + COLLECTOR[0], Y_IN + COLLECTOR[1], right_ref + COLLECTOR[2], Y_IN + 2.0 - 0.22)
     d.box("Metal1", left + BASE[0], Y_IN + BASE[1], right_ref + BASE[2], Y_IN + BASE[3])
     d.via("Metal1", "Metal2", qc, Y_IN + 1.4, vn=(3, 2))
     d.via("Metal1", "Metal2", qb, Y_IN - 1.14, vn=(1, 1))

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The kit's antenna and density rules on the drawn core (make antenna, make density)."""
+"""The kit's antenna and density rules, and its rules on the space beside wide lines, on the drawn core
+(make antenna, make density, make spacing)."""
 
 import argparse
 import ast
@@ -436,23 +437,25 @@ def density_violations(report, kinds, total, layers):
     return violations
 
 
-def mim_limit(drc):
-    """MIM.gR as the kit's decks read it: the tech JSON over the default JSON."""
+def rule_value(drc, key):
+    """One of the kit's DRC rule values as its decks read them: the tech JSON over the default JSON."""
     value = None
     for path in (drc / "rule_decks" / "sg13g2_tech_default.json",
                  drc.parent.parent / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json"):
         if path.is_file():
             rules = json.loads(path.read_text()).get("drc_rules", {})
-            value = rules.get("Mim_gR", value)
+            value = rules.get(key, value)
     if value is None:
-        raise RuleError("no Mim_gR in the kit's DRC rule values")
-    return number(value, "Mim_gR")
+        raise RuleError(f"no {key} in the kit's DRC rule values")
+    return number(value, key)
 
 
-def mim_layer(drc):
-    found = re.search(r"mim_drw = get_polygons\((\d+), (\d+)\)", (drc / "rule_decks" / "layers_def.drc").read_text())
+def kit_layer(drc, name):
+    """(layer, datatype) of a drawn layer as the kit's decks define it, for example metal1_drw."""
+    found = re.search(rf"^{re.escape(name)} = get_polygons\((\d+), (\d+)\)",
+                      (drc / "rule_decks" / "layers_def.drc").read_text(), re.MULTILINE)
     if not found:
-        raise RuleError("the MIM layer is not in layers_def.drc")
+        raise RuleError(f"{name} is not in layers_def.drc")
     return int(found.group(1)), int(found.group(2))
 
 
@@ -552,8 +555,8 @@ def density():
     print(command)
     total, boundary, layers = density_figures(log)
     violations = density_violations(report, kinds, total, layers)
-    limit = mim_limit(drc)
-    mim = mim_area(GDS, mim_layer(drc))
+    limit = rule_value(drc, "Mim_gR")
+    mim = mim_area(GDS, kit_layer(drc, "mim_drw"))
 
     DOC.write_text(density_doc(total, boundary, layers, violations, mim, limit, command, layout_source()))
     for name in DENSITY_LAYERS:
@@ -569,12 +572,116 @@ def density():
     return 1 if result.startswith("DENSITY FAIL") else 0
 
 
+# space beside wide lines
+
+# The kit's decks draw every rule on the space beside a wide line as metal.sep(wide, ...), where wide is
+# the metal opened by half the rule's width. KLayout shields that two-layer check, and an edge of a wide
+# line lies on both layers, so two wide lines side by side pass it at any space above the plain minimum.
+# The project measures these rules again: a space check on the metal alone (shielded, as any space
+# check), kept where one edge of the pair runs along a wide line's edge for more than the rule's run.
+# Values and layers are the kit's own.
+WIDE_SPACE = ([("M1.e", "metal1_drw", "M1_e"), ("M1.f", "metal1_drw", "M1_f")]
+              + [(f"M{n}.{letter}", f"metal{n}_drw", f"Mn_{letter}") for n in range(2, 6) for letter in "ef"]
+              + [("TM2.bR", "topmetal2_drw", "TM2_bR")])
+
+# TM2.bR takes the width of TopMetal2 outside inductors, as the kit's deck does
+WIDTH_OUTSIDE = {"TM2.bR": "ind_drw"}
+
+
+@dataclass
+class Crowding:
+    rule: str
+    place: tuple
+    space: float
+    beside: float
+    limit: float
+
+
+def facing_run(edge, other):
+    """Length (dbu) of edge projected onto other and within other's extent."""
+    dx, dy = other.p2.x - other.p1.x, other.p2.y - other.p1.y
+    length = math.hypot(dx, dy)
+    if length == 0:
+        return 0.0
+    ends = sorted(((point.x - other.p1.x) * dx + (point.y - other.p1.y) * dy) / length
+                  for point in (edge.p1, edge.p2))
+    return max(0.0, min(ends[1], length) - max(ends[0], 0.0))
+
+
+def crowded_pairs(metal, outside, limit, width, run, dbu):
+    """Edge pairs of metal under the limit apart, where one edge runs more than run (um) along a line
+    wider than width (um) and faces the other edge there; as (pair, space, beside) in um."""
+    import klayout.db
+
+    half = round(width / 2 / dbu)
+    wide = (metal - outside).sized(-half).sized(half)
+    wide_edges = wide.edges()
+    found = []
+    for pair in metal.space_check(round(limit / dbu), min_projection=round(run / dbu) + 1).each():
+        beside = 0.0
+        for edge, other in ((pair.first, pair.second), (pair.second, pair.first)):
+            for part in (klayout.db.Edges([edge]) & wide_edges).each():
+                beside = max(beside, facing_run(part, other))
+        if beside * dbu > run:
+            found.append((pair, pair.distance() * dbu, beside * dbu))
+    return found
+
+
+def wide_space_findings(gds, drc, cell=CELL):
+    """Every pair that breaks one of WIDE_SPACE on the cell, flattened."""
+    import klayout.db
+
+    if not Path(gds).is_file():
+        raise RuleError(f"{gds}: layout missing (make layout)")
+    layout = klayout.db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    if top is None:
+        raise RuleError(f"{gds}: no cell {cell}")
+
+    def region(name):
+        index = layout.find_layer(*kit_layer(drc, name))
+        if index is None:
+            return klayout.db.Region()
+        return klayout.db.Region(top.begin_shapes_rec(index))
+
+    findings = []
+    for rule, layer, key in WIDE_SPACE:
+        limit, width, run = (rule_value(drc, key + suffix) for suffix in ("", "_w", "_cr"))
+        outside = region(WIDTH_OUTSIDE[rule]) if rule in WIDTH_OUTSIDE else klayout.db.Region()
+        for pair, space, beside in crowded_pairs(region(layer), outside, limit, width, run, layout.dbu):
+            box = pair.bbox()
+            place = ((box.left + box.right) / 2 * layout.dbu, (box.bottom + box.top) / 2 * layout.dbu)
+            findings.append(Crowding(rule, place, space, beside, limit))
+    return findings
+
+
+def spacing_lines(findings):
+    lines = [f"{finding.rule:7s} at ({finding.place[0]:.2f}, {finding.place[1]:.2f})  space {finding.space:.3f} um "
+             f"beside a wide line for {finding.beside:.2f} um, limit {finding.limit:g} um" for finding in findings]
+    rules = ", ".join(rule for rule, _, _ in WIDE_SPACE)
+    if findings:
+        violated = sorted({finding.rule for finding in findings})
+        lines.append(f"SPACING FAIL: {len(findings)} violations of {', '.join(violated)} on {CELL}")
+    else:
+        lines.append(f"SPACING PASS: none of {rules} is violated on {CELL}")
+    return lines
+
+
+def spacing():
+    print(f"the space beside wide lines, unshielded, on {GDS.relative_to(kit.ROOT)} ({CELL}, flattened)")
+    findings = wide_space_findings(GDS, drc_dir())
+    for line in spacing_lines(findings):
+        print(line)
+    return 1 if findings else 0
+
+
 def main():
-    parser = argparse.ArgumentParser(description="The kit's antenna or density rules on the drawn core.")
-    parser.add_argument("deck", choices=["antenna", "density"])
+    parser = argparse.ArgumentParser(description="The kit's antenna, density or wide-line spacing rules on the drawn core.")
+    parser.add_argument("deck", choices=["antenna", "density", "spacing"])
     arguments = parser.parse_args()
     try:
-        return antenna() if arguments.deck == "antenna" else density()
+        return {"antenna": antenna, "density": density, "spacing": spacing}[arguments.deck]()
     except kit.KitError as error:
         print(f"{arguments.deck.upper()} FAIL: {error}", file=sys.stderr)
         return 2

@@ -252,8 +252,8 @@ def test_instances_under_the_mim_limit():
 
 
 def test_mim_limit_and_layer_come_from_the_kit():
-    assert kit_rules.mim_limit(kit_rules.drc_dir()) == 174800.0
-    assert kit_rules.mim_layer(kit_rules.drc_dir()) == (36, 0)
+    assert kit_rules.rule_value(kit_rules.drc_dir(), "Mim_gR") == 174800.0
+    assert kit_rules.kit_layer(kit_rules.drc_dir(), "mim_drw") == (36, 0)
 
 
 def test_density_record(kinds):
@@ -268,3 +268,102 @@ def test_density_record(kinds):
     assert "| TM2.c | minimum | 5.92 | 25.00 | left to the chip's fill |" in doc
     assert "91,498 um2 of MIM, 52.3% of the 174,800 um2" in doc
     assert "1 instance of the core fits" in doc
+
+
+# space beside wide lines
+
+METAL1, METAL2, TOPMETAL2, IND = (8, 0), (10, 0), (134, 0), (27, 0)
+
+
+def drawn(tmp_path, boxes, cell=kit_rules.CELL):
+    """A GDS of one cell holding the given (layer, (x1, y1, x2, y2)) boxes in um."""
+    import klayout.db
+
+    layout = klayout.db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    for layer, box in boxes:
+        top.shapes(layout.layer(*layer)).insert(klayout.db.DBox(*box))
+    path = tmp_path / "drawn.gds"
+    layout.write(str(path))
+    return path
+
+
+def crowding(tmp_path, boxes):
+    return kit_rules.wide_space_findings(drawn(tmp_path, boxes), kit_rules.drc_dir())
+
+
+def bars(lower, upper, gap, x1=0.0, x2=8.95, layer=METAL1):
+    """Two horizontal bars, lower and upper um tall, gap um apart."""
+    return [(layer, (x1, 0.0, x2, lower)), (layer, (x1, lower + gap, x2, lower + gap + upper))]
+
+
+def test_wide_space_values_and_layers_come_from_the_kit():
+    drc = kit_rules.drc_dir()
+    assert [kit_rules.rule_value(drc, key) for key in ("M1_e", "M1_e_w", "M1_e_cr")] == [0.22, 0.3, 1.0]
+    assert [kit_rules.rule_value(drc, key) for key in ("Mn_e", "Mn_e_w", "Mn_e_cr")] == [0.24, 0.39, 1.0]
+    assert kit_rules.kit_layer(drc, "metal1_drw") == METAL1
+    assert kit_rules.kit_layer(drc, "topmetal2_drw") == TOPMETAL2
+    with pytest.raises(RuleError, match="nokit_drw is not in layers_def.drc"):
+        kit_rules.kit_layer(drc, "nokit_drw")
+    with pytest.raises(RuleError, match="no Nokit_e"):
+        kit_rules.rule_value(drc, "Nokit_e")
+
+
+def test_two_wide_bars_too_close_break_m1e(tmp_path):
+    # the drawn core's Qref collector bar (0.79 um) under the input cells' collector bar (0.8 um)
+    findings = crowding(tmp_path, bars(0.79, 0.8, 0.2))
+    assert [(finding.rule, finding.limit) for finding in findings] == [("M1.e", 0.22)]
+    assert findings[0].space == pytest.approx(0.2)
+    assert findings[0].beside == pytest.approx(8.95)
+    assert findings[0].place[1] == pytest.approx(0.89)
+    assert crowding(tmp_path, bars(0.79, 0.8, 0.22)) == []
+
+
+@pytest.mark.parametrize("lower, upper", [(0.28, 0.8), (0.8, 0.28)])
+def test_one_wide_bar_is_enough_in_either_order(tmp_path, lower, upper):
+    assert [finding.rule for finding in crowding(tmp_path, bars(lower, upper, 0.2))] == ["M1.e"]
+
+
+def test_narrow_bars_short_runs_and_short_wide_stretches_pass(tmp_path):
+    assert crowding(tmp_path, bars(0.28, 0.28, 0.2)) == []
+    assert crowding(tmp_path, bars(0.79, 0.8, 0.2, x2=0.9)) == []
+    # a narrow bar widened for 0.8 um only, beside a narrow bar
+    tab = [(METAL1, (0.0, 0.0, 8.95, 0.28)), (METAL1, (4.0, 0.0, 4.8, 0.8)), (METAL1, (0.0, 1.0, 8.95, 1.28))]
+    assert crowding(tmp_path, tab) == []
+
+
+def test_notch_between_two_wide_arms_of_one_line(tmp_path):
+    arms = bars(0.8, 0.8, 0.2, x1=0.0, x2=5.0) + [(METAL1, (5.0, 0.0, 6.0, 1.8))]
+    findings = crowding(tmp_path, arms)
+    assert [finding.rule for finding in findings] == ["M1.e"]
+    assert findings[0].beside == pytest.approx(5.0)
+
+
+def test_upper_metals_take_their_own_rule(tmp_path):
+    # Mn.e: 0.24 um beside a line wider than 0.39 um; the same bars pass M1.e's 0.22 um
+    assert [finding.rule for finding in crowding(tmp_path, bars(0.4, 0.4, 0.23, layer=METAL2))] == ["M2.e"]
+    assert crowding(tmp_path, bars(0.4, 0.4, 0.23)) == []
+    assert crowding(tmp_path, bars(0.4, 0.4, 0.24, layer=METAL2)) == []
+
+
+def test_topmetal2_width_is_taken_outside_inductors(tmp_path):
+    wide = bars(6.0, 6.0, 4.0, x2=60.0, layer=TOPMETAL2)
+    assert [finding.rule for finding in crowding(tmp_path, wide)] == ["TM2.bR"]
+    assert crowding(tmp_path, wide + [(IND, (-1.0, -1.0, 61.0, 17.0))]) == []
+
+
+def test_missing_layout_or_cell_fails(tmp_path):
+    with pytest.raises(RuleError, match="layout missing"):
+        kit_rules.wide_space_findings(tmp_path / "none.gds", kit_rules.drc_dir())
+    path = drawn(tmp_path, bars(0.79, 0.8, 0.2), cell="nokit_cell")
+    with pytest.raises(RuleError, match="no cell urbix_core"):
+        kit_rules.wide_space_findings(path, kit_rules.drc_dir())
+
+
+def test_spacing_lines():
+    finding = kit_rules.Crowding("M1.e", (120.55, 11.5), 0.2, 8.95, 0.22)
+    lines = kit_rules.spacing_lines([finding, kit_rules.Crowding("M1.e", (279.05, 11.5), 0.2, 8.95, 0.22)])
+    assert lines[0] == "M1.e    at (120.55, 11.50)  space 0.200 um beside a wide line for 8.95 um, limit 0.22 um"
+    assert lines[-1] == "SPACING FAIL: 2 violations of M1.e on urbix_core"
+    assert kit_rules.spacing_lines([])[-1].startswith("SPACING PASS: none of M1.e, M1.f, M2.e")

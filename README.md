@@ -79,7 +79,7 @@ A new user needs two commands. `make bench` draws the core and runs every bench 
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: measurement tests, `make layout-check`, `make antenna`, `make density`, `signoff run` on every configuration in signoff/, `make datasheet` on that run, then the open items |
+| `make test` | the test command: measurement tests, `make layout-check`, `make antenna`, `make density`, `make spacing`, `signoff run` on every configuration in signoff/, `make datasheet` on that run, then the open items |
 | `make bench` | draws the core, then the benches alone, through `signoff run signoff/urbix.toml --only spec` |
 | `make sim BENCH=sparams [CORNER=slow]` | draws the core, then one bench at one corner while designing (`signoff sim signoff/urbix.toml BENCH --corner CORNER`, which needs build/gds/urbix_core.gds from `make layout`) |
 | `make tables` | npn13G2 unit-cell tables (fT, gm, NFmin, Rn, Zopt, collector-substrate admittance) over current at each corner, into tables/ |
@@ -88,6 +88,7 @@ A new user needs two commands. `make bench` draws the core and runs every bench 
 | `make layout-check` | draws the core, probes its nets for opens and shorts, and holds every current path to the kit's current densities at fast, into doc/current-density.md; fails on any path over its limit |
 | `make antenna` | the kit's antenna rules on the drawn core, on one thread; fails on any violation or on a run it can't read |
 | `make density` | the kit's density rules on the drawn core, into doc/density.md; fails on a violated maximum |
+| `make spacing` | the kit's rules on the space beside wide lines (M1.e, M1.f, M2.e to M5.f, TM2.bR), measured unshielded on the drawn core; fails on any violation |
 | `make extract` | the core's extracted netlist, into build/extracted/urbix_core.spice |
 | `make corners` | outside CI: each block's shortest bench at six crossings of process, supply, temperature and passives, and at the three corners, into doc/corners.md |
 | `make mismatch` | outside CI: 20 fixed-seed mismatch samples of function, noise and sparams at tt and of powerdown at fast, and 6 of wakeup at the crossing with the longest wake-up, into doc/mismatch.md |
@@ -100,7 +101,7 @@ A new user needs two commands. `make bench` draws the core and runs every bench 
 
 `make corners`, `make mismatch` and `make p1db` take `URBIX_CORES` (two unless set) as the cores for each `signoff sim`. Every target that simulates draws the core first. The project needs the `signoff` command, ngspice, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, a Python with the klayout module (`$PYTHON_EXE`, or python3) for the layout and the kit's KLayout decks, and Python 3 with the packages in requirements.txt. Only a run whose last line reads SIGNOFF PASS is signed off. Every row of signoff/urbix.toml and signoff/urbix_core.toml is built, so `make test` fails unless both end SIGNOFF PASS. A configuration added later may end SIGNOFF OPEN while its own rows stand in signoff/pending, which `make test` prints. `.ci/run` installs the Python packages (and klayout where the layout's Python lacks it) and runs `make test`.
 
-CI runs `make layout`, `make layout-check`, `make antenna` and `make density` (through `make test`). `signoff run` extracts the core itself, and its model bench compiles the model with OpenVAF into its own run folder at each corner. After the run, CI runs `make datasheet` on its output. On a clean clone with no run, `make datasheet` first runs `signoff run signoff/urbix.toml` itself. `make extract` and `make model` are not run by CI, and each works on a clean clone: `make model` draws the core, compiles model/urbix_lna.va into build/model/ and runs the model bench at tt.
+CI runs `make layout`, `make layout-check`, `make antenna`, `make density` and `make spacing` (through `make test`). `signoff run` extracts the core itself, and its model bench compiles the model with OpenVAF into its own run folder at each corner. After the run, CI runs `make datasheet` on its output. On a clean clone with no run, `make datasheet` first runs `signoff run signoff/urbix.toml` itself. `make extract` and `make model` are not run by CI, and each works on a clean clone: `make model` draws the core, compiles model/urbix_lna.va into build/model/ and runs the model bench at tt.
 
 ## Benches
 
@@ -209,7 +210,7 @@ The core passes the kit's DRC deck and matches spice/urbix_core.spice in LVS (11
 
 ### Checks that signoff does not make
 
-`signoff` checks neither current density, antennas nor metal density, so the project checks them itself, and CI runs all three. The current-density pass of `layout/urbix_core.py --check` (`make layout-check`) measures every wire section and via stack that the script marks on a path carrying a stage, mirror or supply current, on the flattened drawing, and holds it to the SG13G2 Process Specification's maximum current densities (section 2.15, 11 years at 105 C) at the fast corner's currents. It fails on any use over 100%, and writes its table into Current density of the drawn core. The greatest use is 70%, in one strip of mirror 2's I_ref switch. `make antenna` runs the kit's antenna rules on one thread and fails on any violation. enbd, which XRq leaves with no diffusion, has the drain of XMant as its diode. `make density` runs the kit's density rules on the core alone and records every layer in Metal density of the core. Metal5 is 57.8% of the macro (M5.k, at most 60%) and TopMetal1 54.4% (TM1.d, at most 70%), and every other maximum holds as well, because the chip's fill can't lower a maximum. The minimum-density rules (AFil.g for Activ, GFil.g for GatPoly, M1.j to M4.j for Metal1 to Metal4, and TM2.c for TopMetal2) are not met by the macro alone and are met by the chip's fill, which fills the macro with the chip around it. The core holds 59,524 um2 of MIM, so two instances fit under the kit's recommended total for a chip (MIM.gR, 174,800 um2).
+`signoff` checks neither current density, antennas nor metal density, and the kit's DRC deck that it runs passes two wide lines side by side at the plain minimum space, so the project checks these itself, and CI runs all four. The current-density pass of `layout/urbix_core.py --check` (`make layout-check`) measures every wire section and via stack that the script marks on a path carrying a stage, mirror or supply current, on the flattened drawing, and holds it to the SG13G2 Process Specification's maximum current densities (section 2.15, 11 years at 105 C) at the fast corner's currents. It fails on any use over 100%, and writes its table into Current density of the drawn core. The greatest use is 70%, in one strip of mirror 2's I_ref switch. `make antenna` runs the kit's antenna rules on one thread and fails on any violation. enbd, which XRq leaves with no diffusion, has the drain of XMant as its diode. `make density` runs the kit's density rules on the core alone and records every layer in Metal density of the core. Metal5 is 57.8% of the macro (M5.k, at most 60%) and TopMetal1 54.4% (TM1.d, at most 70%), and every other maximum holds as well, because the chip's fill can't lower a maximum. The minimum-density rules (AFil.g for Activ, GFil.g for GatPoly, M1.j to M4.j for Metal1 to Metal4, and TM2.c for TopMetal2) are not met by the macro alone and are met by the chip's fill, which fills the macro with the chip around it. The core holds 59,524 um2 of MIM, so two instances fit under the kit's recommended total for a chip (MIM.gR, 174,800 um2). `make spacing` measures the kit's rules on the space beside a wide line (M1.e, M1.f, M2.e to M5.f and TM2.bR) with the kit's own values and layers: a space check on each metal, kept where one edge of the pair runs along a line wider than the rule's width for more than the rule's run. The kit's deck writes each of these as a check of the metal against its own wide part, which KLayout shields, so a pair of wide lines passes it at the plain minimum space. On the core as now drawn it finds no violation; the Qref collector bars stand 0.22 um below the input cells' collector bars (M1.e).
 
 Every bench takes two and a half to four times the CPU on the extracted core that it takes on the schematic. The times below are for one bench at tt, run with `signoff sim signoff/urbix.toml BENCH --corner tt --samples 0 -j 1` (and `--schematic` for the second column) under /usr/bin/time, one after another while other runs shared the machine, so they are user and system CPU and not wall time.
 
@@ -243,7 +244,7 @@ Magic extracts each MOS finger as an instance of its own, so the extracted core 
 | layout/urbix_core.py | the script that draws the core; with `--png` it writes doc/urbix_core.png, and with `--check` it probes the drawn nets and their current density |
 | layout/current_density.py | the current-density pass: the kit's limits, and the measurement of sections and cuts on the flattened drawing |
 | measure/ | measurement code for the benches' post commands, tested in tests/ |
-| scripts/ | `make tables`, `make size`, `make corners`, `make mismatch`, `make p1db`, `make routes`, `make model-sweeps`, `make datasheet`, `make antenna` and `make density` (kit_rules.py), and results.py, the results table |
+| scripts/ | `make tables`, `make size`, `make corners`, `make mismatch`, `make p1db`, `make routes`, `make model-sweeps`, `make datasheet`, `make antenna`, `make density` and `make spacing` (kit_rules.py), and results.py, the results table |
 | tables/ | generated by `make tables` (scripts/tables.py) |
 | signoff/ | urbix.toml and urbix_core.toml, the locked limits of each (copies) and the open items (pending) |
 | tests/faults/ | planted faults, each a deliberate bug applied to a copy by signoff |

@@ -75,7 +75,7 @@ The currents are the stage currents that the sparams bench printed at fast on th
 | stage1 | cascode's collector | (173.80, 18.80) | Metal1 | 1.85 um | 0.279 | 1.850 | 15 |
 | stage1 | cascode's collector | (180.90, 18.80) | Metal1 | 1.85 um | 0.279 | 1.850 | 15 |
 | stage1 | cascode's collector | (188.00, 18.80) | Metal1 | 1.85 um | 0.279 | 1.850 | 15 |
-| iref1 | Qref collector bar | (121.58, 11.00) | Metal1 | 0.79 um | 0.310 | 0.790 | 39 |
+| iref1 | Qref collector bar | (121.58, 11.00) | Metal1 | 0.77 um | 0.310 | 0.770 | 40 |
 | iref1 | Qref collector line | (119.05, 30.00) | Metal2 | 1.00 um | 0.620 | 2.000 | 31 |
 | stage2 | cascode's emitter | (261.30, 14.10) | Metal2 | 1.20 um | 0.960 | 2.400 | 40 |
 | stage2 | cascode's emitter | (268.40, 14.10) | Metal2 | 1.20 um | 0.960 | 2.400 | 40 |
@@ -91,7 +91,7 @@ The currents are the stage currents that the sparams bench printed at fast on th
 | stage2 | cascode's collector | (268.40, 18.80) | Metal1 | 1.85 um | 0.960 | 1.850 | 52 |
 | stage2 | cascode's collector | (289.70, 18.80) | Metal1 | 1.85 um | 0.960 | 1.850 | 52 |
 | stage2 | cascode's collector | (296.80, 18.80) | Metal1 | 1.85 um | 0.960 | 1.850 | 52 |
-| iref2 | Qref collector bar | (280.07, 11.00) | Metal1 | 0.79 um | 0.505 | 0.790 | 64 |
+| iref2 | Qref collector bar | (280.07, 11.00) | Metal1 | 0.77 um | 0.505 | 0.770 | 66 |
 | iref2 | Qref collector line | (277.55, 30.00) | Metal2 | 1.00 um | 1.010 | 2.000 | 50 |
 | ipu1 | pu1's source bar | (95.33, 97.00) | Metal2 | 1.00 um | 0.350 | 2.000 | 18 |
 | ipu1 | pu1's source strip | (96.21, 101.00) | Metal1 | 0.16 um | 0.050 | 0.360 | 14 |
