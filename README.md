@@ -23,9 +23,9 @@ Every figure below is from `signoff run signoff/urbix.toml`, as `.ci/run` ran it
 
 | Figure | Unit | tt | slow | fast |
 |---|---|---|---|---|
-| Gain at 28 GHz after a supply ramp (function.gain_db) | dB | 18.73 | 16.72 | 20.32 |
+| Gain at 28 GHz after a supply ramp (function.gain_db) | dB | 18.74 | 16.72 | 20.33 |
 | Power, amplifying (function.power_mw) | mW | 13.18 | 8.97 | 18.31 |
-| Bias settled to 1% after a 1 us supply ramp (function.powerup_us) | us | 12.0 | 3.0 | 12.5 |
+| Bias settled to 1% after a 1 us supply ramp (function.powerup_us) | us | 12.0 | 3.1 | 12.5 |
 | S21, least in 26.5 to 29.5 GHz (sparams.s21_min_db) | dB | 18.40 | 16.52 | 19.91 |
 | S21 at 28 GHz (sparams.s21_28g_db) | dB | 18.77 | 16.76 | 20.36 |
 | Frequency of the S21 peak, 1 to 60 GHz (sparams.s21_peak_ghz) | GHz | 28.8 | 28.2 | 29.5 |
@@ -38,7 +38,7 @@ Every figure below is from `signoff run signoff/urbix.toml`, as `.ci/run` ran it
 | Noise figure at 28 GHz (noise.nf_28g_db) | dB | 2.87 | 2.82 | 2.83 |
 | Wake-up to within 1 dB (wakeup.wakeup_ns) | ns | 12.7 | 15.0 | 11.0 |
 | Gain 30 ns after en rises, less its final value (wakeup.gain_error_30ns_db) | dB | -0.16 | -0.16 | -0.19 |
-| Stage 1 current overshoot at wake-up (wakeup.ic1_overshoot_pct) | % | 7.5 | 11.4 | 6.5 |
+| Stage 1 current overshoot at wake-up (wakeup.ic1_overshoot_pct) | % | 7.6 | 11.4 | 6.5 |
 | Stage 2 current overshoot at wake-up (wakeup.ic2_overshoot_pct) | % | 0.0 | 0.0 | 0.0 |
 | Supply current in power-down (powerdown.idd_ua) | uA | 3.72 | 2.91 | 4.97 |
 | S21 change under the supply tone (supply.s21_ripple_db) | dB | 0.029 | 0.039 | 0.026 |
@@ -60,7 +60,7 @@ Every figure below is from `signoff run signoff/urbix.toml`, as `.ci/run` ran it
 | Input P1dB of the model (model.ip1db_dbm) | dBm | -17.1 | -18.7 | -17.9 |
 | Input IP3 of the transistors from their compression at low drive, model bench (model.iip3_compression_dbm) | dBm | -11.7 | -13.1 | -10.5 |
 | Input IP3 of the model, two tones of -30 dBm (model.iip3_model_dbm) | dBm | -11.7 | -12.8 | -10.5 |
-| Supply current of the transistors under a -12 dBm carrier, model bench (model.icc_m12dbm_transistors_ma) | mA | 16.68 | 12.64 | 21.18 |
+| Supply current of the transistors under a -12 dBm carrier, model bench (model.icc_m12dbm_transistors_ma) | mA | 16.68 | 12.65 | 21.18 |
 | Supply current of the model under a -12 dBm carrier (model.icc_m12dbm_model_ma) | mA | 16.46 | 12.45 | 20.34 |
 | Wake-up of the transistors, model bench (model.wakeup_transistors_ns) | ns | 12.7 | 15.0 | 11.0 |
 | Wake-up of the model (model.wakeup_model_ns) | ns | 12.8 | 15.2 | 11.0 |

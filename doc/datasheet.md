@@ -47,9 +47,9 @@ Each figure is printed by its bench at each corner. Every figure comes from the 
 
 | Figure | Unit | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| Gain at 28 GHz after a supply ramp (function.gain_db) | dB | 18.73 | 16.72 | 20.32 | at least 13 |
+| Gain at 28 GHz after a supply ramp (function.gain_db) | dB | 18.74 | 16.72 | 20.33 | at least 13 |
 | Power, amplifying (function.power_mw) | mW | 13.18 | 8.97 | 18.31 | at most 16 at tt |
-| Bias settled to 1% after a 1 us supply ramp (function.powerup_us) | us | 12.0 | 3.0 | 12.5 |  |
+| Bias settled to 1% after a 1 us supply ramp (function.powerup_us) | us | 12.0 | 3.1 | 12.5 |  |
 | S21, least in 26.5 to 29.5 GHz (sparams.s21_min_db) | dB | 18.40 | 16.52 | 19.91 | at least 13 |
 | S21 at 28 GHz (sparams.s21_28g_db) | dB | 18.77 | 16.76 | 20.36 |  |
 | Frequency of the S21 peak, 1 to 60 GHz (sparams.s21_peak_ghz) | GHz | 28.8 | 28.2 | 29.5 |  |
@@ -85,7 +85,7 @@ With en low, each mirror's series switches cut its stage current and clamps hold
 |---|---|---|---|---|---|
 | Wake-up to within 1 dB (wakeup.wakeup_ns) | ns | 12.7 | 15.0 | 11.0 | at most 30 |
 | Gain 30 ns after en rises, less its final value (wakeup.gain_error_30ns_db) | dB | -0.16 | -0.16 | -0.19 |  |
-| Stage 1 current overshoot at wake-up (wakeup.ic1_overshoot_pct) | % | 7.5 | 11.4 | 6.5 |  |
+| Stage 1 current overshoot at wake-up (wakeup.ic1_overshoot_pct) | % | 7.6 | 11.4 | 6.5 |  |
 | Stage 2 current overshoot at wake-up (wakeup.ic2_overshoot_pct) | % | 0.0 | 0.0 | 0.0 |  |
 | Supply current in power-down (powerdown.idd_ua) | uA | 3.72 | 2.91 | 4.97 | at most 10 |
 
@@ -139,7 +139,7 @@ The Verilog-A model (model/urbix_lna.va) covers gain, input match, noise, compre
 | Input P1dB of the model (model.ip1db_dbm) | dBm | -17.1 | -18.7 | -17.9 | at least -20 (stretch) |
 | Input IP3 of the transistors from their compression at low drive, model bench (model.iip3_compression_dbm) | dBm | -11.7 | -13.1 | -10.5 |  |
 | Input IP3 of the model, two tones of -30 dBm (model.iip3_model_dbm) | dBm | -11.7 | -12.8 | -10.5 |  |
-| Supply current of the transistors under a -12 dBm carrier, model bench (model.icc_m12dbm_transistors_ma) | mA | 16.68 | 12.64 | 21.18 |  |
+| Supply current of the transistors under a -12 dBm carrier, model bench (model.icc_m12dbm_transistors_ma) | mA | 16.68 | 12.65 | 21.18 |  |
 | Supply current of the model under a -12 dBm carrier (model.icc_m12dbm_model_ma) | mA | 16.46 | 12.45 | 20.34 |  |
 | Wake-up of the transistors, model bench (model.wakeup_transistors_ns) | ns | 12.7 | 15.0 | 11.0 |  |
 | Wake-up of the model (model.wakeup_model_ns) | ns | 12.8 | 15.2 | 11.0 |  |
@@ -149,19 +149,19 @@ The Verilog-A model (model/urbix_lna.va) covers gain, input match, noise, compre
 The fitted card at tt:
 
 ```
-.model urbix urbix_lna cpin=4.32e-14 rin=31.444092 lin=3.7627528e-10 cin=1.0861175e-13 rt=50 f0=2.7383973e+10 q=1.4229031 gm=0.20878042 vsat=0.058340762 soft=0.085 vsoft=0.022055389 cb=2.5879187e-13 gout=0.010015006 cout=1.1796704e-13 lout=1.6863496e-10 vn2=2.540577e-19 vnr2=3.1229156e-19 fnoise=2.8e+10 in2=3.1081118e-21 tau=5.7165208e-09 ven=0.05 icc_on=0.0087638215 icc_off=3.7117907e-06 idrive=0.023832239 rdrive=0.0030065989 taudrive=2e-10
+.model urbix urbix_lna cpin=4.319e-14 rin=31.44283 lin=3.7628416e-10 cin=1.0860361e-13 rt=50 f0=2.7385091e+10 q=1.4232539 gm=0.2088096 vsat=0.058305707 soft=0.085 vsoft=0.022054748 cb=2.5876594e-13 gout=0.010013691 cout=1.1796299e-13 lout=1.6863147e-10 vn2=2.5409697e-19 vnr2=3.120812e-19 fnoise=2.8e+10 in2=3.1075187e-21 tau=5.7162693e-09 ven=0.05 icc_on=0.0087638215 icc_off=3.7117906e-06 idrive=0.024102968 rdrive=0.0030425936 taudrive=2e-10
 ```
 
 The fitted card at slow:
 
 ```
-.model urbix urbix_lna cpin=4.987e-14 rin=30.210806 lin=3.6734041e-10 cin=1.2667124e-13 rt=50 f0=2.6990971e+10 q=1.6631655 gm=0.16957662 vsat=0.058804984 soft=0.105 vsoft=0.020815438 cb=2.8185918e-13 gout=0.011121668 cout=1.1381476e-13 lout=1.76073e-10 vn2=2.9367802e-19 vnr2=2.6731325e-19 fnoise=2.8e+10 in2=1.9451342e-21 tau=6.7726253e-09 ven=0.05 icc_on=0.0063809868 icc_off=2.9037957e-06 idrive=0.006927481 rdrive=0.00090077009 taudrive=2e-10
+.model urbix urbix_lna cpin=4.986e-14 rin=30.209768 lin=3.6736575e-10 cin=1.2665476e-13 rt=50 f0=2.6991806e+10 q=1.6636138 gm=0.16960959 vsat=0.05874741 soft=0.105 vsoft=0.020815798 cb=2.8183108e-13 gout=0.011120289 cout=1.13815e-13 lout=1.7606539e-10 vn2=2.9371139e-19 vnr2=2.6708415e-19 fnoise=2.8e+10 in2=1.9447224e-21 tau=6.7723738e-09 ven=0.05 icc_on=0.0063809868 icc_off=2.9037954e-06 idrive=0.0069894747 rdrive=0.00091001484 taudrive=2e-10
 ```
 
 The fitted card at fast:
 
 ```
-.model urbix urbix_lna cpin=3.561e-14 rin=31.493634 lin=3.7168936e-10 cin=9.5574466e-14 rt=50 f0=2.7539233e+10 q=1.0814885 gm=0.2480315 vsat=0.052048918 soft=0.085 vsoft=0.028653751 cb=2.3115456e-13 gout=0.0095539696 cout=1.1894333e-13 lout=1.6378404e-10 vn2=1.9558443e-19 vnr2=3.1800092e-19 fnoise=2.8e+10 in2=5.2065312e-21 tau=4.9431173e-09 ven=0.05 icc_on=0.011416063 icc_off=4.9680498e-06 idrive=0.18276362 rdrive=0.019110947 taudrive=2e-10
+.model urbix urbix_lna cpin=3.56e-14 rin=31.491958 lin=3.7167955e-10 cin=9.5572388e-14 rt=50 f0=2.7541265e+10 q=1.0817311 gm=0.24805301 vsat=0.052029918 soft=0.085 vsoft=0.02865031 cb=2.3113155e-13 gout=0.0095527031 cout=1.1893363e-13 lout=1.6378528e-10 vn2=1.9562116e-19 vnr2=3.1783356e-19 fnoise=2.8e+10 in2=5.205592e-21 tau=4.9428658e-09 ven=0.05 icc_on=0.011416063 icc_off=4.9680498e-06 idrive=0.18276597 rdrive=0.019100602 taudrive=2e-10
 ```
 
 ## Mismatch and crossed corners
