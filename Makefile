@@ -104,8 +104,9 @@ antenna: layout
 density: layout
 	$(LAYOUT_PYTHON) scripts/kit_rules.py density
 
-# the kit's rules on the space beside wide lines (M1.e, M1.f, M2.e to M5.f, TM2.bR), measured unshielded
-# on the drawn core, in CI; the kit's decks shield these checks and pass two wide lines side by side
+# the kit's rules on the space beside wide lines (M1.e, M1.f, M2.e to M5.f, TM2.bR), measured on each metal
+# of the drawn core alone, in CI; the kit's deck checks each against the metal's own wide part, which passes
+# two wide lines side by side
 spacing: layout
 	$(LAYOUT_PYTHON) scripts/kit_rules.py spacing
 

@@ -210,5 +210,5 @@ The landed amplifier was measured again with code that is not the project's. Eve
    * - 36
      - Each stage's Qref collector bar ran 8.95 um under the input cells' collector bar at 0.2 um, where M1.e asks for 0.22 um beside lines wider than 0.3 um. The kit's deck shields its M1.e check and passed it.
      - serious
-     - The Qref collector bar stops 0.22 um below the input cells' collector bar. `make spacing` measures M1.e, M1.f, M2.e to M5.f and TM2.bR unshielded, with the kit's values, and CI runs it (note: Qref collector bars too close to the input cells' collector bars).
+     - The Qref collector bar stops 0.22 um below the input cells' collector bar. `make spacing` measures M1.e, M1.f, M2.e to M5.f and TM2.bR by a space check on each metal alone, with the kit's values, and CI runs it (note: Qref collector bars too close to the input cells' collector bars).
      - `make spacing` on the core before the fix (both places at 0.200 um) and after it (none); tests/test_kit_rules.py on drawn pairs of bars

@@ -574,12 +574,9 @@ def density():
 
 # space beside wide lines
 
-# The kit's decks draw every rule on the space beside a wide line as metal.sep(wide, ...), where wide is
-# the metal opened by half the rule's width. KLayout shields that two-layer check, and an edge of a wide
-# line lies on both layers, so two wide lines side by side pass it at any space above the plain minimum.
-# The project measures these rules again: a space check on the metal alone (shielded, as any space
-# check), kept where one edge of the pair runs along a wide line's edge for more than the rule's run.
-# Values and layers are the kit's own.
+# The kit's deck checks each of these rules as metal.sep(wide part of the metal), and KLayout's shielding
+# hides a pair of wide lines there, because each edge lies on both layers. We check them on the metal alone
+# and keep the pairs where one edge runs along a wide line for more than the rule's run.
 WIDE_SPACE = ([("M1.e", "metal1_drw", "M1_e"), ("M1.f", "metal1_drw", "M1_f")]
               + [(f"M{n}.{letter}", f"metal{n}_drw", f"Mn_{letter}") for n in range(2, 6) for letter in "ef"]
               + [("TM2.bR", "topmetal2_drw", "TM2_bR")])
@@ -669,7 +666,8 @@ def spacing_lines(findings):
 
 
 def spacing():
-    print(f"the space beside wide lines, unshielded, on {GDS.relative_to(kit.ROOT)} ({CELL}, flattened)")
+    print(f"the space beside wide lines, by a space check on each metal, on {GDS.relative_to(kit.ROOT)} "
+          f"({CELL}, flattened)")
     findings = wide_space_findings(GDS, drc_dir())
     for line in spacing_lines(findings):
         print(line)
@@ -677,7 +675,7 @@ def spacing():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="The kit's antenna, density or wide-line spacing rules on the drawn core.")
+    parser = argparse.ArgumentParser(description="The kit's antenna, density or wide-line space rules on the core.")
     parser.add_argument("deck", choices=["antenna", "density", "spacing"])
     arguments = parser.parse_args()
     try:

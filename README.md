@@ -88,7 +88,7 @@ A new user needs two commands. `make bench` draws the core and runs every bench 
 | `make layout-check` | draws the core, probes its nets for opens and shorts, and holds every current path to the kit's current densities at fast, into doc/current-density.md; fails on any path over its limit |
 | `make antenna` | the kit's antenna rules on the drawn core, on one thread; fails on any violation or on a run it can't read |
 | `make density` | the kit's density rules on the drawn core, into doc/density.md; fails on a violated maximum |
-| `make spacing` | the kit's rules on the space beside wide lines (M1.e, M1.f, M2.e to M5.f, TM2.bR), measured unshielded on the drawn core; fails on any violation |
+| `make spacing` | the kit's rules on the space beside wide lines (M1.e, M1.f, M2.e to M5.f, TM2.bR), measured on each metal of the drawn core by a space check of its own; fails on any violation |
 | `make extract` | the core's extracted netlist, into build/extracted/urbix_core.spice |
 | `make corners` | outside CI: each block's shortest bench at six crossings of process, supply, temperature and passives, and at the three corners, into doc/corners.md |
 | `make mismatch` | outside CI: 20 fixed-seed mismatch samples of function, noise and sparams at tt and of powerdown at fast, and 6 of wakeup at the crossing with the longest wake-up, into doc/mismatch.md |
