@@ -93,6 +93,24 @@ wrdata ripple.txt ic1 ic2 vbe3 vcb1 vcb2
     return ripples(folder / "ripple.txt")
 
 
+def nodesets(log):
+    """A .nodeset line for every node voltage that a `print all` after an operating point wrote."""
+    lines = []
+    for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.M):
+        if "#" in name:
+            continue
+        try:
+            volts = float(value)
+        except ValueError:
+            raise BenchError(f"operating point: {name} = {value} is not a number") from None
+        if not np.isfinite(volts):
+            raise BenchError(f"operating point: {name} = {value}")
+        lines.append(f".nodeset v({name})={value}")
+    if not lines:
+        raise BenchError("operating point: no node voltage printed")
+    return "\n".join(lines)
+
+
 def operating_points(folder, circuit, points, name):
     """Stage currents and S21 at 28 GHz at each (vsup, inj1, inj2)."""
     steps = []
@@ -113,6 +131,12 @@ def operating_points(folder, circuit, points, name):
 def matched_gain(folder, circuit, vdd, targets, tolerance):
     """Stage currents and S21 at the operating point, and S21 with the stage currents moved to each
     row of targets (A) by the test currents, found by Newton steps from zero."""
+    # every operating point starts from the one without test currents: from a cold start the
+    # operating point failed at some test currents at ss, 1.4 V and 85 C
+    log = run_ngspice(f"Urbix supply tone: operating point\n{circuit}\n.control\nop\nprint all\n.endc\n.end\n",
+                      folder, "start")
+    circuit = f"{circuit}\n{nodesets(log)}\n"
+
     probe = [(vdd, 0, 0), (vdd, PROBE_A, 0), (vdd, 0, PROBE_A)]
     currents, s21 = operating_points(folder, circuit, probe, "probe")
     nominal, s21_nominal = currents[0], s21[0]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.supply import SETTLE, STOP, TONE_HZ, ripples
+from benches.supply import SETTLE, STOP, TONE_HZ, BenchError, nodesets, ripples
 from helpers import write_wrdata
 from measure import MeasureError
 
@@ -43,3 +43,29 @@ def test_ripples_garbled_fails(tmp_path):
 def test_ripples_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         ripples(tmp_path / "ripple.txt")
+
+
+OPERATING_POINT = """Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
+b1 = 7.785932916963e-01
+xcore.xm1_qc = 8.117000000000e-01
+vsup#branch = -1.012000000000e-02
+"""
+
+
+def test_nodesets_from_the_operating_point():
+    assert nodesets(OPERATING_POINT).splitlines() == [".nodeset v(b1)=7.785932916963e-01",
+                                                      ".nodeset v(xcore.xm1_qc)=8.117000000000e-01"]
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("8.117000000000e-01", "-nan", "-nan"),
+    ("8.117000000000e-01", "8.117x-01", "not a number"),
+])
+def test_nodesets_from_a_failed_or_garbled_point_fail(old, new, words):
+    with pytest.raises(BenchError, match=words):
+        nodesets(OPERATING_POINT.replace(old, new))
+
+
+def test_nodesets_without_voltages_fail():
+    with pytest.raises(BenchError, match="no node voltage"):
+        nodesets("Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\nvsup#branch = -1.0e-02\n")

@@ -8,21 +8,21 @@ signoff/urbix.toml gives urbix_core its layout, so the core ran as drawn and ext
 
 | Figure | Corner | Samples | Nominal | Least | Greatest | Sigma | Row | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| function.gain_db | tt | 20 | 18.734 | 17.932 | 19.235 | 0.34 | mismatch_gain: at least 13 | met on the schematic |
+| function.gain_db | tt | 20 | 18.736 | 17.934 | 19.236 | 0.34 | mismatch_gain: at least 13 | met on the schematic |
 | function.power_mw | tt | 20 | 13.181 | 11.634 | 14.275 | 0.653 | mismatch_power: at most 16 | met on the schematic |
-| noise.nf_28g_db | tt | 20 | 2.8738 | 2.7853 | 2.9839 | 0.0526 | mismatch_nf: at most 4.5 | met on the schematic |
+| noise.nf_28g_db | tt | 20 | 2.873 | 2.7846 | 2.983 | 0.0526 | mismatch_nf: at most 4.5 | met on the schematic |
 | sparams.ic1_ma | tt | 20 | 3.8743 | 3.3319 | 4.5548 | 0.272 | mismatch_ic1: no bar | measured on the schematic |
 | sparams.ic2_ma | tt | 20 | 2.9314 | 2.5323 | 3.2144 | 0.19 | mismatch_ic2: no bar | measured on the schematic |
-| sparams.s21_min_db | tt | 20 | 18.399 | 17.515 | 18.931 | 0.372 | s21_band_mismatch (locked) | met on the schematic |
+| sparams.s21_min_db | tt | 20 | 18.401 | 17.517 | 18.933 | 0.372 | s21_band_mismatch (locked) | met on the schematic |
 | powerdown.idd_ua | fast | 20 | 4.9729 | 4.8489 | 5.2137 | 0.0834 | mismatch_pd_current: at most 10 | met on the schematic |
-| wakeup.wakeup_ns | ss_1v6_cold | 6 | 14.695 | 14.451 | 15.018 | 0.202 | mismatch_wakeup: at most 30 | met on the schematic |
+| wakeup.wakeup_ns | ss_1v6_cold | 6 | 14.695 | 14.451 | 15.017 | 0.202 | mismatch_wakeup: at most 30 | met on the schematic |
 
 ## Runs
 
 | Corner | Command | Netlists | Wall (s) | CPU (s) |
 |---|---|---|---|---|
-| tt | `signoff sim build/mismatch/mismatch.toml function noise sparams --corner tt --samples 20 -j 3 --out build/mismatch/runs/mismatch_tt` | Schematic of urbix_ref | 1600 | 4543 |
-| fast | `signoff sim build/mismatch/mismatch.toml powerdown --corner fast --samples 20 -j 3 --out build/mismatch/runs/mismatch_fast` | Schematic of urbix_ref | 260 | 544 |
-| ss_1v6_cold | `signoff sim build/mismatch/mismatch.toml wakeup --corner ss_1v6_cold --samples 6 -j 3 --out build/mismatch/runs/mismatch_ss_1v6_cold` | Schematic of urbix_ref | 1915 | 4345 |
+| tt | `signoff sim build/mismatch/mismatch.toml function noise sparams --corner tt --samples 20 -j 3 --out build/mismatch/runs/mismatch_tt` | Schematic of urbix_ref | 985 | 2459 |
+| fast | `signoff sim build/mismatch/mismatch.toml powerdown --corner fast --samples 20 -j 3 --out build/mismatch/runs/mismatch_fast` | Schematic of urbix_ref | 160 | 298 |
+| ss_1v6_cold | `signoff sim build/mismatch/mismatch.toml wakeup --corner ss_1v6_cold --samples 6 -j 3 --out build/mismatch/runs/mismatch_ss_1v6_cold` | Schematic of urbix_ref | 1145 | 2425 |
 
-The 3 runs took 31.9 min of wall time and 157.2 min of CPU, with 3 cores for each signoff command, the mismatch runs side by side.
+The 3 runs took 19.1 min of wall time and 86.4 min of CPU, with 3 cores for each signoff command, the mismatch runs side by side.
