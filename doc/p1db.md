@@ -13,11 +13,11 @@ signoff/urbix.toml gives urbix_core its layout, so the core ran as drawn and ext
 | Small-signal gain (dB) | 18.77 | 16.74 |
 | Compression at -20 dBm (dB) | 0.72 | 0.88 |
 | Gain at -40 dBm (dB) | 18.77 | 16.74 |
-| Gain at -30 dBm (dB) | 18.65 | 16.56 |
-| Gain at -26 dBm (dB) | 18.47 | 16.31 |
+| Gain at -30 dBm (dB) | 18.65 | 16.57 |
+| Gain at -26 dBm (dB) | 18.47 | 16.32 |
 | Gain at -24 dBm (dB) | 18.33 | 16.15 |
 | Gain at -22 dBm (dB) | 18.18 | 15.99 |
-| Gain at -21 dBm (dB) | 18.11 | 15.92 |
+| Gain at -21 dBm (dB) | 18.11 | 15.93 |
 | Gain at -20 dBm (dB) | 18.05 | 15.86 |
 | Gain at -19 dBm (dB) | 17.99 | 15.79 |
 | Gain at -18 dBm (dB) | 17.91 | 15.66 |
@@ -38,7 +38,7 @@ A memoryless odd nonlinearity that loses dG of its gain (as a fraction) at one t
 | Input IP3 from the compression at -30 dBm (dBm) | -11.8 | -13.5 |
 | Output IM3 slope (dB/dB) | 2.67 | 2.46 |
 | Input IP3 at -35 dBm a tone (dBm) | -12.1 | -13.7 |
-| Input IP3 at -25 dBm a tone (dBm) | -7.7 | -8.1 |
+| Input IP3 at -25 dBm a tone (dBm) | -7.7 | -8.2 |
 | IM3 at -35 dBm a tone (dBc) | -45.7 | -42.7 |
 | IM3 at -30 dBm a tone (dBc) | -37.1 | -35.0 |
 | IM3 at -25 dBm a tone (dBc) | -34.6 | -33.7 |
@@ -47,7 +47,7 @@ A memoryless odd nonlinearity that loses dG of its gain (as a fraction) at one t
 
 | Corner | Command | Netlists | Wall (s) | CPU (s) |
 |---|---|---|---|---|
-| tt | `signoff sim build/p1db/p1db.toml p1db two_tone --corner tt --samples 0 -j 2 --out build/p1db/runs/p1db_tt` | Schematic of urbix_ref | 6410 | 5859 |
-| slow | `signoff sim build/p1db/p1db.toml p1db two_tone --corner slow --samples 0 -j 2 --out build/p1db/runs/p1db_slow` | Schematic of urbix_ref | 6030 | 6013 |
+| tt | `signoff sim build/p1db/p1db.toml p1db two_tone --corner tt --samples 0 -j 2 --out build/p1db/runs/p1db_tt` | Schematic of urbix_ref | 2925 | 3011 |
+| slow | `signoff sim build/p1db/p1db.toml p1db two_tone --corner slow --samples 0 -j 2 --out build/p1db/runs/p1db_slow` | Schematic of urbix_ref | 2660 | 3078 |
 
 The corners ran side by side, one `signoff sim` each running both benches side by side.
