@@ -212,3 +212,8 @@ The landed amplifier was measured again with code that is not the project's. Eve
      - serious
      - The Qref collector bar stops 0.22 um below the input cells' collector bar. `make spacing` measures M1.e, M1.f, M2.e to M5.f and TM2.bR by a space check on each metal alone, with the kit's values, and CI runs it (note: Qref collector bars too close to the input cells' collector bars).
      - `make spacing` on the core before the fix (both places at 0.200 um) and after it (none); tests/test_kit_rules.py on drawn pairs of bars
+   * - 37
+     - After the Qref collector bar was shortened, the supply bench failed at ss, 1.4 V and 85 C in `make corners`, because one of its cold-start operating points did not converge. The earlier extraction failed on the same deck.
+     - moderate
+     - Every operating point of the supply bench starts from the one without test currents, given as .nodeset lines (note: supply bench's operating point at ss, 1.4 V and 85 C).
+     - `signoff sim` of the supply bench at ss, 1.4 V and 85 C and at tt; `make corners`; tests/test_supply.py on printed operating points

@@ -27,65 +27,65 @@ signoff/urbix.toml gives urbix_core its layout, so the core ran as drawn and ext
 | sparams.ic1_ma | 2.9308 | 4.8531 | 4.0936 | 3.4875 | 3.4465 | 4.1204 | 3.8743 | 2.8316 | 5.0148 |
 | sparams.ic2_ma | 2.2219 | 3.6715 | 3.0368 | 2.6847 | 2.605 | 3.131 | 2.9314 | 2.1312 | 3.8335 |
 | sparams.idd_ma | 6.6229 | 10.98 | 9.0868 | 8.0196 | 7.8451 | 9.295 | 8.7631 | 6.3803 | 11.415 |
-| sparams.s21_min_db | 16.852 | 19.652 | 17.216 | 18.653 | 15.987 | 19.504 | 18.399 | 16.522 | 19.908 |
-| sparams.s11_max_db | -14.672 | -11.828 | -13.361 | -10.119 | -13.983 | -12.777 | -13.64 | -14.595 | -11.427 |
-| sparams.s22_max_db | -9.2878 | -8.0137 | -6.8678 | -10.495 | -11.957 | -5.9247 | -8.361 | -9.3732 | -7.9496 |
-| sparams.s21_28g_db | 17.118 | 20.087 | 17.478 | 18.944 | 16.276 | 20.173 | 18.771 | 16.756 | 20.356 |
-| sparams.k_min | 7.2459 | 3.3467 | 6.7172 | 3.9922 | 6.8414 | 3.9888 | 4.9063 | 7.6517 | 3.1015 |
+| sparams.s21_min_db | 16.854 | 19.653 | 17.218 | 18.654 | 15.989 | 19.506 | 18.401 | 16.524 | 19.909 |
+| sparams.s11_max_db | -14.67 | -11.828 | -13.359 | -10.119 | -13.982 | -12.776 | -13.638 | -14.592 | -11.426 |
+| sparams.s22_max_db | -9.2862 | -8.0123 | -6.8665 | -10.494 | -11.954 | -5.9238 | -8.3596 | -9.3716 | -7.9483 |
+| sparams.s21_28g_db | 17.12 | 20.089 | 17.48 | 18.945 | 16.278 | 20.175 | 18.772 | 16.758 | 20.358 |
+| sparams.k_min | 7.2462 | 3.3472 | 6.7176 | 3.9927 | 6.8418 | 3.9893 | 4.9068 | 7.652 | 3.102 |
 | sparams.delta_max | 0.85922 | 0.86811 | 0.8667 | 0.85056 | 0.85023 | 0.87657 | 0.86467 | 0.85978 | 0.86762 |
 | sparams.s21_peak_ghz | 28.3 | 29.3 | 28 | 29.2 | 27.5 | 30.1 | 28.8 | 28.2 | 29.5 |
-| noise.nf_28g_db | 2.7473 | 2.8833 | 3.9481 | 2.0356 | 2.8005 | 2.8723 | 2.8738 | 2.8172 | 2.8328 |
-| noise.nf_min_band_db | 2.6781 | 2.813 | 3.833 | 1.9931 | 2.7179 | 2.8132 | 2.7999 | 2.7435 | 2.7657 |
-| noise.nf_max_band_db | 2.8538 | 2.9845 | 4.1147 | 2.0989 | 2.9175 | 2.9654 | 2.9821 | 2.9295 | 2.9299 |
-| powerdown.idd | -3.1856e-06 | -4.6527e-06 | -3.5586e-06 | -3.9577e-06 | -3.4089e-06 | -4.2449e-06 | -3.7155e-06 | -2.9071e-06 | -4.9729e-06 |
+| noise.nf_28g_db | 2.7465 | 2.8827 | 3.9469 | 2.0352 | 2.7998 | 2.8716 | 2.873 | 2.8163 | 2.8322 |
+| noise.nf_min_band_db | 2.6774 | 2.8124 | 3.8319 | 1.9928 | 2.7172 | 2.8125 | 2.7992 | 2.7427 | 2.7652 |
+| noise.nf_max_band_db | 2.8529 | 2.9838 | 4.1135 | 2.0985 | 2.9167 | 2.9646 | 2.9813 | 2.9286 | 2.9292 |
+| powerdown.idd | -3.1856e-06 | -4.6527e-06 | -3.5585e-06 | -3.9576e-06 | -3.4089e-06 | -4.2449e-06 | -3.7155e-06 | -2.9071e-06 | -4.9729e-06 |
 | powerdown.ramp_iref | 6.8469e-07 | 1.2451e-06 | 1.0003e-06 | 8.5665e-07 | 8.4185e-07 | 1.0125e-06 | 9.4908e-07 | 6.7457e-07 | 1.2569e-06 |
 | powerdown.held_iref | 6.8471e-07 | 1.2452e-06 | 1.0004e-06 | 8.5667e-07 | 8.4186e-07 | 1.0126e-06 | 9.4912e-07 | 6.746e-07 | 1.2569e-06 |
 | powerdown.iref_ratio | 0.99997 | 0.99996 | 0.99992 | 0.99998 | 0.99999 | 0.99992 | 0.99996 | 0.99997 | 0.99997 |
 | powerdown.iref_ua | 0.68469 | 1.2451 | 1.0003 | 0.85665 | 0.84185 | 1.0125 | 0.94908 | 0.67457 | 1.2569 |
-| powerdown.idd_ua | 3.1856 | 4.6527 | 3.5585 | 3.9577 | 3.4089 | 4.2449 | 3.7155 | 2.9071 | 4.9729 |
+| powerdown.idd_ua | 3.1856 | 4.6527 | 3.5585 | 3.9576 | 3.4089 | 4.2449 | 3.7155 | 2.9071 | 4.9729 |
 | startup.ramp_iref | 6.8122e-07 | 1.2374e-06 | 9.9425e-07 | 8.5154e-07 | 8.3614e-07 | 1.0073e-06 | 9.4367e-07 | 6.7081e-07 | 1.2494e-06 |
 | startup.ramp_supply | 1.364e-06 | 2.4753e-06 | 1.9874e-06 | 1.7057e-06 | 1.6747e-06 | 2.0289e-06 | 1.8876e-06 | 1.3441e-06 | 2.509e-06 |
-| startup.ramp_startup | 2.884e-11 | 1.5182e-09 | 8.4076e-11 | 2.5299e-09 | 5.4211e-15 | 1.8346e-08 | 3.8769e-10 | 1.8524e-14 | 1.2833e-08 |
+| startup.ramp_startup | 2.8841e-11 | 1.5182e-09 | 8.4076e-11 | 2.5299e-09 | 5.4211e-15 | 1.8346e-08 | 3.8769e-10 | 1.8525e-14 | 1.2833e-08 |
 | startup.held_iref | 6.8145e-07 | 1.2378e-06 | 9.9488e-07 | 8.5171e-07 | 8.3629e-07 | 1.0082e-06 | 9.4409e-07 | 6.7106e-07 | 1.2499e-06 |
 | startup.iref_ratio | 0.99966 | 0.99965 | 0.99937 | 0.9998 | 0.99982 | 0.99915 | 0.99956 | 0.99962 | 0.99962 |
 | startup.iref_ua | 0.68122 | 1.2374 | 0.99425 | 0.85154 | 0.83614 | 1.0073 | 0.94367 | 0.67081 | 1.2494 |
 | startup.iref_ic_ua | 0.68145 | 1.2378 | 0.99488 | 0.85171 | 0.83629 | 1.0082 | 0.94409 | 0.67106 | 1.2499 |
-| startup.startup_ua | 2.884e-05 | 0.0015182 | 8.4076e-05 | 0.0025299 | 5.4211e-09 | 0.018346 | 0.00038769 | 1.8524e-08 | 0.012833 |
+| startup.startup_ua | 2.8841e-05 | 0.0015182 | 8.4076e-05 | 0.0025299 | 5.4211e-09 | 0.018346 | 0.00038769 | 1.8525e-08 | 0.012833 |
 | startup.ref_supply_ua | 1.364 | 2.4753 | 1.9874 | 1.7057 | 1.6747 | 2.0288 | 1.8876 | 1.3441 | 2.509 |
 | bias_loop.ratio1 | 7.5641 | 7.4157 | 7.9815 | 7.0756 | 7.4311 | 7.5812 | 7.5389 | 7.6051 | 7.3781 |
 | bias_loop.peaking1_db | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | bias_loop.ratio2 | 3.5965 | 3.5534 | 3.6477 | 3.4825 | 3.5742 | 3.5897 | 3.5815 | 3.6209 | 3.5311 |
-| bias_loop.peaking2_db | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0.0067211 |
+| bias_loop.peaking2_db | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0.0067264 |
 | bias_loop.ic1_dc | 0.0029308 | 0.0048531 | 0.0040937 | 0.0034875 | 0.0034465 | 0.0041204 | 0.0038743 | 0.0028316 | 0.0050148 |
 | bias_loop.ic2_dc | 0.0022219 | 0.0036715 | 0.0030369 | 0.0026847 | 0.002605 | 0.003131 | 0.0029314 | 0.0021312 | 0.0038335 |
 | bias_loop.dev1_peak | 0.00014128 | 0.00014509 | 0.00010562 | 0.00016781 | 0.00016749 | 0.00011714 | 0.0001405 | 0.00013986 | 0.00014728 |
-| bias_loop.dev1_late | 4.2886e-09 | 3.0766e-09 | 8.2871e-09 | 1.5323e-09 | 1.7702e-09 | 7.5954e-09 | 2.0065e-09 | 1.2457e-09 | 4.6668e-09 |
-| bias_loop.dev2_peak | 0.00017183 | 0.00017453 | 0.00016217 | 0.0001755 | 0.00017467 | 0.00017429 | 0.00017525 | 0.00016947 | 0.00017817 |
-| bias_loop.dev2_late | 3.1374e-09 | 1.0244e-08 | 1.5696e-08 | 2.9483e-09 | 7.2329e-09 | 7.1333e-09 | 4.8679e-09 | 7.0936e-09 | 4.9829e-09 |
-| bias_loop.ring1 | 3.0357e-05 | 2.1205e-05 | 7.8461e-05 | 9.1313e-06 | 1.0569e-05 | 6.484e-05 | 1.4281e-05 | 8.9071e-06 | 3.1686e-05 |
-| bias_loop.ring2 | 1.8259e-05 | 5.8695e-05 | 9.6783e-05 | 1.68e-05 | 4.1409e-05 | 4.0928e-05 | 2.7777e-05 | 4.1858e-05 | 2.7968e-05 |
-| bias_loop.peaking_db | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0.0067211 |
+| bias_loop.dev1_late | 4.2888e-09 | 3.0783e-09 | 8.2838e-09 | 1.5332e-09 | 1.7699e-09 | 7.5921e-09 | 2.005e-09 | 1.2461e-09 | 4.6667e-09 |
+| bias_loop.dev2_peak | 0.00017183 | 0.00017453 | 0.00016218 | 0.0001755 | 0.00017467 | 0.00017429 | 0.00017525 | 0.00016947 | 0.00017817 |
+| bias_loop.dev2_late | 3.1375e-09 | 1.0245e-08 | 1.5697e-08 | 2.948e-09 | 7.2326e-09 | 7.136e-09 | 4.8664e-09 | 7.0936e-09 | 4.9832e-09 |
+| bias_loop.ring1 | 3.0357e-05 | 2.1217e-05 | 7.843e-05 | 9.1366e-06 | 1.0567e-05 | 6.4811e-05 | 1.4271e-05 | 8.9097e-06 | 3.1685e-05 |
+| bias_loop.ring2 | 1.8259e-05 | 5.8701e-05 | 9.6788e-05 | 1.6798e-05 | 4.1407e-05 | 4.0944e-05 | 2.7769e-05 | 4.1857e-05 | 2.7969e-05 |
+| bias_loop.peaking_db | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0.0067264 |
 | supply.ic1_ma | 2.9308 | 4.8531 | 4.0937 | 3.4875 | 3.4465 | 4.1204 | 3.8743 | 2.8316 | 5.0148 |
 | supply.ic2_ma | 2.2219 | 3.6715 | 3.0369 | 2.6847 | 2.605 | 3.1311 | 2.9314 | 2.1312 | 3.8335 |
-| supply.ic1_ripple_pct | 0.66699 | 0.86362 | 0.70565 | 0.90809 | 1.1314 | 0.33899 | 0.61216 | 0.80351 | 0.55556 |
-| supply.ic2_ripple_pct | 0.32397 | 1.0593 | 1.0556 | 0.76291 | 0.9735 | 0.13888 | 0.45965 | 0.47521 | 0.49441 |
-| supply.q3_vbe_ripple_mv | 0.13376 | 0.49704 | 0.52396 | 0.25039 | 0.36679 | 0.092627 | 0.20819 | 0.17646 | 0.25209 |
+| supply.ic1_ripple_pct | 0.66681 | 0.86349 | 0.70556 | 0.90786 | 1.1312 | 0.33891 | 0.61203 | 0.80332 | 0.55545 |
+| supply.ic2_ripple_pct | 0.32386 | 1.0592 | 1.0556 | 0.76278 | 0.97336 | 0.13884 | 0.45957 | 0.4751 | 0.49435 |
+| supply.q3_vbe_ripple_mv | 0.13374 | 0.49701 | 0.52393 | 0.25036 | 0.36675 | 0.092614 | 0.20817 | 0.17644 | 0.25207 |
 | supply.cb1_ripple_mv | 9.7384 | 10.501 | 6.5923 | 15.241 | 15.214 | 6.6236 | 9.67 | 9.7363 | 10.512 |
 | supply.cb2_ripple_mv | 8.4451 | 9.1144 | 5.6788 | 13.324 | 13.309 | 5.7241 | 8.3875 | 8.4433 | 9.1291 |
-| supply.s21_28g_db | 17.117 | 20.089 | 17.476 | 18.946 | 16.276 | 20.175 | 18.771 | 16.755 | 20.359 |
-| supply.s21_ripple_db | 0.030566 | 0.050297 | 0.04819 | 0.042141 | 0.05588 | 0.014856 | 0.029065 | 0.039463 | 0.026245 |
-| supply.sideband_dbc | -54.709 | -49.486 | -49.924 | -51.722 | -49.5 | -60.716 | -54.56 | -52.335 | -55.299 |
+| supply.s21_28g_db | 17.119 | 20.09 | 17.478 | 18.947 | 16.277 | 20.177 | 18.773 | 16.757 | 20.36 |
+| supply.s21_ripple_db | 0.03057 | 0.050267 | 0.048158 | 0.042141 | 0.055855 | 0.01484 | 0.029041 | 0.039435 | 0.026247 |
+| supply.sideband_dbc | -54.712 | -49.487 | -49.926 | -51.724 | -49.504 | -60.718 | -54.562 | -52.34 | -55.301 |
 | wakeup.ic1_off_ua | 0.00023404 | not run (1) | not run (1) | not run (1) | 0.00019429 | not run (1) | 0.00024095 | 0.00019506 | 0.00034828 |
 | wakeup.ic2_off_ua | 8.0285e-05 | not run (1) | not run (1) | not run (1) | 6.6071e-05 | not run (1) | 8.3115e-05 | 6.6542e-05 | 0.00012034 |
 | wakeup.ic1_final_ma | 2.9313 | not run (1) | not run (1) | not run (1) | 3.4468 | not run (1) | 3.8746 | 2.8319 | 5.0151 |
 | wakeup.ic2_final_ma | 2.2222 | not run (1) | not run (1) | not run (1) | 2.6052 | not run (1) | 2.9316 | 2.1314 | 3.8338 |
-| wakeup.wakeup_ns | 14.695 | not run (1) | not run (1) | not run (1) | 9.6086 | not run (1) | 12.68 | 15.023 | 10.964 |
-| wakeup.gain_final_db | 17.119 | not run (1) | not run (1) | not run (1) | 16.277 | not run (1) | 18.771 | 16.757 | 20.357 |
-| wakeup.gain_end_db | 16.923 | not run (1) | not run (1) | not run (1) | 16.231 | not run (1) | 18.617 | 16.589 | 20.184 |
-| wakeup.overshoot_db | 0.090515 | not run (1) | not run (1) | not run (1) | 0.38041 | not run (1) | 0.10274 | 0.17928 | 0.011492 |
-| wakeup.gain_error_30ns_db | -0.20217 | not run (1) | not run (1) | not run (1) | -0.044265 | not run (1) | -0.15883 | -0.16036 | -0.18765 |
-| wakeup.ic1_overshoot_pct | 10.559 | not run (1) | not run (1) | not run (1) | 16.709 | not run (1) | 7.5487 | 11.386 | 6.5116 |
-| wakeup.ic2_overshoot_pct | 0.018236 | not run (1) | not run (1) | not run (1) | 0.0046733 | not run (1) | 0.015568 | 0.0088705 | 0.02252 |
+| wakeup.wakeup_ns | 14.695 | not run (1) | not run (1) | not run (1) | 9.6081 | not run (1) | 12.68 | 15.023 | 10.964 |
+| wakeup.gain_final_db | 17.121 | not run (1) | not run (1) | not run (1) | 16.279 | not run (1) | 18.773 | 16.759 | 20.358 |
+| wakeup.gain_end_db | 16.925 | not run (1) | not run (1) | not run (1) | 16.232 | not run (1) | 18.619 | 16.592 | 20.185 |
+| wakeup.overshoot_db | 0.090617 | not run (1) | not run (1) | not run (1) | 0.38046 | not run (1) | 0.10282 | 0.17938 | 0.011468 |
+| wakeup.gain_error_30ns_db | -0.2021 | not run (1) | not run (1) | not run (1) | -0.044241 | not run (1) | -0.15877 | -0.1603 | -0.18758 |
+| wakeup.ic1_overshoot_pct | 10.562 | not run (1) | not run (1) | not run (1) | 16.715 | not run (1) | 7.5507 | 11.39 | 6.5138 |
+| wakeup.ic2_overshoot_pct | 0.018278 | not run (1) | not run (1) | not run (1) | 0.0049049 | not run (1) | 0.01557 | 0.0088657 | 0.022556 |
 
 Notes:
 
@@ -95,23 +95,23 @@ Notes:
 
 | Corner | Command | Netlists | Wall (s) | CPU (s) |
 |---|---|---|---|---|
-| ss_1v6_cold | `signoff sim build/corners/corners.toml startup --corner ss_1v6_cold --samples 0 -j 1 --out build/corners/runs/startup_ss_1v6_cold` | Schematic of urbix_ref | 26 | 26 |
-| ff_1v4_hot | `signoff sim build/corners/corners.toml startup --corner ff_1v4_hot --samples 0 -j 1 --out build/corners/runs/startup_ff_1v4_hot` | Schematic of urbix_ref | 25 | 25 |
-| ss_1v4_hot | `signoff sim build/corners/corners.toml startup --corner ss_1v4_hot --samples 0 -j 1 --out build/corners/runs/startup_ss_1v4_hot` | Schematic of urbix_ref | 28 | 29 |
-| ff_1v6_cold | `signoff sim build/corners/corners.toml startup --corner ff_1v6_cold --samples 0 -j 1 --out build/corners/runs/startup_ff_1v6_cold` | Schematic of urbix_ref | 28 | 29 |
-| ss_bcs_passives | `signoff sim build/corners/corners.toml startup --corner ss_bcs_passives --samples 0 -j 1 --out build/corners/runs/startup_ss_bcs_passives` | Schematic of urbix_ref | 26 | 26 |
-| ff_wcs_passives | `signoff sim build/corners/corners.toml startup --corner ff_wcs_passives --samples 0 -j 1 --out build/corners/runs/startup_ff_wcs_passives` | Schematic of urbix_ref | 28 | 28 |
-| tt | `signoff sim build/corners/corners.toml startup --corner tt --samples 0 -j 1 --out build/corners/runs/startup_tt` | Schematic of urbix_ref | 30 | 31 |
-| slow | `signoff sim build/corners/corners.toml startup --corner slow --samples 0 -j 1 --out build/corners/runs/startup_slow` | Schematic of urbix_ref | 25 | 25 |
-| fast | `signoff sim build/corners/corners.toml startup --corner fast --samples 0 -j 1 --out build/corners/runs/startup_fast` | Schematic of urbix_ref | 25 | 25 |
-| ss_1v6_cold | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner ss_1v6_cold --samples 0 -j 1 --out build/corners/runs/benches_ss_1v6_cold` | Schematic of urbix_ref | 1541 | 801 |
-| ff_1v4_hot | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_1v4_hot --samples 0 -j 1 --out build/corners/runs/benches_ff_1v4_hot` | Schematic of urbix_ref | 801 | 315 |
-| ss_1v4_hot | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ss_1v4_hot --samples 0 -j 1 --out build/corners/runs/benches_ss_1v4_hot` | Schematic of urbix_ref | 981 | 447 |
-| ff_1v6_cold | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_1v6_cold --samples 0 -j 1 --out build/corners/runs/benches_ff_1v6_cold` | Schematic of urbix_ref | 866 | 345 |
-| ss_bcs_passives | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner ss_bcs_passives --samples 0 -j 1 --out build/corners/runs/benches_ss_bcs_passives` | Schematic of urbix_ref | 1621 | 882 |
-| ff_wcs_passives | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_wcs_passives --samples 0 -j 1 --out build/corners/runs/benches_ff_wcs_passives` | Schematic of urbix_ref | 781 | 306 |
-| tt | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner tt --samples 0 -j 1 --out build/corners/runs/benches_tt` | Schematic of urbix_ref | 1636 | 895 |
-| slow | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner slow --samples 0 -j 1 --out build/corners/runs/benches_slow` | Schematic of urbix_ref | 1561 | 823 |
-| fast | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner fast --samples 0 -j 1 --out build/corners/runs/benches_fast` | Schematic of urbix_ref | 1591 | 833 |
+| ss_1v6_cold | `signoff sim build/corners/corners.toml startup --corner ss_1v6_cold --samples 0 -j 1 --out build/corners/runs/startup_ss_1v6_cold` | Schematic of urbix_ref | 24 | 24 |
+| ff_1v4_hot | `signoff sim build/corners/corners.toml startup --corner ff_1v4_hot --samples 0 -j 1 --out build/corners/runs/startup_ff_1v4_hot` | Schematic of urbix_ref | 19 | 19 |
+| ss_1v4_hot | `signoff sim build/corners/corners.toml startup --corner ss_1v4_hot --samples 0 -j 1 --out build/corners/runs/startup_ss_1v4_hot` | Schematic of urbix_ref | 23 | 23 |
+| ff_1v6_cold | `signoff sim build/corners/corners.toml startup --corner ff_1v6_cold --samples 0 -j 1 --out build/corners/runs/startup_ff_1v6_cold` | Schematic of urbix_ref | 24 | 24 |
+| ss_bcs_passives | `signoff sim build/corners/corners.toml startup --corner ss_bcs_passives --samples 0 -j 1 --out build/corners/runs/startup_ss_bcs_passives` | Schematic of urbix_ref | 23 | 24 |
+| ff_wcs_passives | `signoff sim build/corners/corners.toml startup --corner ff_wcs_passives --samples 0 -j 1 --out build/corners/runs/startup_ff_wcs_passives` | Schematic of urbix_ref | 19 | 19 |
+| tt | `signoff sim build/corners/corners.toml startup --corner tt --samples 0 -j 1 --out build/corners/runs/startup_tt` | Schematic of urbix_ref | 26 | 27 |
+| slow | `signoff sim build/corners/corners.toml startup --corner slow --samples 0 -j 1 --out build/corners/runs/startup_slow` | Schematic of urbix_ref | 19 | 19 |
+| fast | `signoff sim build/corners/corners.toml startup --corner fast --samples 0 -j 1 --out build/corners/runs/startup_fast` | Schematic of urbix_ref | 22 | 23 |
+| ss_1v6_cold | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner ss_1v6_cold --samples 0 -j 1 --out build/corners/runs/benches_ss_1v6_cold` | Schematic of urbix_ref | 635 | 518 |
+| ff_1v4_hot | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_1v4_hot --samples 0 -j 1 --out build/corners/runs/benches_ff_1v4_hot` | Schematic of urbix_ref | 600 | 430 |
+| ss_1v4_hot | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ss_1v4_hot --samples 0 -j 1 --out build/corners/runs/benches_ss_1v4_hot` | Schematic of urbix_ref | 565 | 414 |
+| ff_1v6_cold | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_1v6_cold --samples 0 -j 1 --out build/corners/runs/benches_ff_1v6_cold` | Schematic of urbix_ref | 275 | 184 |
+| ss_bcs_passives | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner ss_bcs_passives --samples 0 -j 1 --out build/corners/runs/benches_ss_bcs_passives` | Schematic of urbix_ref | 725 | 578 |
+| ff_wcs_passives | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply --corner ff_wcs_passives --samples 0 -j 1 --out build/corners/runs/benches_ff_wcs_passives` | Schematic of urbix_ref | 565 | 417 |
+| tt | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner tt --samples 0 -j 1 --out build/corners/runs/benches_tt` | Schematic of urbix_ref | 990 | 832 |
+| slow | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner slow --samples 0 -j 1 --out build/corners/runs/benches_slow` | Schematic of urbix_ref | 705 | 537 |
+| fast | `signoff sim build/corners/corners.toml sparams noise powerdown bias_loop supply wakeup --corner fast --samples 0 -j 1 --out build/corners/runs/benches_fast` | Schematic of urbix_ref | 940 | 779 |
 
-The 18 runs took 31.3 min of wall time and 98.2 min of CPU, with 1 core for each signoff command, the bench runs side by side.
+The 18 runs took 19.8 min of wall time and 81.5 min of CPU, with 1 core for each signoff command, the bench runs side by side.

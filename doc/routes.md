@@ -33,11 +33,11 @@ The return of each cascode-base and decoupling cmim runs on the wide vss sheet u
 
 | Figure | tt extracted | tt with routes | slow extracted | slow with routes | fast extracted | fast with routes |
 |---|---|---|---|---|---|---|
-| s21_min_db | 18.358 | 18.479 | 16.499 | 16.708 | 19.853 | 19.866 |
-| s21_28g_db | 18.741 | 18.938 | 16.748 | 17.021 | 20.309 | 20.403 |
-| s11_max_db | -13.659 | -13.553 | -14.636 | -14.542 | -11.438 | -11.403 |
-| s22_max_db | -8.296 | -8.136 | -9.297 | -8.990 | -7.886 | -7.820 |
-| k_min | 4.916 | 6.029 | 7.656 | 8.906 | 3.113 | 4.072 |
+| s21_min_db | 18.401 | 18.526 | 16.524 | 16.738 | 19.909 | 19.925 |
+| s21_28g_db | 18.772 | 18.978 | 16.758 | 17.039 | 20.358 | 20.460 |
+| s11_max_db | -13.638 | -13.533 | -14.592 | -14.498 | -11.426 | -11.391 |
+| s22_max_db | -8.360 | -8.168 | -9.372 | -9.030 | -7.948 | -7.853 |
+| k_min | 4.907 | 6.022 | 7.652 | 8.907 | 3.102 | 4.063 |
 | delta_max | 0.865 | 0.865 | 0.860 | 0.860 | 0.868 | 0.868 |
 
 Each run is ngspice in batch on the sparams deck (benches/sparams.sp, the same ports and sweep), written by scripts/routes.py under build/routes/ with the kit's corner libraries as signoff loads them (scripts/kit.py) and the netlist from `make extract` (build/extracted/urbix_core.spice). The lumped inductors keep their values from spice/urbix_lna.spice in both runs.
