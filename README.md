@@ -67,9 +67,9 @@ Every figure below is from `signoff run signoff/urbix.toml`, as `.ci/run` ran it
 
 The project's own rows hold on the extracted core as well: power at tt in all 20 fixed-seed mismatch samples of the function bench lay from 11.63 to 14.28 mW (power_mismatch), and the noise figure at slow process, 1.4 V and 85 C is 3.95 dB (nf_28g_slow_hot). The least in-band S21 over 20 samples at tt was 17.52 dB (s21_band_mismatch), and the stretch row on noise (3.5 dB at tt) is met at 2.87 dB. The model's S21 at 28 GHz lies within 0.012 dB of the extracted transistors' at every corner (model_s21, within 1 dB), its input P1dB is -17.1 dBm at tt, -18.7 at slow and -17.9 at fast (stretch row p1db_model, at least -20 dBm), and its input IP3 from two tones of -30 dBm is -11.7, -12.8 and -10.5 dBm, where the transistors' compression at low drive implies -11.7, -13.1 and -10.5 dBm.
 
-Outside the three corners, `make corners` ran each block's shortest bench at six crossings on the extracted core (doc/corners.md): slow process at 1.6 V and -40 C and at 1.4 V and 85 C, fast process at 1.4 V and 85 C and at 1.6 V and -40 C, and MOS and HBT at ss with both passives at bcs, and at ff with both at wcs. Every row of the specification is met at every crossing. The weakest cases are the noise figure of 3.95 dB at ss, 1.4 V and 85 C, the least in-band S21 of 16.0 dB and a peak at 27.5 GHz with the passives at bcs, S11 of -10.1 dB at ff, 1.6 V and -40 C, the gain 30 ns after en within 0.20 dB of its final value at ss, 1.6 V and -40 C, and sidebands of -49.5 dBc under the supply tone with the passives at bcs. `make mismatch` (doc/mismatch.md) drew 20 fixed-seed samples at tt of function, noise and sparams (gain 17.93 to 19.24 dB, power 11.63 to 14.28 mW, noise figure 2.79 to 2.98 dB, least in-band S21 17.52 to 18.93 dB, stage currents 3.33 to 4.55 mA and 2.53 to 3.21 mA, a sigma of 7.0 and 6.5%), 20 of powerdown at fast (4.85 to 5.21 uA) and 6 of wakeup at ss, 1.6 V and -40 C (14.5 to 15.0 ns). `make p1db` (doc/p1db.md) gives an input P1dB of the transistors of -17.1 dBm at tt and -18.6 dBm at slow, with 0.72 and 0.88 dB of compression at -20 dBm, and an input IP3 from two tones of -30 dBm of -11.4 and -12.5 dBm, 5.7 and 6.2 dB above the P1dB.
+Outside the three corners, `make corners` ran each block's shortest bench at six crossings on the extracted core (doc/corners.md): slow process at 1.6 V and -40 C and at 1.4 V and 85 C, fast process at 1.4 V and 85 C and at 1.6 V and -40 C, and MOS and HBT at ss with both passives at bcs, and at ff with both at wcs. Every row of the specification is met at every crossing. The weakest cases are the noise figure of 3.95 dB at ss, 1.4 V and 85 C, the least in-band S21 of 16.0 dB and a peak at 27.5 GHz with the passives at bcs, S11 of -10.1 dB at ff, 1.6 V and -40 C, the gain 30 ns after en within 0.20 dB of its final value at ss, 1.6 V and -40 C, and sidebands of -49.5 dBc under the supply tone with the passives at bcs. `make mismatch` (doc/mismatch.md) drew 20 fixed-seed samples at tt of function, noise and sparams (gain 17.93 to 19.24 dB, power 11.63 to 14.28 mW, noise figure 2.78 to 2.98 dB, least in-band S21 17.52 to 18.93 dB, stage currents 3.33 to 4.55 mA and 2.53 to 3.21 mA, a sigma of 7.0 and 6.5%), 20 of powerdown at fast (4.85 to 5.21 uA) and 6 of wakeup at ss, 1.6 V and -40 C (14.5 to 15.0 ns). `make p1db` (doc/p1db.md) gives an input P1dB of the transistors of -17.1 dBm at tt and -18.6 dBm at slow, with 0.72 and 0.88 dB of compression at -20 dBm, and an input IP3 from two tones of -30 dBm of -11.4 and -12.5 dBm, 5.7 and 6.2 dB above the P1dB.
 
-Seven of the plan's budgets are missed and listed in signoff/pending: the bias settles to 1% 3.0 to 12.5 us after a supply ramp against 5 us, the stage currents' ripple under the supply tone reaches 0.80% (stage 1) and 0.49% (stage 2) at the three corners and 1.13% and 1.06% at the crossings against 0.5%, and Q3's Vbe ripple 0.25 mV and 0.52 mV against 0.1 mV, because the head's filter is now 32 pF to keep the macro under its Metal5 maximum, the cascode bases move by 8.4 to 10.5 mV at the three corners and up to 15.2 mV at two crossings against 10 mV, stage 1's current overshoots at wake-up by 11.4% at slow and 16.7% at one crossing against 10%, and in TDD use both stage currents sit 1.9 to 2.8% under their final value at the end of each 200 ns on-period and 2.4% under it 100 ns after en rises, against 1% by 100 ns.
+Seven of the plan's budgets are missed and listed in signoff/pending: the bias settles to 1% 3.1 to 12.5 us after a supply ramp against 5 us, the stage currents' ripple under the supply tone reaches 0.80% (stage 1) and 0.49% (stage 2) at the three corners and 1.13% and 1.06% at the crossings against 0.5%, and Q3's Vbe ripple 0.25 mV and 0.52 mV against 0.1 mV, because the head's filter is now 32 pF to keep the macro under its Metal5 maximum, the cascode bases move by 8.4 to 10.5 mV at the three corners and up to 15.2 mV at two crossings against 10 mV, stage 1's current overshoots at wake-up by 11.4% at slow and 16.7% at one crossing against 10%, and in TDD use both stage currents sit 1.9 to 2.8% under their final value at the end of each 200 ns on-period and 2.4% under it 100 ns after en rises, against 1% by 100 ns.
 
 `make time-domain` (doc/time-domain.md) records on the extracted core what the benches leave out. Under the specification's 50 mV at 50 MHz on vcc the envelope of a -40 dBm carrier has sidebands of -55.2 and -47.9 dBc at tt, -50.7 and -46.8 dBc at slow and -58.1 and -48.5 dBc at fast, against -54.6, -52.3 and -55.3 dBc from the supply bench, because the tone also reaches the carrier directly and moves its phase by 0.29 degrees at tt. At 100 mV the worse sideband is -41.8, -40.6 and -42.4 dBc. A 50 mV, 100 MHz square wave with 100 ps edges steps the gain by -0.15 and +0.14 dB for about 2.9 ns after each edge, after a spike of up to 1.06 dB in the first 0.5 ns, with 100 MHz sidebands of -46.8 dBc. In TDD use (200 ns on, 200 ns off) both stage currents end each on-period 1.9 to 2.4% under the en-high operating point at tt and 2.2 to 2.8% at ss, 1.6 V and -40 C, and over a 10 us receive slot the gain stays within 0.17 dB of its final value. After a 2 ns glitch on en, stage 2 peaks at 10.9 mA and the gain at 1.44 dB above its final value. After en falls at fast the supply current is under 10 uA within 40 ns and averages 93 uA over the first 200 ns.
 
@@ -149,7 +149,7 @@ The input pad fault moves the model as well, because the model follows the trans
 
 ## Route inductance
 
-Magic extracts capacitance only, so the benches see no inductance in the core's routes. Each lumped inductor of the top level (Lb, Le, Ld1, Le2, Ld2) is the whole inductance that its stage needs from the core's port, so the inductance of the route inside the core is counted in it, and the inductor to draw outside the core is the lumped value less the route's estimate. The estimates are worked by hand from the drawn sizes, with Grover's formula for a straight bar, taking a third of it for a strap that the cells tap evenly and that is fed at one end, and a sixth of each half's in parallel for one fed in the middle. Of Lb's 400 pH, 9 pH is the base strap b1; of Le's 60 pH, 9 pH is the emitter strap e1; of Ld1's 200 pH, 53 pH is the collector strap and drop o1; of Le2's 65 pH, 4 pH is e2; and of Ld2's 260 pH, 31 pH is o2. Stage 2's base strap (26 pH) lies between Cc and the bases, where no lumped part is. `make routes` puts it in series with the eight bases and puts the estimated top-plate routes (11 pH) in series with each cascode-base cmim and 7 pH with each decoupling cmim, then runs sparams on the extracted core with and without them (record: Route inductance of the drawn core). With them the least in-band S21 moves from 18.36 to 18.48 dB at tt, from 16.50 to 16.71 dB at slow and from 19.85 to 19.87 dB at fast, S11 stays under -11.4 dB, and the least K rises from 4.92 to 6.03, 7.66 to 8.91 and 3.11 to 4.07.
+Magic extracts capacitance only, so the benches see no inductance in the core's routes. Each lumped inductor of the top level (Lb, Le, Ld1, Le2, Ld2) is the whole inductance that its stage needs from the core's port, so the inductance of the route inside the core is counted in it, and the inductor to draw outside the core is the lumped value less the route's estimate. The estimates are worked by hand from the drawn sizes, with Grover's formula for a straight bar, taking a third of it for a strap that the cells tap evenly and that is fed at one end, and a sixth of each half's in parallel for one fed in the middle. Of Lb's 400 pH, 9 pH is the base strap b1; of Le's 60 pH, 9 pH is the emitter strap e1; of Ld1's 200 pH, 53 pH is the collector strap and drop o1; of Le2's 65 pH, 4 pH is e2; and of Ld2's 260 pH, 31 pH is o2. Stage 2's base strap (26 pH) lies between Cc and the bases, where no lumped part is. `make routes` puts it in series with the eight bases and puts the estimated top-plate routes (11 pH) in series with each cascode-base cmim and 7 pH with each decoupling cmim, then runs sparams on the extracted core with and without them (record: Route inductance of the drawn core). With them the least in-band S21 moves from 18.40 to 18.53 dB at tt, from 16.52 to 16.74 dB at slow and from 19.91 to 19.93 dB at fast, S11 stays under -11.3 dB, and the least K rises from 4.91 to 6.02, 7.65 to 8.91 and 3.10 to 4.06.
 
 ## Layout
 

@@ -170,25 +170,25 @@ These rows are taken from the records Mismatch (`make mismatch`) and Crossed cor
 
 | Figure | Corner | Samples | Nominal | Least | Greatest | Sigma |
 |---|---|---|---|---|---|---|
-| function.gain_db | tt | 20 | 18.734 | 17.932 | 19.235 | 0.34 |
+| function.gain_db | tt | 20 | 18.736 | 17.934 | 19.236 | 0.34 |
 | function.power_mw | tt | 20 | 13.181 | 11.634 | 14.275 | 0.653 |
-| noise.nf_28g_db | tt | 20 | 2.8738 | 2.7853 | 2.9839 | 0.0526 |
-| sparams.s21_min_db | tt | 20 | 18.399 | 17.515 | 18.931 | 0.372 |
+| noise.nf_28g_db | tt | 20 | 2.873 | 2.7846 | 2.983 | 0.0526 |
+| sparams.s21_min_db | tt | 20 | 18.401 | 17.517 | 18.933 | 0.372 |
 | powerdown.idd_ua | fast | 20 | 4.9729 | 4.8489 | 5.2137 | 0.0834 |
-| wakeup.wakeup_ns | ss_1v6_cold | 6 | 14.695 | 14.451 | 15.018 | 0.202 |
+| wakeup.wakeup_ns | ss_1v6_cold | 6 | 14.695 | 14.451 | 15.017 | 0.202 |
 
 From Crossed corners, the least and greatest of each figure over the crossed corners that ran it (6 in all):
 
 | Figure | Least | At | Greatest | At | Crossings |
 |---|---|---|---|---|---|
-| sparams.s21_min_db | 15.987 | ss_bcs_passives | 19.652 | ff_1v4_hot | 6 |
-| sparams.s11_max_db | -14.672 | ss_1v6_cold | -10.119 | ff_1v6_cold | 6 |
-| sparams.k_min | 3.3467 | ff_1v4_hot | 7.2459 | ss_1v6_cold | 6 |
-| noise.nf_28g_db | 2.0356 | ff_1v6_cold | 3.9481 | ss_1v4_hot | 6 |
-| wakeup.wakeup_ns | 9.6086 | ss_bcs_passives | 14.695 | ss_1v6_cold | 2 |
-| wakeup.gain_error_30ns_db | -0.20217 | ss_1v6_cold | -0.044265 | ss_bcs_passives | 2 |
-| supply.ic1_ripple_pct | 0.33899 | ff_wcs_passives | 1.1314 | ss_bcs_passives | 6 |
-| supply.sideband_dbc | -60.716 | ff_wcs_passives | -49.486 | ff_1v4_hot | 6 |
+| sparams.s21_min_db | 15.989 | ss_bcs_passives | 19.653 | ff_1v4_hot | 6 |
+| sparams.s11_max_db | -14.67 | ss_1v6_cold | -10.119 | ff_1v6_cold | 6 |
+| sparams.k_min | 3.3472 | ff_1v4_hot | 7.2462 | ss_1v6_cold | 6 |
+| noise.nf_28g_db | 2.0352 | ff_1v6_cold | 3.9469 | ss_1v4_hot | 6 |
+| wakeup.wakeup_ns | 9.6081 | ss_bcs_passives | 14.695 | ss_1v6_cold | 2 |
+| wakeup.gain_error_30ns_db | -0.2021 | ss_1v6_cold | -0.044241 | ss_bcs_passives | 2 |
+| supply.ic1_ripple_pct | 0.33891 | ff_wcs_passives | 1.1312 | ss_bcs_passives | 6 |
+| supply.sideband_dbc | -60.718 | ff_wcs_passives | -49.487 | ff_1v4_hot | 6 |
 | powerdown.idd_ua | 3.1856 | ss_1v6_cold | 4.6527 | ff_1v4_hot | 6 |
 
 The crossed corners are these.
@@ -214,10 +214,10 @@ These are the rows of signoff/pending when the datasheet was made.
 
 | Item | State |
 |---|---|
-| budget_power_up | budget missed: both stage currents settle to 1% 3.0 us (slow) to 12.5 us (fast) after the start of a 1 us ramp (function.powerup_us, extracted core) against 5 us planned, because the 22 pF gate line settles through the 1 uA diode alone; the function bench waits 20 us |
+| budget_power_up | budget missed: both stage currents settle to 1% 3.1 us (slow) to 12.5 us (fast) after the start of a 1 us ramp (function.powerup_us, extracted core) against 5 us planned, because the 22 pF gate line settles through the 1 uA diode alone; the function bench waits 20 us |
 | budget_stage1_ripple | budget missed: stage-1 current ripple under the 50 mV tone is 0.56 (fast) to 0.80% (slow) at the three corners and 0.34 to 1.13% at the six crossings (supply.ic1_ripple_pct, extracted core, make corners) against 0.5% planned. The head's supply filter is 32 pF, down from 80 pF, so that Metal5 and TopMetal1 stay under their maximum densities, and vf now carries about twice the tone; supply_tone and supply_sideband are met at every corner and crossing (0.056 dB and -49.5 dBc at worst) |
 | budget_stage2_ripple | budget missed: stage-2 current ripple under the 50 mV tone is 0.46 to 0.49% at the three corners and 0.14 to 1.06% at the six crossings (supply.ic2_ripple_pct, extracted core, make corners) against 0.5% planned, for the same reason as budget_stage1_ripple |
-| budget_wake_overshoot | budget missed (five attempts recorded): on the extracted core stage 1's current overshoots at wake-up by 7.5% at tt, 6.5% at fast, 11.4% at slow, 10.6% at ss, 1.6 V, -40 C and 16.7% at ss with both passives at bcs (wakeup.ic1_overshoot_pct, make corners) against 10% planned. What is left is the Qref base's wiring to other nets behind the 9 kohm R_C; wakeup and the gain 30 ns after en are met everywhere |
+| budget_wake_overshoot | budget missed (five attempts recorded): on the extracted core stage 1's current overshoots at wake-up by 7.6% at tt, 6.5% at fast, 11.4% at slow, 10.6% at ss, 1.6 V, -40 C and 16.7% at ss with both passives at bcs (wakeup.ic1_overshoot_pct, make corners) against 10% planned. What is left is the Qref base's wiring to other nets behind the 9 kohm R_C; wakeup and the gain 30 ns after en are met everywhere |
 | budget_q3_vbe_ripple | budget missed: Q3's Vbe ripple under the 50 mV tone is 0.18 to 0.25 mV at the three corners and 0.09 to 0.52 mV at the six crossings (supply.q3_vbe_ripple_mv, make corners) against 0.1 mV planned, with the 32 pF filter of budget_stage1_ripple; the sidebands stay at -49.5 dBc or less there |
 | budget_cascode_ripple | budget missed at some corners: with R_cas at 2 kohm (a pole near 10 MHz) the cascode bases move by 9.7, 9.7 and 10.5 mV (stage 1) and 8.4, 8.4 and 9.1 mV (stage 2) at tt, slow and fast, and by up to 15.2 mV at ff, 1.6 V, -40 C and at ss with both passives at bcs (supply.cb1_ripple_mv and cb2_ripple_mv, extracted core, make corners), against 10 mV planned. More cmim would break the macro's Metal5 maximum, and R_cas is at the rsil's least width |
 | budget_tdd_bias | budget missed: with en 200 ns on and 200 ns off both stage currents end each on-period 1.9 to 2.4% (tt) and 2.2 to 2.8% (ss, 1.6 V, -40 C) under the en-high operating point, and sit 2.4% under it 100 ns after en rises in a 10 us receive slot at tt (tdd and receive_slot, make time-domain, extracted core), against 1% by 100 ns planned. The gate-line kick cancellation was fitted on the schematic, and the extracted gate line has 164 fF to vss; in test decks about 78 fF less Ck held tt, slow, fast and ss, 1.6 V, -40 C within 1.05% at 100 ns, which calls for fitting XMdum and XMdumv again at every corner, and a gate line shielded by vf would remove the cause |

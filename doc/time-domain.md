@@ -31,8 +31,8 @@ The supply_square bench (benches/supply_square.sp) puts a +-50 mV square wave at
 
 | Figure | tt |
 |---|---|
-| Gain step after the rising edge (dB) | -0.154 |
-| Its duration (ns) | 2.78 |
+| Gain step after the rising edge (dB) | -0.153 |
+| Its duration (ns) | 2.80 |
 | Gain step after the falling edge (dB) | 0.143 |
 | Its duration (ns) | 2.90 |
 | Spike after the rising edge (dB) | 0.63 |
@@ -48,26 +48,26 @@ The tdd bench (benches/tdd.sp) starts with en low at the operating point and swi
 |---|---|---|
 | Stage 1 current, end of on-period 1 (%) | -2.33 | -2.69 |
 | Stage 2 current, end of on-period 1 (%) | -2.39 | -2.77 |
-| Stage 1 current, end of on-period 2 (%) | -2.22 | -2.56 |
-| Stage 2 current, end of on-period 2 (%) | -2.28 | -2.63 |
-| Stage 1 current, end of on-period 3 (%) | -2.10 | -2.41 |
-| Stage 2 current, end of on-period 3 (%) | -2.15 | -2.48 |
-| Stage 1 current, end of on-period 4 (%) | -1.99 | -2.29 |
-| Stage 2 current, end of on-period 4 (%) | -2.04 | -2.35 |
-| Stage 1 current, end of on-period 5 (%) | -1.89 | -2.17 |
-| Stage 2 current, end of on-period 5 (%) | -1.94 | -2.23 |
-| Stage 1 creep (% a cycle) | 0.112 | 0.131 |
-| Stage 2 creep (% a cycle) | 0.115 | 0.135 |
-| Stage 1 overshoot, rising edge 1 (%) | 7.3 | 10.4 |
-| Stage 1 overshoot, rising edge 2 (%) | 7.7 | 10.8 |
-| Stage 1 overshoot, rising edge 3 (%) | 7.8 | 11.3 |
-| Stage 1 overshoot, rising edge 4 (%) | 7.3 | 11.4 |
-| Stage 1 overshoot, rising edge 5 (%) | 7.7 | 11.0 |
+| Stage 1 current, end of on-period 2 (%) | -2.22 | -2.54 |
+| Stage 2 current, end of on-period 2 (%) | -2.27 | -2.61 |
+| Stage 1 current, end of on-period 3 (%) | -2.09 | -2.40 |
+| Stage 2 current, end of on-period 3 (%) | -2.15 | -2.47 |
+| Stage 1 current, end of on-period 4 (%) | -1.98 | -2.27 |
+| Stage 2 current, end of on-period 4 (%) | -2.03 | -2.33 |
+| Stage 1 current, end of on-period 5 (%) | -1.89 | -2.15 |
+| Stage 2 current, end of on-period 5 (%) | -1.94 | -2.22 |
+| Stage 1 creep (% a cycle) | 0.112 | 0.134 |
+| Stage 2 creep (% a cycle) | 0.115 | 0.138 |
+| Stage 1 overshoot, rising edge 1 (%) | 7.3 | 10.5 |
+| Stage 1 overshoot, rising edge 2 (%) | 7.3 | 11.1 |
+| Stage 1 overshoot, rising edge 3 (%) | 8.0 | 10.8 |
+| Stage 1 overshoot, rising edge 4 (%) | 7.8 | 10.7 |
+| Stage 1 overshoot, rising edge 5 (%) | 7.7 | 10.8 |
 | Gate-line error, end of on-period 1 (mV) | -3.00 | -2.63 |
-| Gate-line error, end of on-period 2 (mV) | -2.85 | -2.50 |
-| Gate-line error, end of on-period 3 (mV) | -2.70 | -2.36 |
-| Gate-line error, end of on-period 4 (mV) | -2.55 | -2.23 |
-| Gate-line error, end of on-period 5 (mV) | -2.43 | -2.12 |
+| Gate-line error, end of on-period 2 (mV) | -2.85 | -2.48 |
+| Gate-line error, end of on-period 3 (mV) | -2.69 | -2.35 |
+| Gate-line error, end of on-period 4 (mV) | -2.55 | -2.21 |
+| Gate-line error, end of on-period 5 (mV) | -2.43 | -2.10 |
 
 ## Short power-downs
 
@@ -91,25 +91,25 @@ The receive_slot bench (benches/receive_slot.py) runs a 10 us transient from the
 
 | Figure | tt |
 |---|---|
-| Stage 1 current at 30 ns (%) | -2.87 |
-| Stage 2 current at 30 ns (%) | -2.99 |
-| Gain at 30 ns (dB) | -0.173 |
-| Stage 1 current at 100 ns (%) | -2.43 |
-| Stage 2 current at 100 ns (%) | -2.47 |
-| Gain at 100 ns (dB) | -0.144 |
-| Stage 1 current at 200 ns (%) | -2.30 |
-| Stage 2 current at 200 ns (%) | -2.37 |
-| Gain at 200 ns (dB) | -0.137 |
-| Stage 1 current at 1 us (%) | -1.82 |
-| Stage 2 current at 1 us (%) | -1.88 |
-| Gain at 1 us (dB) | -0.108 |
-| Stage 1 current at 3 us (%) | -0.87 |
-| Stage 2 current at 3 us (%) | -0.90 |
-| Gain at 3 us (dB) | -0.051 |
-| Stage 1 current at 10 us (%) | -0.05 |
-| Stage 2 current at 10 us (%) | -0.05 |
-| Gain at 10 us (dB) | -0.003 |
-| Gain drift over the slot, greatest less least (dB) | 0.170 |
+| Stage 1 current at 30 ns (%) | -2.83 |
+| Stage 2 current at 30 ns (%) | -2.98 |
+| Gain at 30 ns (dB) | -0.171 |
+| Stage 1 current at 100 ns (%) | -2.39 |
+| Stage 2 current at 100 ns (%) | -2.46 |
+| Gain at 100 ns (dB) | -0.142 |
+| Stage 1 current at 200 ns (%) | -2.34 |
+| Stage 2 current at 200 ns (%) | -2.39 |
+| Gain at 200 ns (dB) | -0.139 |
+| Stage 1 current at 1 us (%) | -1.86 |
+| Stage 2 current at 1 us (%) | -1.90 |
+| Gain at 1 us (dB) | -0.110 |
+| Stage 1 current at 3 us (%) | -0.91 |
+| Stage 2 current at 3 us (%) | -0.93 |
+| Gain at 3 us (dB) | -0.053 |
+| Stage 1 current at 10 us (%) | -0.07 |
+| Stage 2 current at 10 us (%) | -0.09 |
+| Gain at 10 us (dB) | -0.005 |
+| Gain drift over the slot, greatest less least (dB) | 0.167 |
 
 ## Power-down entry
 
@@ -125,11 +125,11 @@ The powerdown_entry bench (benches/powerdown_entry.sp) starts at the en-high ope
 
 | Corner | Command | Netlists | Wall (s) | CPU (s) |
 |---|---|---|---|---|
-| tt | `signoff sim build/time-domain/time_domain.toml supply_envelope supply --corner tt --samples 0 -j 1 --out build/time-domain/runs/tone_tt` | Schematic of urbix_ref | 1190 | 869 |
-| slow | `signoff sim build/time-domain/time_domain.toml supply_envelope supply --corner slow --samples 0 -j 1 --out build/time-domain/runs/tone_slow` | Schematic of urbix_ref | 1150 | 834 |
-| fast | `signoff sim build/time-domain/time_domain.toml supply_envelope supply powerdown_entry --corner fast --samples 0 -j 1 --out build/time-domain/runs/tone_fast` | Schematic of urbix_ref | 1405 | 1025 |
-| tt | `signoff sim build/time-domain/time_domain.toml tdd enable_glitch --corner tt --samples 0 -j 1 --out build/time-domain/runs/enable_tt` | Schematic of urbix_ref | 450 | 244 |
-| ss_1v6_cold | `signoff sim build/time-domain/time_domain.toml tdd --corner ss_1v6_cold --samples 0 -j 1 --out build/time-domain/runs/enable_ss_1v6_cold` | Schematic of urbix_ref | 75 | 51 |
-| tt | `signoff sim build/time-domain/time_domain.toml supply_square receive_slot --corner tt --samples 0 -j 1 --out build/time-domain/runs/square_tt` | Schematic of urbix_ref | 970 | 484 |
+| tt | `signoff sim build/time-domain/time_domain.toml supply_envelope supply --corner tt --samples 0 -j 1 --out build/time-domain/runs/tone_tt` | Schematic of urbix_ref | 835 | 664 |
+| slow | `signoff sim build/time-domain/time_domain.toml supply_envelope supply --corner slow --samples 0 -j 1 --out build/time-domain/runs/tone_slow` | Schematic of urbix_ref | 475 | 388 |
+| fast | `signoff sim build/time-domain/time_domain.toml supply_envelope supply powerdown_entry --corner fast --samples 0 -j 1 --out build/time-domain/runs/tone_fast` | Schematic of urbix_ref | 925 | 778 |
+| tt | `signoff sim build/time-domain/time_domain.toml tdd enable_glitch --corner tt --samples 0 -j 1 --out build/time-domain/runs/enable_tt` | Schematic of urbix_ref | 155 | 155 |
+| ss_1v6_cold | `signoff sim build/time-domain/time_domain.toml tdd --corner ss_1v6_cold --samples 0 -j 1 --out build/time-domain/runs/enable_ss_1v6_cold` | Schematic of urbix_ref | 45 | 45 |
+| tt | `signoff sim build/time-domain/time_domain.toml supply_square receive_slot --corner tt --samples 0 -j 1 --out build/time-domain/runs/square_tt` | Schematic of urbix_ref | 400 | 399 |
 
-The 6 runs took 39.6 min of wall time and 58.4 min of CPU, with 1 core for each signoff command, in 2 waves of 3 runs side by side.
+The 6 runs took 22.1 min of wall time and 40.5 min of CPU, with 1 core for each signoff command, in 2 waves of 3 runs side by side.
