@@ -56,6 +56,7 @@ EMITTER_Y = -0.0075
 B_STRAP = (0.0, 4.2)
 E_FROM = 5.6
 E_TOP = Y_IN + 1.2
+COLLECTOR_BAR_Y = Y_IN + 2.0
 O_STRAP = (Y_CAS + 1.2, Y_CAS + 5.0)
 VCC_BUS = (24.2, 29.0)
 TRACK = {"load": 25.2, "cascode1": 27.4, "cascode2": 29.2}
@@ -366,7 +367,7 @@ def stage(d, x0, kinds, cascodes, o_drop, rises, qref, qb_top, ground=(2.5, 7.5)
                          layers=("Via1",))
         if x in cas:
             d.carry(path, "Metal2", x, Y_IN + 4.5, "y", cascode, "cascode's emitter")
-    d.box("Metal1", inputs[0] - 0.6, Y_IN + 2.0, inputs[-1] + 0.6, Y_IN + (4.0 if shared else 2.8))
+    d.box("Metal1", inputs[0] - 0.6, COLLECTOR_BAR_Y, inputs[-1] + 0.6, Y_IN + (4.0 if shared else 2.8))
     if shared:
         for a, b in zip(inputs, inputs[1:]):
             if b - a < 1.5 * PITCH:
@@ -423,9 +424,9 @@ def stage(d, x0, kinds, cascodes, o_drop, rises, qref, qb_top, ground=(2.5, 7.5)
     left, right_ref = refs
     qc, qb = mid - 1.5, mid + 1.5
     iref = "iref" + qref[-1]
-    # the collector bar stops M1.e's 0.22 um below the input cells' collector bar at Y_IN + 2.0,
-    # because both bars are wider than 0.3 um and run side by side for 9 um
-    d.box("Metal1", left + COLLECTOR[0], Y_IN + COLLECTOR[1], right_ref + COLLECTOR[2], Y_IN + 2.0 - 0.22)
+    # the collector bar stops M1.e's 0.22 um below the input cells' collector bar, because both
+    # bars are wider than 0.3 um and run side by side for 9 um
+    d.box("Metal1", left + COLLECTOR[0], Y_IN + COLLECTOR[1], right_ref + COLLECTOR[2], COLLECTOR_BAR_Y - 0.22)
     d.box("Metal1", left + BASE[0], Y_IN + BASE[1], right_ref + BASE[2], Y_IN + BASE[3])
     d.via("Metal1", "Metal2", qc, Y_IN + 1.4, vn=(3, 2))
     d.via("Metal1", "Metal2", qb, Y_IN - 1.14, vn=(1, 1))
